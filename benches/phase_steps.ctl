@@ -10,6 +10,6 @@ foreach angle -90 -45 0 45 90
   source $root/benches/steady_state.ctl
   reset
   save v(in_sensing) v(in_reference) v(out_sensing) v(out_reference) v(trim_sensing) v(trim_reference)
-  tran 2n 12u 6u
+  tran 5n 11u 6u
   wrdata step_{$angle}.dat v(in_sensing) v(in_reference) v(out_sensing) v(out_reference) v(trim_sensing) v(trim_reference)
 end

@@ -11,6 +11,7 @@ from stages import ROOT, stage
 from turnphase.measure import read_columns
 
 DEVICE = "sky130_fd_pr__pfet_01v8"
+WELLS = ("wella", "wellb")
 LEVELS = [ROOT / "circuits/tp_bpf.spice", ROOT / "circuits/tp_channel.spice"]
 RAMPS_US = (1.0, 100.0)
 SETTLE_US = 20.0
@@ -75,7 +76,9 @@ def power_deck(order, length_us):
                   f"xchannel_{well} vdd 0 vtrim vcm vcm in_{well} out_{well} trim sel_{well} code code code code code tp_channel",
                   f"xload_{well} out_{well} vdd timer_input"]
     window = (core_start + length_us + SETTLE_US / 2, trim_start) if order == "vdd_first" else None
-    return lines, f"tran 20n {stop}u", window
+    # the slow ramps take a coarser largest step, since the step control still resolves each switching event
+    step_ns = 20 if length_us < 10 else 100
+    return lines, f"tran {step_ns}n {stop}u", window
 
 
 def search_deck():
@@ -98,6 +101,11 @@ def run(name, lines, analysis, nodes, folder):
     return read_columns(folder / f"{name}.dat")
 
 
+def boosted(terminals):
+    """A load in a trim well, picked by its body net because extraction renumbers devices."""
+    return terminals["b"].rsplit(".", 1)[-1] in WELLS
+
+
 def peak(columns, terminals):
     value = {key: columns[f"v({node})"] if node != "0" else 0.0 for key, node in terminals.items()}
     pairs = {"gate-body": ("g", "b"), "gate-source": ("g", "s"), "gate-drain": ("g", "d"), "drain-body": ("d", "b"), "source-body": ("s", "b")}
@@ -114,6 +122,7 @@ def main():
                  for order, length in itertools.product(("vdd_first", "vtrim_first", "together"), RAMPS_US)}
     scenarios["search"] = search_deck()
     worst = (0.0, "")
+    boost_worst = (0.0, "")
     for name, (lines, analysis, window) in scenarios.items():
         instances = [line.split()[0].lower() for line in lines if line.lower().startswith("xchannel")]
         found = [(path, terminals) for instance in instances for path, terminals in devices(parts, "tp_channel", instance, {
@@ -122,10 +131,15 @@ def main():
             sys.exit(f"error: no {DEVICE} was found in the channel's netlist")
         nodes = sorted({node for _, terminals in found for node in terminals.values() if node != "0"})
         columns = run(name, lines, analysis, nodes, folder)
-        spans = [(*peak(columns, terminals), path) for path, terminals in found]
-        value, label, path = max(spans)
+        spans = [(*peak(columns, terminals), path, boosted(terminals)) for path, terminals in found]
+        value, label, path, _ = max(spans)
         print(f"* {name}: {value:.3f} V {label} at {path}, {len(found)} devices")
         worst = max(worst, (value, f"{name} {label} {path}"))
+        loads = [span for span in spans if span[3]]
+        if not loads:
+            sys.exit(f"error: no {DEVICE} with its body on a trim well was found in {name}")
+        value, label, path, _ = max(loads)
+        boost_worst = max(boost_worst, (value, f"{name} {label} {path}"))
         if window:
             stamps = columns["time"]
             inside = (stamps > window[0] * 1e-6) & (stamps < window[1] * 1e-6)
@@ -133,6 +147,8 @@ def main():
             print(f"trim_pin_vdd_first_ua = {current:.2f}")
     print(f"* worst: {worst[1]}")
     print(f"peak_v = {worst[0]:.4f}")
+    print(f"* boosted loads' worst: {boost_worst[1]}")
+    print(f"boost_peak_v = {boost_worst[0]:.4f}")
     print(f"run_time_s = {time.monotonic() - started:.1f}")
 
 
