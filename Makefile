@@ -2,9 +2,9 @@ BUILD := build
 PYTHON ?= python3
 CONFIG := signoff/turnphase.toml
 
-.PHONY: all setup rtl logic test main signoff circuits crossings
+.PHONY: all setup rtl logic test main signoff circuits crossings layout plots
 
-all: rtl circuits
+all: rtl circuits layout
 
 rtl: $(BUILD)/rtl/trim_search.vvp $(BUILD)/rtl/trim_logic.vvp $(BUILD)/rtl/trim_pair.vvp $(BUILD)/rtl/trim_search_tb.vvp
 
@@ -25,6 +25,15 @@ $(BUILD)/rtl/trim_search_tb.vvp: rtl/trim_search.sv benches/fuse_tester.sv rtl/t
 	iverilog -g2012 -s trim_search_tb -o $@ $^
 
 circuits: circuits/tp_switchtree.spice
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/layout/tp_comparator.gds
+
+$(BUILD)/layout/tp_comparator.gds: layout/tp_comparator.tcl
+	mkdir -p $(@D)
+	cd $(@D) && $(MAGIC) $(CURDIR)/$< . > magic.log 2>&1
+	test -s $@
 
 circuits/tp_switchtree.spice: circuits/switchtree.py
 	$(PYTHON) $<

@@ -41,17 +41,4 @@ xmhyst_tail hyst_tail bias_l vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=1 nf=1 ad=
 xmhyst_n pre_n out hyst_tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum switch, small load on out
 xmhyst_p pre_p out_b hyst_tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum switch, small load on out_b
 
-* wire estimates
-cwire_pre_n pre_n vss 4f
-cwire_pre_p pre_p vss 4f
-cwire_pre_tail pre_tail vss 2f
-cwire_dec_a dec_a vss 5f
-cwire_dec_b dec_b vss 5f
-cwire_dec_tail dec_tail vss 2f
-cwire_buf buf vss 2f
-cwire_buf_m buf_m vss 2f
-cwire_out_b out_b vss 2f
-cwire_out out vss 4f
-cwire_bias_l bias_l vss 3f
-cwire_hyst_tail hyst_tail vss 2f
 .ends tp_comparator
