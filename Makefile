@@ -32,6 +32,7 @@ layout: $(BUILD)/layout/tp_comparator.gds
 
 $(BUILD)/layout/tp_comparator.gds: layout/tp_comparator.tcl
 	mkdir -p $(@D)
+	rm -f $@
 	cd $(@D) && $(MAGIC) $(CURDIR)/$< . > magic.log 2>&1
 	test -s $@
 
