@@ -36,6 +36,11 @@ $(BUILD)/layout/tp_comparator.gds: layout/tp_comparator.tcl
 	cd $(@D) && $(MAGIC) $(CURDIR)/$< . > magic.log 2>&1
 	test -s $@
 
+plots: doc/tp_comparator_layout.png
+
+doc/tp_comparator_layout.png: doc/plot_layout.py $(BUILD)/layout/tp_comparator.gds
+	$(PYTHON_EXE) $^ $@
+
 circuits/tp_switchtree.spice: circuits/switchtree.py
 	$(PYTHON) $<
 
