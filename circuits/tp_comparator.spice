@@ -10,8 +10,10 @@ xmbias_nd bias_l bias_l vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=
 xmpre_tail pre_tail bias_l vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 100 uA at the bias density
 xmpre_inp pre_n inp pre_tail vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ pair w*l = 40 um2 for 0.75 mV sigma
 xmpre_inn pre_p inn pre_tail vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ pair w*l = 40 um2 for 0.75 mV sigma
-xrpre_n pre_cm pre_n vss sky130_fd_pr__res_high_po w=1.41 l=25.5 $ 6.2 kohm, gain 4.6 sets the trim range
-xrpre_p pre_cm pre_p vss sky130_fd_pr__res_high_po w=1.41 l=25.5 $ 6.2 kohm, gain 4.6 sets the trim range
+xrpre_n1 pre_cm load_n vss sky130_fd_pr__res_high_po w=1.41 l=12.14 $ half of 6.0 kohm, gain 4.6 sets the trim range
+xrpre_n2 load_n pre_n vss sky130_fd_pr__res_high_po w=1.41 l=12.14 $ halves interdigitated with rpre_p, same total with both heads
+xrpre_p1 pre_cm load_p vss sky130_fd_pr__res_high_po w=1.41 l=12.14 $ half of 6.0 kohm, gain 4.6 sets the trim range
+xrpre_p2 load_p pre_p vss sky130_fd_pr__res_high_po w=1.41 l=12.14 $ halves interdigitated with rpre_n, same total with both heads
 xrpre_cm vdd pre_cm vss sky130_fd_pr__res_high_po w=1.41 l=20 $ 4.8 kohm, output common mode 1.07 v
 xcpre pre_n pre_p sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 580 ff across the outputs, the band that sets the jitter
 

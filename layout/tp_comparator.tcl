@@ -180,8 +180,8 @@ vwire metal1 $xa 19.775 20.4; via1 $xa 20.4; hwire metal2 20.4 -7.6 $xa; via2 -7
 vwire metal1 $xb 19.775 20.4; via1 $xb 20.4; hwire metal2 20.4 $xb 7.6; via2 7.6 20.4
 
 # pre_n and pre_p trunks, mirror images about the axis
-vwire metal3 -7.6 -26.25 20.4 0.4
-vwire metal3 7.6 -26.25 20.4 0.4
+vwire metal3 -7.6 -25.5 20.4 0.4
+vwire metal3 7.6 -25.5 20.4 0.4
 via2 -7.6 3.0; via2 7.6 1.0
 vwire metal3 -5.0 11.5 34.1 0.4
 vwire metal3 5.0 11.5 33.37 0.4
@@ -198,23 +198,30 @@ hwire metal2 -16.0 [strip 16.5 $l 5 0] [strip 16.5 $l 5 4]
 hwire metal1 -9.725 [expr {[gate 16.5 $l 5 0] - 0.3}] [expr {[gate 16.5 $l 5 4] + 0.3}] 0.23
 vwire metal1 16.5 -9.725 -8.0; via1 16.5 -8.0
 
-# preamplifier loads: rpre_n and rpre_p side by side between dummies, pre_cm at the bottom
-place xrload sky130_fd_pr__res_high_po_1p41 0 -40 {w 1.41 l 25.5 nx 4 guard 0}
-via1 -0.945 -26.25; hwire metal2 -26.25 -7.6 -0.945; via2 -7.6 -26.25
-via1 0.945 -26.25; hwire metal2 -26.25 0.945 7.6; via2 7.6 -26.25
-hwire metal1 -53.75 -1.6 1.6 0.6
-foreach x {-2.835 2.835} {
-    vwire metal1 $x -53.75 -26.25 0.4
-    hwire metal1 -40.0 $x [expr {$x < 0 ? -4.9 : 4.9}] 0.4
+# preamplifier loads: each of rpre_n and rpre_p in two halves, interdigitated as A B B A between dummies,
+# with the halves joined at the bottom and pre_n, pre_cm, pre_p, pre_cm along the top
+set yr -33.32
+set top [expr {$yr + 7.07}]
+set bottom [expr {$yr - 7.07}]
+place xrload sky130_fd_pr__res_high_po_1p41 0 $yr {w 1.41 l 12.14 nx 6 guard 0}
+via1 -2.835 -25.5; hwire metal2 -25.5 -7.6 -2.835; via2 -7.6 -25.5
+via1 0.945 -25.5; hwire metal2 -25.5 0.945 7.6; via2 7.6 -25.5
+via1 -0.945 -26.9; via1 2.835 -26.9; hwire metal2 -26.9 -0.945 3.8
+hwire metal1 $bottom -0.945 0.945 0.6
+via1 -2.835 $bottom; via1 2.835 $bottom; hwire metal2 $bottom -2.835 2.835
+foreach x {-4.725 4.725} {
+    vwire metal1 $x $bottom $top 0.4
+    hwire metal1 $yr $x [expr {$x < 0 ? -6.4 : 6.4}] 0.4
 }
-tapstrip p -4.9 -54.0 -4.9 -26.0
-tapstrip p 4.9 -54.0 4.9 -26.0
-via1 -4.9 -50.0; via1 4.9 -50.0; hwire metal2 -50.0 -4.9 4.9
-hwire metal1 -40.0 -12.0 -4.9 0.4; via12 -12.0 -40.0
+tapstrip p -6.4 -41.0 -6.4 -25.8
+tapstrip p 6.4 -41.0 6.4 -25.8
+via1 -6.4 -38.0; via1 6.4 -38.0; hwire metal2 -38.0 -6.4 6.4
+hwire metal1 $yr -12.0 -6.4 0.4; via12 -12.0 $yr
 
-place xrcm sky130_fd_pr__res_high_po_1p41 0 -68 {w 1.41 l 20 guard 0}
-vwire metal1 0 -57.0 -53.75 0.6
-via1 0 -79.0; hwire metal2 -79.0 0 45.0; via2 45.0 -79.0
+place xrcm sky130_fd_pr__res_high_po_1p41 0 -55 {w 1.41 l 20 guard 0}
+via2 3.8 -26.9; vwire metal3 3.8 -26.9 -44.0; via2 3.8 -44.0
+hwire metal2 -44.0 0 3.8; via1 0 -44.0
+via1 0 -66.0; hwire metal2 -66.0 0 45.0; via2 45.0 -66.0
 
 # hysteresis switches either side of the pair
 single xhystn nfet 1 0.15 -13.5 0 1.6
@@ -298,7 +305,7 @@ set gb [expr {3.6 - 0.24}]
 via12 $gb 33.37; vwire metal3 $gb 33.37 34.1 0.5; via3 $gb 34.1; hwire metal4 34.1 -5.0 $gb; via3 -5.0 34.1
 hwire metal1 [expr {$yw - 4.8}] -0.8 0.8 0.3
 hwire metal1 [expr {$yw - 4.0}] -12.0 -10.8 0.4; via12 -12.0 [expr {$yw - 4.0}]
-vwire metal3 -12.0 -40.0 26.0 0.4
+vwire metal3 -12.0 -33.32 26.0 0.4
 
 # buffer in its own well on vdd: pmos row above a routing channel, nmos row below
 set prow 32.0
@@ -346,7 +353,7 @@ foreach {net y} $chan {
     hwire metal3 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] 0.38
 }
 via2 45.0 26.6
-vwire metal3 45.0 -79.0 37.5 0.4
+vwire metal3 45.0 -66.0 37.5 0.4
 via3 45.0 37.5
 hwire metal4 37.5 -8.4 45.0 0.5
 via12 10.8 27.3
