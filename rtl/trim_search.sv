@@ -1,6 +1,10 @@
 module trim_search #(
     parameter int ENTRY_WAIT = 64,
-    parameter int STEP_WAIT = 4
+    parameter int ZERO_WAIT = 16,
+    parameter int STEP_WAIT = 4,
+    parameter int FINE_WAIT = 8,
+    parameter int FINE_TOP = 12,
+    parameter int CONFIRM_WAIT = 8
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -16,7 +20,7 @@ module trim_search #(
     output logic       sdo
 );
 
-    localparam int LONGEST = (ENTRY_WAIT > STEP_WAIT) ? ENTRY_WAIT : STEP_WAIT;
+    localparam int LONGEST = (ENTRY_WAIT > ZERO_WAIT) ? ENTRY_WAIT : ZERO_WAIT;
     localparam int COUNT_BITS = $clog2(LONGEST + 1);
     localparam int FRAME_BITS = 7;
 
@@ -38,11 +42,18 @@ module trim_search #(
     logic [4:0] code_search;
     logic [4:0] code_target;
     logic bridging;
+    logic confirming;
     logic [FRAME_BITS-2:0] frame;
 
     wire cmp_high = cmp_sync[1];
     wire start_edge = start_sync[1] & ~start_sync[2];
     wire settled = (count == '0);
+
+    // a high read counts once a second read after the confirm wait agrees, so that a ring which has
+    // gone again does not stop the search
+    wire reading = (state != IDLE) && (state != SHIFT);
+    wire checking = reading && settled && cmp_high && !confirming;
+    wire high = cmp_high && confirming;
 
     // fuse pins pass through while idle
     assign sel = trim ? sel_search : (fuse_sel & rst_n);
@@ -77,6 +88,7 @@ module trim_search #(
             code_search <= '0;
             code_target <= '0;
             bridging <= 1'b0;
+            confirming <= 1'b0;
             frame <= '0;
         end else begin
             if (!settled) begin
@@ -85,6 +97,12 @@ module trim_search #(
             if (bridging) begin
                 code_search <= code_target;
                 bridging <= 1'b0;
+            end
+            if (checking) begin
+                confirming <= 1'b1;
+                count <= COUNT_BITS'(CONFIRM_WAIT - 1);
+            end else if (settled) begin
+                confirming <= 1'b0;
             end
             case (state)
                 IDLE: begin
@@ -98,20 +116,21 @@ module trim_search #(
                     end
                 end
                 ENTRY: begin
-                    if (settled) begin
-                        if (cmp_high) begin
+                    if (settled && !checking) begin
+                        if (high) begin
                             finish(1'b1);
                         end else begin
                             state <= ZERO;
-                            count <= COUNT_BITS'(STEP_WAIT - 1);
+                            count <= COUNT_BITS'(ZERO_WAIT - 1);
                             code_search <= 5'd0;
                         end
                     end
                 end
+                // the trip at code 0 can sit a fraction of a step from zero, so this read waits longest
                 ZERO: begin
-                    if (settled) begin
+                    if (settled && !checking) begin
                         count <= COUNT_BITS'(STEP_WAIT - 1);
-                        if (cmp_high) begin
+                        if (high) begin
                             state <= B_TOP;
                             sel_search <= 1'b1;
                             code_search <= 5'd31;
@@ -125,8 +144,8 @@ module trim_search #(
                 // stop with sat if the output stays high at B/31: the offset is then
         // within the hysteresis of the range end and B/30 would leave it positive
                 B_TOP: begin
-                    if (settled) begin
-                        if (cmp_high) begin
+                    if (settled && !checking) begin
+                        if (high) begin
                             finish(1'b1);
                         end else begin
                             state <= B_DOWN;
@@ -136,8 +155,8 @@ module trim_search #(
                     end
                 end
                 B_DOWN: begin
-                    if (settled) begin
-                        if (cmp_high || code_search == 5'd0) begin
+                    if (settled && !checking) begin
+                        if (high || code_search == 5'd0) begin
                             finish(1'b0);
                         end else begin
                             step_to(code_search - 1'b1, code_search | (code_search - 1'b1));
@@ -145,8 +164,8 @@ module trim_search #(
                     end
                 end
                 A_UP: begin
-                    if (settled) begin
-                        if (cmp_high) begin
+                    if (settled && !checking) begin
+                        if (high) begin
                             finish(1'b0);
                         end else if (code_search == 5'd31) begin
                             finish(1'b1);
@@ -182,8 +201,10 @@ module trim_search #(
     // clears bits on the way up well A, then only clears or only adds. The level shifters switch one way
     // faster than the other, so a direct step passes through codes on either side, and one that lowers
     // the trip for a few tens of ns latches the comparator high.
+    // Codes up to FINE_TOP move the trip least, so a read there waits FINE_WAIT to resolve a small
+    // overdrive.
     task automatic step_to(input logic [4:0] target, input logic [4:0] bridge);
-        count <= COUNT_BITS'(STEP_WAIT);
+        count <= COUNT_BITS'((target <= 5'(FINE_TOP)) ? FINE_WAIT : STEP_WAIT);
         code_search <= bridge;
         code_target <= target;
         bridging <= 1'b1;

@@ -3,10 +3,14 @@
 module trim_search_tb;
 
     localparam int ENTRY_WAIT = 64;
+    localparam int ZERO_WAIT = 16;
     localparam int STEP_WAIT = 4;
+    localparam int FINE_WAIT = 8;
+    localparam int FINE_TOP = 12;
+    localparam int CONFIRM_WAIT = 8;
     localparam real PERIOD = 100.0;
     localparam int RANDOM_CASES = 60;
-    localparam int CASE_CLOCKS = 600;
+    localparam int CASE_CLOCKS = 900;
 
     logic clk = 1'b0;
     logic rst_n = 1'b0;
@@ -32,7 +36,11 @@ module trim_search_tb;
 
     trim_search #(
         .ENTRY_WAIT(ENTRY_WAIT),
-        .STEP_WAIT(STEP_WAIT)
+        .ZERO_WAIT(ZERO_WAIT),
+        .STEP_WAIT(STEP_WAIT),
+        .FINE_WAIT(FINE_WAIT),
+        .FINE_TOP(FINE_TOP),
+        .CONFIRM_WAIT(CONFIRM_WAIT)
     ) search (
         .clk(clk),
         .rst_n(rst_n),
@@ -72,6 +80,20 @@ module trim_search_tb;
     logic state = 1'b0;
     logic glitch_armed = 1'b0;
 
+    // a small overdrive resolves after resolve_tau_ns * ln(resolve_mv / overdrive); zero tau is instant
+    real resolve_tau_ns = 0.0;
+    real resolve_mv = 1.0;
+    logic pending = 1'b0;
+    real pending_since = 0.0;
+
+    // a ring at one code: glitch_high_mv for glitch_high_ns, then -glitch_high_mv for glitch_low_ns
+    logic ring_armed = 1'b0;
+    logic ring_sel = 1'b0;
+    logic [4:0] ring_code = '0;
+    real glitch_high_mv = 5.0;
+    real glitch_high_ns = 700.0;
+    real glitch_low_ns = 200.0;
+
     function automatic real uniform();
         return real'($unsigned($random(seed)) % 1000000) / 1000000.0;
     endfunction
@@ -88,12 +110,26 @@ module trim_search_tb;
 
     always @(posedge trim) entry_time = $realtime;
 
+    function automatic real resolve_ns(input real overdrive);
+        if (resolve_tau_ns <= 0.0) return 0.0;
+        if (overdrive <= 1e-6) return 1e9;
+        return (overdrive >= resolve_mv) ? 0.0 : resolve_tau_ns * $ln(resolve_mv / overdrive);
+    endfunction
+
     always #5 begin
         real vin, trip;
         vin = input_mv();
         trip = trip_mv(sel, code);
-        if (!state && vin >= trip) state = 1'b1;
-        else if (state && vin <= trip - hyst_mv) state = 1'b0;
+        if (!state && vin >= trip) begin
+            if (!pending) begin
+                pending = 1'b1;
+                pending_since = $realtime;
+            end
+            if ($realtime - pending_since >= resolve_ns(vin - trip)) state = 1'b1;
+        end else begin
+            pending = 1'b0;
+            if (state && vin <= trip - hyst_mv) state = 1'b0;
+        end
         cmp <= #20 state;
     end
 
@@ -103,6 +139,15 @@ module trim_search_tb;
             glitch_armed = 1'b0;
             #10 glitch_mv = 5.0;
             #50 glitch_mv = 0.0;
+        end
+    end
+
+    always @(posedge clk) begin
+        if (ring_armed && trim && sel == ring_sel && code == ring_code) begin
+            ring_armed = 1'b0;
+            #10 glitch_mv = glitch_high_mv;
+            #(glitch_high_ns) glitch_mv = -glitch_high_mv;
+            #(glitch_low_ns) glitch_mv = 0.0;
         end
     end
 
@@ -147,9 +192,9 @@ module trim_search_tb;
         table_b[0] = 0.0;
         table_a[0] = 0.0;
         for (int i = 1; i < 32; i++) begin
-            step = 0.74 + 0.10 * uniform();
+            step = (i <= FINE_TOP) ? 0.30 + 0.10 * uniform() : 0.95 + 0.10 * uniform();
             table_b[i] = table_b[i-1] + step;
-            step = 0.74 + 0.10 * uniform();
+            step = (i <= FINE_TOP) ? 0.30 + 0.10 * uniform() : 0.95 + 0.10 * uniform();
             table_a[i] = table_a[i-1] + step;
         end
     endtask
@@ -220,11 +265,18 @@ module trim_search_tb;
         end
     endtask
 
+    // offsets within a read's dead band of a code's trip are left to the directed cases
     function automatic logic near_edge(input real value);
         real edges[4];
+        real band;
         edges = '{-table_b[31], -table_b[31] + hyst_mv, 0.0, table_a[31]};
         foreach (edges[i]) begin
             if (value > edges[i] - 0.3 && value < edges[i] + 0.3) return 1'b1;
+        end
+        for (int i = 1; i < 32; i++) begin
+            band = (i <= FINE_TOP) ? 0.06 : 0.25;
+            if (value > table_a[i] - band && value < table_a[i] + 0.01) return 1'b1;
+            if (value > -table_b[i] - band && value < -table_b[i] + 0.01) return 1'b1;
         end
         return 1'b0;
     endfunction
@@ -263,7 +315,8 @@ module trim_search_tb;
         ring_mv = 450.0;
         run_search(found_sel, found_code, found_sat, entry_clocks, 1'b0);
         judge(found_sel, found_code, found_sat, "beyond B");
-        check(entry_clocks == ENTRY_WAIT, $sformatf("beyond B ends after entry, %0d clocks", entry_clocks));
+        check(entry_clocks == ENTRY_WAIT + CONFIRM_WAIT,
+              $sformatf("beyond B ends after entry and its confirm, %0d clocks", entry_clocks));
 
         // within the hysteresis of the B end, output low at entry
         ring_mv = 0.0;
@@ -290,9 +343,52 @@ module trim_search_tb;
         run_search(found_sel, found_code, found_sat, entry_clocks, 1'b0);
         judge(found_sel, found_code, found_sat, "B/0 rise");
 
+        // slow reads: a small overdrive at code 0 and at a fine code
+        resolve_tau_ns = 100.0;
+        hyst_mv = 2.0;
+        offset_mv = -0.02;
+        run_search(found_sel, found_code, found_sat, entry_clocks, 1'b0);
+        judge(found_sel, found_code, found_sat, "slow read at code 0");
+        offset_mv = table_a[5] - 0.03;
+        run_search(found_sel, found_code, found_sat, entry_clocks, 1'b0);
+        judge(found_sel, found_code, found_sat, "slow read at A/5");
+        offset_mv = -table_b[3] + 0.03;
+        run_search(found_sel, found_code, found_sat, entry_clocks, 1'b0);
+        judge(found_sel, found_code, found_sat, "slow read at B/3");
+
+        // a ring that has gone by the confirm read does not stop the search
+        offset_mv = table_a[9] - 0.1;
+        ring_sel = 1'b0;
+        ring_code = 5'd4;
+        ring_armed = 1'b1;
+        run_search(found_sel, found_code, found_sat, entry_clocks, 1'b0);
+        check(!ring_armed, "ring on well A fired");
+        judge(found_sel, found_code, found_sat, "ring on well A");
+        offset_mv = -table_b[2] - 0.1;
+        ring_sel = 1'b1;
+        ring_code = 5'd4;
+        ring_armed = 1'b1;
+        run_search(found_sel, found_code, found_sat, entry_clocks, 1'b0);
+        check(!ring_armed, "ring on well B fired");
+        judge(found_sel, found_code, found_sat, "ring on well B");
+
+        // a ring at entry does not end the search with sat
+        offset_mv = 2.0;
+        ring_sel = 1'b1;
+        ring_code = 5'd31;
+        glitch_high_mv = 30.0;
+        glitch_high_ns = 6300.0;
+        ring_armed = 1'b1;
+        run_search(found_sel, found_code, found_sat, entry_clocks, 1'b0);
+        check(!ring_armed, "ring at entry fired");
+        judge(found_sel, found_code, found_sat, "ring at entry");
+        glitch_high_mv = 5.0;
+        glitch_high_ns = 700.0;
+
         // random offsets on both wells
         for (int n = 0; n < RANDOM_CASES; n++) begin
             hyst_mv = 1.0 + 2.0 * uniform();
+            resolve_tau_ns = (n % 3) ? 100.0 : 0.0;
             ring_mv = (n % 2) ? 450.0 : 0.0;
             ring_tau_ns = 640.0 + 170.0 * uniform();
             state = $random(seed);
