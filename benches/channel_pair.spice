@@ -1,4 +1,4 @@
-* two channels on shared supplies, a shared 100 ohm vcm and one clock, each fed by its own sensor
+* two channels on shared supplies and a shared vcm, each fed by its own sensor
 
 * conditions 0 is the test condition (1.8 v, 27 c, 3.3 v) and 1 the corner
 .param conditions=1 from_logic=0
@@ -6,7 +6,7 @@
 .param generator_sensing=0 phase_sensing=0 generator_reference=0 phase_reference=0
 .param motion_sensing=0 drive_sensing=0 port_sensing=0 current_sensing=0 inductor_sensing=0
 .param motion_reference=0 drive_reference=0 port_reference=0 current_reference=0 inductor_reference=0
-.param start_at=0.5u vref_shift=0
+.param start_at=0.5u vref_shift=0 mid_ohm=100
 
 * supplies
 vsupply supply 0 {conditions > 0.5 ? vdd : 1.8}
@@ -14,14 +14,9 @@ rsupply supply vdd 10
 vtrimsupply trimsupply 0 {conditions > 0.5 ? vtrim : 3.3}
 rtrimsupply trimsupply vtrim 10
 vmid mid 0 {conditions > 0.5 ? vdd/2 : 0.9}
-rmid mid vcm 100
+rmid mid vcm {mid_ohm}
 vshift_sensing vref_sensing vcm {vref_shift}
 vshift_reference vref_reference vcm {-vref_shift}
-
-* clock, reset and start
-vclock clock 0 pulse(0 {conditions > 0.5 ? vdd : 1.8} 50n 1n 1n 49n 100n)
-vreset reset 0 pwl(0 0 0.2u 0 0.201u {conditions > 0.5 ? vdd : 1.8})
-vstart start 0 pwl(0 0 {start_at} 0 {start_at+1n} {conditions > 0.5 ? vdd : 1.8} {start_at+0.5u} {conditions > 0.5 ? vdd : 1.8} {start_at+0.501u} 0)
 
 * code pins
 * the fuse sources hold the pins at a given code, and give way to the logic where a deck includes it

@@ -57,9 +57,10 @@ def source(script):
 
 
 def main_bench():
-    setup = stage("setup", "channel_pair.spice", source("main_setup.ctl"), {"vref_shift": "9m"})
+    shared = {"vref_shift": "9m", "mid_ohm": os.environ.get("SIGNOFF_MID_OHM", "100")}
+    setup = stage("setup", "channel_pair.spice", source("main_setup.ctl"), shared)
     sensor = {key: value for key, value in setup.items() if key.endswith(("_sensing", "_reference"))}
-    run = stage("run", "channel_pair.spice", source("main_run.ctl"), {"vref_shift": "9m", **sensor}, logic="trim_pair")
+    run = stage("run", "channel_pair.spice", source("main_run.ctl"), {**shared, **sensor}, logic="trim_pair")
     report_codes(run)
     report_phase(Path(os.environ["SIGNOFF_DIR"]) / "main.dat")
 
@@ -76,6 +77,9 @@ def phase_bench(target_sensing, target_reference):
 
 def trim_bench():
     found = stage("search", "trim_channel.spice", source("trim_search.ctl"), logic="trim_logic")
+    if found["search_us"] > 35.9:
+        sys.exit("error: the search had not ended when its transient stopped; see search.log")
+    print(f"search_us = {found['search_us']:.2f}")
     held = {"held_sel": int(found["held_sel"]), "held_code": int(found["held_code"])}
     trips = stage("measure", "trim_channel.spice", source("trim_corner.ctl"), held)
     print(f"* code found at test: {'b' if held['held_sel'] else 'a'}/{held['held_code']}, sat {int(found['sat'])}")
@@ -94,6 +98,8 @@ def trim_bench():
     # the rows: offset before trim and residual at test, residual held and range at the corner
     test, corner = referred["test"], referred["corner"]
     print(f"offset_before_mv = {test['zero']:.4f}")
+    # a negative trip at code 0 needs well b; a pick within one fine step of zero costs little
+    print(f"wrong_well = {int((test['zero'] < 0) != bool(held['held_sel']))}")
     print(f"residual_mv = {abs(test['held']):.4f}")
     print(f"residual_held_mv = {abs(corner['held']):.4f}")
     print(f"range_mv = {min(abs(corner['shift_a']), abs(corner['shift_b'])):.4f}")

@@ -15,10 +15,11 @@ rmid mid vcm 100
 * threshold
 * vref = vcm - u, and the output rises where u passes the channel's rising trip, op-amp offset included.
 * four slots, each from a low output: code 0, a/31, b/31 and the held code. u stays 0 while the logic runs.
-vramp vcm vref_pin pwl(0 0 0.3u 0 0.301u {-0.1*(1-from_logic)} 1u {-0.1*(1-from_logic)} 1.001u {-15m*(1-from_logic)}
-+ 11u {15m*(1-from_logic)} 11.5u {-0.1*(1-from_logic)} 12u {-0.1*(1-from_logic)} 12.001u {-70m*(1-from_logic)} 18.5u {-5m*(1-from_logic)}
-+ 19u {-0.1*(1-from_logic)} 19.5u {-0.1*(1-from_logic)} 19.501u {5m*(1-from_logic)} 26u {70m*(1-from_logic)}
-+ 26.5u {-0.1*(1-from_logic)} 27u {-0.1*(1-from_logic)} 27.001u {-8m*(1-from_logic)} 32.333u {8m*(1-from_logic)})
+* code 0 and the held code ramp at 3 uv/ns, the range ends at 10 uv/ns
+vramp vcm vref_pin pwl(0 0 0.3u 0 0.301u {-0.1*(1-from_logic)} 1u {-0.1*(1-from_logic)} 1.001u {-12m*(1-from_logic)}
++ 9u {12m*(1-from_logic)} 9.001u {-0.1*(1-from_logic)} 9.5u {-0.1*(1-from_logic)} 9.501u {-70m*(1-from_logic)} 16u {-5m*(1-from_logic)}
++ 16.001u {-0.1*(1-from_logic)} 16.5u {-0.1*(1-from_logic)} 16.501u {5m*(1-from_logic)} 23u {70m*(1-from_logic)}
++ 23.001u {-0.1*(1-from_logic)} 23.5u {-0.1*(1-from_logic)} 23.501u {-8m*(1-from_logic)} 28.833u {8m*(1-from_logic)})
 rvref vref_pin vref 100
 
 * code pins
@@ -26,23 +27,18 @@ rvref vref_pin vref 100
 .param fuse_drive={from_logic > 0.5 ? 1e9 : 1}
 vfuse_trim fuse_trim 0 0
 rfuse_trim fuse_trim trim {fuse_drive}
-vfuse_sel fuse_sel 0 pwl(0 0 18.5u 0 18.501u {vdd} 26u {vdd} 26.001u {held_sel*vdd})
+vfuse_sel fuse_sel 0 pwl(0 0 16u 0 16.001u {vdd} 23u {vdd} 23.001u {held_sel*vdd})
 rfuse_sel fuse_sel sel {fuse_drive}
-vfuse_b4 fuse_b4 0 pwl(0 0 11.5u 0 11.501u {vdd} 26u {vdd} 26.001u {(floor(held_code/16)%2)*vdd})
+vfuse_b4 fuse_b4 0 pwl(0 0 9u 0 9.001u {vdd} 23u {vdd} 23.001u {(floor(held_code/16)%2)*vdd})
 rfuse_b4 fuse_b4 b4 {fuse_drive}
-vfuse_b3 fuse_b3 0 pwl(0 0 11.5u 0 11.501u {vdd} 26u {vdd} 26.001u {(floor(held_code/8)%2)*vdd})
+vfuse_b3 fuse_b3 0 pwl(0 0 9u 0 9.001u {vdd} 23u {vdd} 23.001u {(floor(held_code/8)%2)*vdd})
 rfuse_b3 fuse_b3 b3 {fuse_drive}
-vfuse_b2 fuse_b2 0 pwl(0 0 11.5u 0 11.501u {vdd} 26u {vdd} 26.001u {(floor(held_code/4)%2)*vdd})
+vfuse_b2 fuse_b2 0 pwl(0 0 9u 0 9.001u {vdd} 23u {vdd} 23.001u {(floor(held_code/4)%2)*vdd})
 rfuse_b2 fuse_b2 b2 {fuse_drive}
-vfuse_b1 fuse_b1 0 pwl(0 0 11.5u 0 11.501u {vdd} 26u {vdd} 26.001u {(floor(held_code/2)%2)*vdd})
+vfuse_b1 fuse_b1 0 pwl(0 0 9u 0 9.001u {vdd} 23u {vdd} 23.001u {(floor(held_code/2)%2)*vdd})
 rfuse_b1 fuse_b1 b1 {fuse_drive}
-vfuse_b0 fuse_b0 0 pwl(0 0 11.5u 0 11.501u {vdd} 26u {vdd} 26.001u {(held_code%2)*vdd})
+vfuse_b0 fuse_b0 0 pwl(0 0 9u 0 9.001u {vdd} 23u {vdd} 23.001u {(held_code%2)*vdd})
 rfuse_b0 fuse_b0 b0 {fuse_drive}
-
-* clock, reset and start
-vclock clock 0 pulse(0 {conditions > 0.5 ? vdd : 1.8} 50n 1n 1n 49n 100n)
-vreset reset 0 pwl(0 0 0.2u 0 0.201u {conditions > 0.5 ? vdd : 1.8})
-vstart start 0 pwl(0 0 1u 0 1.001u {conditions > 0.5 ? vdd : 1.8} 1.5u {conditions > 0.5 ? vdd : 1.8} 1.501u 0)
 
 * quiet sensor
 vgenerator generator 0 0 ac 1

@@ -1,17 +1,17 @@
 *ng_script
 * trips of the four slots: code 0, a/31, b/31 and the held code, named by the variable place
 save v(vcm) v(vref) v(out)
-tran 10n 32.4u
-meas tran rise_zero when v(out)=0.9 rise=1 from=1u to=11u
+tran 10n 28.9u
+meas tran rise_zero when v(out)=0.9 rise=1 from=1u to=9u
 meas tran vcm_zero find v(vcm) at=rise_zero
 meas tran vref_zero find v(vref) at=rise_zero
-meas tran rise_a when v(out)=0.9 rise=1 from=12u to=18.5u
+meas tran rise_a when v(out)=0.9 rise=1 from=9.5u to=16u
 meas tran vcm_a find v(vcm) at=rise_a
 meas tran vref_a find v(vref) at=rise_a
-meas tran rise_b when v(out)=0.9 rise=1 from=19.5u to=26u
+meas tran rise_b when v(out)=0.9 rise=1 from=16.5u to=23u
 meas tran vcm_b find v(vcm) at=rise_b
 meas tran vref_b find v(vref) at=rise_b
-meas tran rise_held when v(out)=0.9 rise=1 from=27u to=32.333u
+meas tran rise_held when v(out)=0.9 rise=1 from=23.5u to=28.833u
 meas tran vcm_held find v(vcm) at=rise_held
 meas tran vref_held find v(vref) at=rise_held
 let trip = 1e3*(vcm_zero - vref_zero)

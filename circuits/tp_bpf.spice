@@ -1,5 +1,5 @@
 * the stability bench breaks the loop between the op-amp and this network
-.subckt tp_bpf_network vss in out inn
+.subckt tp_bpf_network vss in out inn normal
 
 * r1, 10.4 kohm as two strings of two
 xr1a in r1_mid_a vss sky130_fd_pr__res_high_po w=5.73 l=181.48 $ r1 segment, 1040 um2 each
@@ -8,8 +8,13 @@ xr1c in r1_mid_b vss sky130_fd_pr__res_high_po w=5.73 l=181.48 $ r1 segment
 xr1d r1_mid_b a vss sky130_fd_pr__res_high_po w=5.73 l=181.48 $ r1 segment
 
 * r2 to vss, 6.22 kohm as two in parallel
-xr2a a vss vss sky130_fd_pr__res_high_po w=5.73 l=218.02 $ r2 half, 1250 um2
-xr2b a vss vss sky130_fd_pr__res_high_po w=5.73 l=218.02 $ r2 half, 1250 um2
+xr2a a r2_return vss sky130_fd_pr__res_high_po w=5.73 l=218.02 $ r2 half, 1250 um2
+xr2b a r2_return vss sky130_fd_pr__res_high_po w=5.73 l=218.02 $ r2 half, 1250 um2
+
+* r2 return
+* opened in trim mode, so that once a has charged to vcm the shorted input draws no current from the
+* shared mid-rail; the filter's output level does not depend on a
+xr2_switch r2_return normal vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.74 $ about 25 ohm in series with r2, 0.4 % of it
 
 * r3, 62.2 kohm in four segments
 xr3a out r3_1 vss sky130_fd_pr__res_high_po w=2.85 l=135.1 $ r3 segment, 1540 um2 in all
@@ -27,7 +32,11 @@ cwire_inn inn vss 10f
 
 .ends tp_bpf_network
 
-.subckt tp_bpf vdd vss vcm in out vbn vbp
-xnetwork vss in out inn tp_bpf_network
+.subckt tp_bpf vdd vss vcm in out vbn vbp trim
+xnetwork vss in out inn normal tp_bpf_network
 xamp vdd vss vcm inn out vbn vbp tp_opamp
+
+* r2 return switch drive
+xnormalp normal trim vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small logic inverter
+xnormaln normal trim vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ small logic inverter
 .ends tp_bpf

@@ -2,7 +2,7 @@
 
 * signal path
 xswitch vdd vss in vcm trim x tp_inputsw
-xfilter vdd vss vcm x f vbn vbp tp_bpf
+xfilter vdd vss vcm x f vbn vbp trim tp_bpf
 xcomparator vdd vss f vref wella wellb vbn out tp_comparator
 xbias vdd vss vbn vbp bias_ok tp_bias
 

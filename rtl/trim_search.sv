@@ -1,10 +1,10 @@
 module trim_search #(
     parameter int ENTRY_WAIT = 64,
-    parameter int ZERO_WAIT = 16,
+    parameter int ZERO_WAIT = 12,
     parameter int STEP_WAIT = 4,
-    parameter int FINE_WAIT = 8,
-    parameter int FINE_TOP = 12,
-    parameter int CONFIRM_WAIT = 8
+    parameter int FINE_WAIT = 5,
+    parameter int FINE_TOP = 22,
+    parameter int CONFIRM_WAIT = 6
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -24,11 +24,12 @@ module trim_search #(
     localparam int COUNT_BITS = $clog2(LONGEST + 1);
     localparam int FRAME_BITS = 7;
 
-    typedef enum logic [2:0] {
+    typedef enum logic [3:0] {
         IDLE,
         ENTRY,
         ZERO,
         B_TOP,
+        B_JUMP,
         B_DOWN,
         A_UP,
         SHIFT
@@ -43,6 +44,7 @@ module trim_search #(
     logic [4:0] code_target;
     logic bridging;
     logic confirming;
+    logic jumped;
     logic [FRAME_BITS-2:0] frame;
 
     wire cmp_high = cmp_sync[1];
@@ -89,6 +91,7 @@ module trim_search #(
             code_target <= '0;
             bridging <= 1'b0;
             confirming <= 1'b0;
+            jumped <= 1'b0;
             frame <= '0;
         end else begin
             if (!settled) begin
@@ -113,6 +116,7 @@ module trim_search #(
                         busy <= 1'b1;
                         sel_search <= 1'b1;
                         code_search <= 5'd31;
+                        jumped <= 1'b0;
                     end
                 end
                 ENTRY: begin
@@ -147,10 +151,29 @@ module trim_search #(
                     if (settled && !checking) begin
                         if (high) begin
                             finish(1'b1);
-                        end else begin
+                        end else if (jumped) begin
                             state <= B_DOWN;
                             count <= COUNT_BITS'(STEP_WAIT - 1);
                             code_search <= 5'd30;
+                        end else begin
+                            state <= B_JUMP;
+                            count <= COUNT_BITS'(FINE_WAIT - 1);
+                            code_search <= 5'(FINE_TOP);
+                            jumped <= 1'b1;
+                        end
+                    end
+                end
+                // B/31 down to the top fine code only clears bits; a high there puts the offset among the
+                // coarse codes, which are then stepped down from B/31
+                B_JUMP: begin
+                    if (settled && !checking) begin
+                        if (high) begin
+                            state <= B_TOP;
+                            count <= COUNT_BITS'(STEP_WAIT - 1);
+                            code_search <= 5'd31;
+                        end else begin
+                            state <= B_DOWN;
+                            step_to(code_search - 1'b1, code_search | (code_search - 1'b1));
                         end
                     end
                 end

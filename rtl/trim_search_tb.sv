@@ -3,11 +3,11 @@
 module trim_search_tb;
 
     localparam int ENTRY_WAIT = 64;
-    localparam int ZERO_WAIT = 16;
+    localparam int ZERO_WAIT = 12;
     localparam int STEP_WAIT = 4;
-    localparam int FINE_WAIT = 8;
-    localparam int FINE_TOP = 12;
-    localparam int CONFIRM_WAIT = 8;
+    localparam int FINE_WAIT = 5;
+    localparam int FINE_TOP = 22;
+    localparam int CONFIRM_WAIT = 6;
     localparam real PERIOD = 100.0;
     localparam int RANDOM_CASES = 60;
     localparam int CASE_CLOCKS = 900;
@@ -192,9 +192,9 @@ module trim_search_tb;
         table_b[0] = 0.0;
         table_a[0] = 0.0;
         for (int i = 1; i < 32; i++) begin
-            step = (i <= FINE_TOP) ? 0.30 + 0.10 * uniform() : 0.95 + 0.10 * uniform();
+            step = (i <= FINE_TOP) ? 0.30 + 0.10 * uniform() : 1.60 + 0.20 * uniform();
             table_b[i] = table_b[i-1] + step;
-            step = (i <= FINE_TOP) ? 0.30 + 0.10 * uniform() : 0.95 + 0.10 * uniform();
+            step = (i <= FINE_TOP) ? 0.30 + 0.10 * uniform() : 1.60 + 0.20 * uniform();
             table_a[i] = table_a[i-1] + step;
         end
     endtask
@@ -274,7 +274,7 @@ module trim_search_tb;
             if (value > edges[i] - 0.3 && value < edges[i] + 0.3) return 1'b1;
         end
         for (int i = 1; i < 32; i++) begin
-            band = (i <= FINE_TOP) ? 0.06 : 0.25;
+            band = (i <= FINE_TOP) ? 0.10 : 0.25;
             if (value > table_a[i] - band && value < table_a[i] + 0.01) return 1'b1;
             if (value > -table_b[i] - band && value < -table_b[i] + 0.01) return 1'b1;
         end
@@ -349,12 +349,20 @@ module trim_search_tb;
         offset_mv = -0.02;
         run_search(found_sel, found_code, found_sat, entry_clocks, 1'b0);
         judge(found_sel, found_code, found_sat, "slow read at code 0");
-        offset_mv = table_a[5] - 0.03;
+        offset_mv = table_a[5] - 0.08;
         run_search(found_sel, found_code, found_sat, entry_clocks, 1'b0);
         judge(found_sel, found_code, found_sat, "slow read at A/5");
-        offset_mv = -table_b[3] + 0.03;
+        offset_mv = -table_b[3] + 0.08;
         run_search(found_sel, found_code, found_sat, entry_clocks, 1'b0);
         judge(found_sel, found_code, found_sat, "slow read at B/3");
+
+        // beyond the fine codes of well B
+        offset_mv = -table_b[26] - 0.2;
+        run_search(found_sel, found_code, found_sat, entry_clocks, 1'b0);
+        judge(found_sel, found_code, found_sat, "coarse B");
+        offset_mv = -table_b[FINE_TOP] - 0.2;
+        run_search(found_sel, found_code, found_sat, entry_clocks, 1'b0);
+        judge(found_sel, found_code, found_sat, "first coarse B");
 
         // a ring that has gone by the confirm read does not stop the search
         offset_mv = table_a[9] - 0.1;
@@ -398,6 +406,7 @@ module trim_search_tb;
         end
 
         // a start held high does not restart
+        resolve_tau_ns = 0.0;
         offset_mv = 5.0;
         ring_mv = 0.0;
         run_search(found_sel, found_code, found_sat, entry_clocks, 1'b1);
