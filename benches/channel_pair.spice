@@ -18,6 +18,12 @@ rmid mid vcm {mid_ohm}
 vshift_sensing vref_sensing vcm {vref_shift}
 vshift_reference vref_reference vcm {-vref_shift}
 
+* clock, reset and start
+* without the logic the clock stops after its first edge, since its edges only cost time steps
+vclock clock 0 pulse(0 {conditions > 0.5 ? vdd : 1.8} 50n 1n 1n 49n {from_logic > 0.5 ? 100n : 1})
+vreset reset 0 pwl(0 0 0.2u 0 0.201u {conditions > 0.5 ? vdd : 1.8})
+vstart start 0 pwl(0 0 {start_at} 0 {start_at+1n} {conditions > 0.5 ? vdd : 1.8} {start_at+0.5u} {conditions > 0.5 ? vdd : 1.8} {start_at+0.501u} 0)
+
 * code pins
 * the fuse sources hold the pins at a given code, and give way to the logic where a deck includes it
 .param fuse_drive={from_logic > 0.5 ? 1e9 : 1}

@@ -1,11 +1,5 @@
 * trim searches of both channels, for a deck that runs one transient
 .param from_logic=1
-
-* clock, reset and start
-vclock clock 0 pulse(0 {conditions > 0.5 ? vdd : 1.8} 50n 1n 1n 49n 100n)
-vreset reset 0 pwl(0 0 0.2u 0 0.201u {conditions > 0.5 ? vdd : 1.8})
-vstart start 0 pwl(0 0 {start_at} 0 {start_at+1n} {conditions > 0.5 ? vdd : 1.8} {start_at+0.5u} {conditions > 0.5 ? vdd : 1.8} {start_at+0.501u} 0)
-
 xlogic vdd clock reset start out_sensing out_reference
 + logic_trim_sensing logic_sel_sensing logic_b4_sensing logic_b3_sensing logic_b2_sensing logic_b1_sensing logic_b0_sensing sat_sensing
 + logic_trim_reference logic_sel_reference logic_b4_reference logic_b3_reference logic_b2_reference logic_b1_reference logic_b0_reference sat_reference

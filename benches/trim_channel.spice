@@ -40,6 +40,12 @@ rfuse_b1 fuse_b1 b1 {fuse_drive}
 vfuse_b0 fuse_b0 0 pwl(0 0 9u 0 9.001u {vdd} 23u {vdd} 23.001u {(held_code%2)*vdd})
 rfuse_b0 fuse_b0 b0 {fuse_drive}
 
+* clock, reset and start
+* without the logic the clock stops after its first edge, since its edges only cost time steps
+vclock clock 0 pulse(0 {conditions > 0.5 ? vdd : 1.8} 50n 1n 1n 49n {from_logic > 0.5 ? 100n : 1})
+vreset reset 0 pwl(0 0 0.2u 0 0.201u {conditions > 0.5 ? vdd : 1.8})
+vstart start 0 pwl(0 0 1u 0 1.001u {conditions > 0.5 ? vdd : 1.8} 1.5u {conditions > 0.5 ? vdd : 1.8} 1.501u 0)
+
 * quiet sensor
 vgenerator generator 0 0 ac 1
 rgenerator generator drive 50
