@@ -17,6 +17,12 @@ xshift2 vdd vss vtrim b2 hold q2 qb2 tp_levelshift
 xshift1 vdd vss vtrim b1 hold q1 qb1 tp_levelshift
 xshift0 vdd vss vtrim b0 hold q0 qb0 tp_levelshift
 
+* well capacitors
+* each code step kicks the selected well towards vdd through the tree's gate capacitance, and on well b
+* that lowers the trip. with the tree's own 1 pf the kick was worth about four fine steps.
+xwellcap_a wella vdd sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 2.9 pf, about 4 pf on the well in all
+xwellcap_b wellb vdd sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ as well a
+
 * hold until the bias runs
 * a ratioed stage on the trim rail, so that hold is high whenever vdd or the bias is down, vtrim alone
 * being enough to clamp the shifters. it draws about 1 uA from vtrim while the bias runs.

@@ -1,9 +1,9 @@
 module trim_search #(
-    parameter int ENTRY_WAIT = 64,
+    parameter int ENTRY_WAIT = 84,
     parameter int ZERO_WAIT = 12,
     parameter int STEP_WAIT = 4,
     parameter int FINE_WAIT = 5,
-    parameter int FINE_TOP = 22,
+    parameter int FINE_TOP = 26,
     parameter int CONFIRM_WAIT = 6
 ) (
     input  logic       clk,

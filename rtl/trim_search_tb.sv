@@ -2,11 +2,11 @@
 
 module trim_search_tb;
 
-    localparam int ENTRY_WAIT = 64;
+    localparam int ENTRY_WAIT = 84;
     localparam int ZERO_WAIT = 12;
     localparam int STEP_WAIT = 4;
     localparam int FINE_WAIT = 5;
-    localparam int FINE_TOP = 22;
+    localparam int FINE_TOP = 26;
     localparam int CONFIRM_WAIT = 6;
     localparam real PERIOD = 100.0;
     localparam int RANDOM_CASES = 60;
@@ -192,9 +192,9 @@ module trim_search_tb;
         table_b[0] = 0.0;
         table_a[0] = 0.0;
         for (int i = 1; i < 32; i++) begin
-            step = (i <= FINE_TOP) ? 0.30 + 0.10 * uniform() : 1.60 + 0.20 * uniform();
+            step = (i <= FINE_TOP) ? 0.30 + 0.10 * uniform() : 2.40 + 0.40 * uniform();
             table_b[i] = table_b[i-1] + step;
-            step = (i <= FINE_TOP) ? 0.30 + 0.10 * uniform() : 1.60 + 0.20 * uniform();
+            step = (i <= FINE_TOP) ? 0.30 + 0.10 * uniform() : 2.40 + 0.40 * uniform();
             table_a[i] = table_a[i-1] + step;
         end
     endtask
@@ -357,7 +357,7 @@ module trim_search_tb;
         judge(found_sel, found_code, found_sat, "slow read at B/3");
 
         // beyond the fine codes of well B
-        offset_mv = -table_b[26] - 0.2;
+        offset_mv = -table_b[29] - 0.2;
         run_search(found_sel, found_code, found_sat, entry_clocks, 1'b0);
         judge(found_sel, found_code, found_sat, "coarse B");
         offset_mv = -table_b[FINE_TOP] - 0.2;
@@ -385,7 +385,7 @@ module trim_search_tb;
         ring_sel = 1'b1;
         ring_code = 5'd31;
         glitch_high_mv = 30.0;
-        glitch_high_ns = 6300.0;
+        glitch_high_ns = (ENTRY_WAIT - 1) * PERIOD;
         ring_armed = 1'b1;
         run_search(found_sel, found_code, found_sat, entry_clocks, 1'b0);
         check(!ring_armed, "ring at entry fired");
