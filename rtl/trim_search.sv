@@ -130,7 +130,8 @@ module trim_search #(
                         end
                     end
                 end
-                // the trip at code 0 can sit a fraction of a step from zero, so this read waits longest
+                // code 0 follows the largest well step and its trip can sit within a step of zero, so this
+                // read waits longest
                 ZERO: begin
                     if (settled && !checking) begin
                         count <= COUNT_BITS'(STEP_WAIT - 1);
