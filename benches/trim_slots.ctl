@@ -1,7 +1,7 @@
 *ng_script
 * trips of the four slots: code 0, a/31, b/31 and the held code, named by the variable place
 save v(vcm) v(vref) v(out)
-tran 10n 28.9u
+tran 40n 28.9u
 meas tran rise_zero when v(out)=0.9 rise=1 from=1u to=9u
 meas tran vcm_zero find v(vcm) at=rise_zero
 meas tran vref_zero find v(vref) at=rise_zero

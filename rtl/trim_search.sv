@@ -23,6 +23,7 @@ module trim_search #(
     localparam int LONGEST = (ENTRY_WAIT > ZERO_WAIT) ? ENTRY_WAIT : ZERO_WAIT;
     localparam int COUNT_BITS = $clog2(LONGEST + 1);
     localparam int FRAME_BITS = 7;
+    localparam int MIDDLE = FINE_TOP / 2;
 
     typedef enum logic [3:0] {
         IDLE,
@@ -30,6 +31,8 @@ module trim_search #(
         ZERO,
         B_TOP,
         B_JUMP,
+        B_MIDDLE,
+        B_REARM,
         B_DOWN,
         A_UP,
         SHIFT
@@ -164,8 +167,10 @@ module trim_search #(
                         end
                     end
                 end
-                // B/31 down to the top fine code only clears bits; a high there puts the offset among the
-                // coarse codes, which are then stepped down from B/31
+                // Well B is searched from the top fine code, then from the middle one, and stepped down from
+                // wherever the output stayed low. A high at the top fine code puts the offset among the
+                // coarse codes, stepped down from B/31. A high at the middle code is cleared at B/31, which
+                // lifts the trip clear of the hysteresis, and the codes above the middle are stepped down.
                 B_JUMP: begin
                     if (settled && !checking) begin
                         if (high) begin
@@ -173,8 +178,31 @@ module trim_search #(
                             count <= COUNT_BITS'(STEP_WAIT - 1);
                             code_search <= 5'd31;
                         end else begin
+                            state <= B_MIDDLE;
+                            step_to(5'(MIDDLE), code_search | 5'(MIDDLE));
+                        end
+                    end
+                end
+                B_MIDDLE: begin
+                    if (settled && !checking) begin
+                        if (high) begin
+                            state <= B_REARM;
+                            count <= COUNT_BITS'(STEP_WAIT - 1);
+                            code_search <= 5'd31;
+                        end else begin
                             state <= B_DOWN;
                             step_to(code_search - 1'b1, code_search | (code_search - 1'b1));
+                        end
+                    end
+                end
+                B_REARM: begin
+                    if (settled && !checking) begin
+                        if (high) begin
+                            finish(1'b1);
+                        end else begin
+                            state <= B_DOWN;
+                            count <= COUNT_BITS'(FINE_WAIT - 1);
+                            code_search <= 5'(FINE_TOP - 1);
                         end
                     end
                 end

@@ -364,6 +364,20 @@ module trim_search_tb;
         run_search(found_sel, found_code, found_sat, entry_clocks, 1'b0);
         judge(found_sel, found_code, found_sat, "first coarse B");
 
+        // either side of the middle fine code of well B
+        offset_mv = -table_b[FINE_TOP - 2] - 0.2;
+        run_search(found_sel, found_code, found_sat, entry_clocks, 1'b0);
+        judge(found_sel, found_code, found_sat, "B above the middle");
+        offset_mv = -table_b[FINE_TOP / 2] - 0.2;
+        run_search(found_sel, found_code, found_sat, entry_clocks, 1'b0);
+        judge(found_sel, found_code, found_sat, "B next above the middle");
+        offset_mv = -table_b[FINE_TOP / 2] + 0.2;
+        run_search(found_sel, found_code, found_sat, entry_clocks, 1'b0);
+        judge(found_sel, found_code, found_sat, "B at the middle");
+        offset_mv = -table_b[2] - 0.2;
+        run_search(found_sel, found_code, found_sat, entry_clocks, 1'b0);
+        judge(found_sel, found_code, found_sat, "B below the middle");
+
         // a ring that has gone by the confirm read does not stop the search
         offset_mv = table_a[9] - 0.1;
         ring_sel = 1'b0;
