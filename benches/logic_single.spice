@@ -10,3 +10,7 @@ rlogic_b3 logic_b3 b3 1
 rlogic_b2 logic_b2 b2 1
 rlogic_b1 logic_b1 b1 1
 rlogic_b0 logic_b0 b0 1
+
+* busy delayed by 100 ns, for a transient that stops once the search has ended
+rbusy_delay busy busy_late 100k
+cbusy_delay busy_late 0 1p

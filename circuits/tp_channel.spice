@@ -2,7 +2,7 @@
 
 * signal path
 xswitch vdd vss in vcm trim x tp_inputsw
-xfilter vdd vss vcm x f vbn vbp tp_bpf
+xfilter vdd vss vcm x f vbn vbp trim tp_bpf
 xcomparator vdd vss f vref wella wellb vbn out tp_comparator
 xbias vdd vss vbn vbp bias_ok tp_bias
 
@@ -16,6 +16,12 @@ xshift3 vdd vss vtrim b3 hold q3 qb3 tp_levelshift
 xshift2 vdd vss vtrim b2 hold q2 qb2 tp_levelshift
 xshift1 vdd vss vtrim b1 hold q1 qb1 tp_levelshift
 xshift0 vdd vss vtrim b0 hold q0 qb0 tp_levelshift
+
+* well capacitors
+* each code step kicks the selected well towards vdd through the tree's gate capacitance, and on well b
+* that lowers the trip. with the tree's own 1 pf the kick was worth about four fine steps.
+xwellcap_a wella vdd sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 2.9 pf, about 4 pf on the well in all
+xwellcap_b wellb vdd sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ as well a
 
 * hold until the bias runs
 * a ratioed stage on the trim rail, so that hold is high whenever vdd or the bias is down, vtrim alone

@@ -1,6 +1,10 @@
 module trim_search #(
-    parameter int ENTRY_WAIT = 64,
-    parameter int STEP_WAIT = 4
+    parameter int ENTRY_WAIT = 84,
+    parameter int ZERO_WAIT = 12,
+    parameter int STEP_WAIT = 4,
+    parameter int FINE_WAIT = 5,
+    parameter int FINE_TOP = 26,
+    parameter int CONFIRM_WAIT = 6
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -16,15 +20,19 @@ module trim_search #(
     output logic       sdo
 );
 
-    localparam int LONGEST = (ENTRY_WAIT > STEP_WAIT) ? ENTRY_WAIT : STEP_WAIT;
+    localparam int LONGEST = (ENTRY_WAIT > ZERO_WAIT) ? ENTRY_WAIT : ZERO_WAIT;
     localparam int COUNT_BITS = $clog2(LONGEST + 1);
     localparam int FRAME_BITS = 7;
+    localparam int MIDDLE = FINE_TOP / 2;
 
-    typedef enum logic [2:0] {
+    typedef enum logic [3:0] {
         IDLE,
         ENTRY,
         ZERO,
         B_TOP,
+        B_JUMP,
+        B_MIDDLE,
+        B_REARM,
         B_DOWN,
         A_UP,
         SHIFT
@@ -38,11 +46,19 @@ module trim_search #(
     logic [4:0] code_search;
     logic [4:0] code_target;
     logic bridging;
+    logic confirming;
+    logic jumped;
     logic [FRAME_BITS-2:0] frame;
 
     wire cmp_high = cmp_sync[1];
     wire start_edge = start_sync[1] & ~start_sync[2];
     wire settled = (count == '0);
+
+    // a high read counts once a second read after the confirm wait agrees, so that a ring which has
+    // gone again does not stop the search
+    wire reading = (state != IDLE) && (state != SHIFT);
+    wire checking = reading && settled && cmp_high && !confirming;
+    wire high = cmp_high && confirming;
 
     // fuse pins pass through while idle
     assign sel = trim ? sel_search : (fuse_sel & rst_n);
@@ -77,6 +93,8 @@ module trim_search #(
             code_search <= '0;
             code_target <= '0;
             bridging <= 1'b0;
+            confirming <= 1'b0;
+            jumped <= 1'b0;
             frame <= '0;
         end else begin
             if (!settled) begin
@@ -85,6 +103,12 @@ module trim_search #(
             if (bridging) begin
                 code_search <= code_target;
                 bridging <= 1'b0;
+            end
+            if (checking) begin
+                confirming <= 1'b1;
+                count <= COUNT_BITS'(CONFIRM_WAIT - 1);
+            end else if (settled) begin
+                confirming <= 1'b0;
             end
             case (state)
                 IDLE: begin
@@ -95,23 +119,26 @@ module trim_search #(
                         busy <= 1'b1;
                         sel_search <= 1'b1;
                         code_search <= 5'd31;
+                        jumped <= 1'b0;
                     end
                 end
                 ENTRY: begin
-                    if (settled) begin
-                        if (cmp_high) begin
+                    if (settled && !checking) begin
+                        if (high) begin
                             finish(1'b1);
                         end else begin
                             state <= ZERO;
-                            count <= COUNT_BITS'(STEP_WAIT - 1);
+                            count <= COUNT_BITS'(ZERO_WAIT - 1);
                             code_search <= 5'd0;
                         end
                     end
                 end
+                // code 0 follows the largest well step and its trip can sit within a step of zero, so this
+                // read waits longest
                 ZERO: begin
-                    if (settled) begin
+                    if (settled && !checking) begin
                         count <= COUNT_BITS'(STEP_WAIT - 1);
-                        if (cmp_high) begin
+                        if (high) begin
                             state <= B_TOP;
                             sel_search <= 1'b1;
                             code_search <= 5'd31;
@@ -125,19 +152,63 @@ module trim_search #(
                 // stop with sat if the output stays high at B/31: the offset is then
         // within the hysteresis of the range end and B/30 would leave it positive
                 B_TOP: begin
-                    if (settled) begin
-                        if (cmp_high) begin
+                    if (settled && !checking) begin
+                        if (high) begin
                             finish(1'b1);
-                        end else begin
+                        end else if (jumped) begin
                             state <= B_DOWN;
                             count <= COUNT_BITS'(STEP_WAIT - 1);
                             code_search <= 5'd30;
+                        end else begin
+                            state <= B_JUMP;
+                            count <= COUNT_BITS'(FINE_WAIT - 1);
+                            code_search <= 5'(FINE_TOP);
+                            jumped <= 1'b1;
+                        end
+                    end
+                end
+                // Well B is searched from the top fine code, then from the middle one, and stepped down from
+                // wherever the output stayed low. A high at the top fine code puts the offset among the
+                // coarse codes, stepped down from B/31. A high at the middle code is cleared at B/31, which
+                // lifts the trip clear of the hysteresis, and the codes above the middle are stepped down.
+                B_JUMP: begin
+                    if (settled && !checking) begin
+                        if (high) begin
+                            state <= B_TOP;
+                            count <= COUNT_BITS'(STEP_WAIT - 1);
+                            code_search <= 5'd31;
+                        end else begin
+                            state <= B_MIDDLE;
+                            step_to(5'(MIDDLE), code_search | 5'(MIDDLE));
+                        end
+                    end
+                end
+                B_MIDDLE: begin
+                    if (settled && !checking) begin
+                        if (high) begin
+                            state <= B_REARM;
+                            count <= COUNT_BITS'(STEP_WAIT - 1);
+                            code_search <= 5'd31;
+                        end else begin
+                            state <= B_DOWN;
+                            step_to(code_search - 1'b1, code_search | (code_search - 1'b1));
+                        end
+                    end
+                end
+                B_REARM: begin
+                    if (settled && !checking) begin
+                        if (high) begin
+                            finish(1'b1);
+                        end else begin
+                            state <= B_DOWN;
+                            count <= COUNT_BITS'(FINE_WAIT - 1);
+                            code_search <= 5'(FINE_TOP - 1);
                         end
                     end
                 end
                 B_DOWN: begin
-                    if (settled) begin
-                        if (cmp_high || code_search == 5'd0) begin
+                    if (settled && !checking) begin
+                        if (high || code_search == 5'd0) begin
                             finish(1'b0);
                         end else begin
                             step_to(code_search - 1'b1, code_search | (code_search - 1'b1));
@@ -145,8 +216,8 @@ module trim_search #(
                     end
                 end
                 A_UP: begin
-                    if (settled) begin
-                        if (cmp_high) begin
+                    if (settled && !checking) begin
+                        if (high) begin
                             finish(1'b0);
                         end else if (code_search == 5'd31) begin
                             finish(1'b1);
@@ -182,8 +253,10 @@ module trim_search #(
     // clears bits on the way up well A, then only clears or only adds. The level shifters switch one way
     // faster than the other, so a direct step passes through codes on either side, and one that lowers
     // the trip for a few tens of ns latches the comparator high.
+    // Codes up to FINE_TOP move the trip least, so a read there waits FINE_WAIT to resolve a small
+    // overdrive.
     task automatic step_to(input logic [4:0] target, input logic [4:0] bridge);
-        count <= COUNT_BITS'(STEP_WAIT);
+        count <= COUNT_BITS'((target <= 5'(FINE_TOP)) ? FINE_WAIT : STEP_WAIT);
         code_search <= bridge;
         code_target <= target;
         bridging <= 1'b1;
