@@ -19,7 +19,7 @@ vtone tone 0 dc 0 ac 1
 rgenerator tone in 50
 vnormal normal 0 0
 xswitch vdd 0 in vcm normal x tp_inputsw
-xfilter vdd 0 vcm x out vbn vbp tp_bpf
+xfilter vdd 0 vcm x out vbn vbp normal tp_bpf
 cload out 0 30f $ comparator input and wire
 
 * switch on-resistance, 1 mv across it
@@ -44,7 +44,7 @@ xopen vdd_test 0 open_inp open_inn open_out vbn vbp tp_opamp
 vopen_inp open_inp vcm dc 0 ac 1
 rfeedback open_out open_inn 1g
 cfeedback open_inn 0 1
-xopen_network 0 open_load_in open_out open_network_inn tp_bpf_network
+xopen_network 0 open_load_in open_out open_network_inn vdd_test tp_bpf_network
 ropen_load_in open_load_in 0 50
 copen_load open_out 0 30f
 
@@ -52,7 +52,7 @@ copen_load open_out 0 30f
 xslew vdd_test 0 step slew_out slew_out vbn vbp tp_opamp
 vstep step_source 0 pulse(0.7 1.1 100n 1n 1n 400n 1u)
 rstep step_source step 50
-xslew_network 0 slew_load_in slew_out slew_out tp_bpf_network
+xslew_network 0 slew_load_in slew_out slew_out vdd_test tp_bpf_network
 rslew_load_in slew_load_in 0 50
 cslew_load slew_out 0 30f
 

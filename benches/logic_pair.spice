@@ -18,3 +18,9 @@ rlogic_b3_reference logic_b3_reference b3_reference 1
 rlogic_b2_reference logic_b2_reference b2_reference 1
 rlogic_b1_reference logic_b1_reference b1_reference 1
 rlogic_b0_reference logic_b0_reference b0_reference 1
+
+* trim delayed by 100 ns, for a transient that stops once both searches have ended
+rtrim_delay_sensing trim_sensing trim_late_sensing 100k
+ctrim_delay_sensing trim_late_sensing 0 1p
+rtrim_delay_reference trim_reference trim_late_reference 100k
+ctrim_delay_reference trim_late_reference 0 1p

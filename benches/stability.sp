@@ -19,7 +19,7 @@ vtrim trim 0 0
 xswitch vdd 0 in vcm trim x tp_inputsw
 
 * filter with the loop broken at the op-amp output
-xnetwork 0 x out inn tp_bpf_network
+xnetwork 0 x out inn vdd tp_bpf_network
 xamp vdd 0 vcm inn amp_out vbn vbp tp_opamp
 vprobe amp_out out dc 0 ac 1
 iprobe 0 amp_out dc 0 ac 0

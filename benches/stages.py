@@ -67,6 +67,9 @@ def main_bench():
 
 def phase_bench(target_sensing, target_reference):
     found = stage("search", "channel_pair.spice", source("phase_search.ctl"), {"conditions": 0}, logic="trim_pair")
+    if found["search_us"] > 39.9:
+        sys.exit("error: a search had not ended when its transient stopped; see search.log")
+    print(f"search_us = {found['search_us']:.2f}")
     report_codes(found)
     held = {key: int(found[key]) for key in ("sel_sensing", "code_sensing", "sel_reference", "code_reference")}
     stage("steps", "channel_pair.spice", [f"set target_sensing = {target_sensing}", f"set target_reference = {target_reference}",
