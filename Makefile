@@ -2,7 +2,7 @@ BUILD := build
 PYTHON ?= python3
 CONFIG := signoff/turnphase.toml
 
-.PHONY: all setup rtl logic test main signoff circuits crossings
+.PHONY: all setup rtl logic test main signoff circuits crossings breakdown spread
 
 all: rtl circuits
 
@@ -50,3 +50,16 @@ crossings: setup all
 	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner fast_hot --at vdd=1.75 --samples 0 --out build/signoff/crossing_fast_low
 	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner slow_cold --at vdd=1.85 --samples 0 --out build/signoff/crossing_slow_high
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner slow_passive_low,fast_passive_high --samples 0 --out build/signoff/crossing_passives
+
+JOBS ?= 3
+CORNER ?= tt
+SAMPLE ?= 2
+SPREAD_OUT ?= build/signoff/spread
+
+# the breakdown runs samples 1 to SAMPLE, on the seeds of the phase rows' samples
+breakdown: setup all
+	signoff sim benches/spread.toml breakdown --corner $(CORNER) --samples $(SAMPLE) -j $(JOBS) --out build/signoff/breakdown_$(CORNER)
+
+spread: setup all
+	signoff sim $(CONFIG) phase_equal --corner tt,slow_cold --samples 10 -j $(JOBS) --out $(SPREAD_OUT)
+	$(PYTHON) benches/spread.py $(SPREAD_OUT)
