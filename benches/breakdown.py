@@ -83,6 +83,7 @@ def main():
     tail = {side: split[f"tail_{side}_ua"] for side in SIDES}
     print(f"* bias {bias['sensing']:.3f} and {bias['reference']:.3f} uA, tails {tail['sensing']:.2f} and {tail['reference']:.2f} uA")
     print(f"bias_difference_pct = {100 * (bias['sensing'] / bias['reference'] - 1):.3f}")
+    print(f"comparator_bias_difference_pct = {100 * (split['comparator_sensing_ua'] / split['comparator_reference_ua'] - 1):.3f}")
     filter_ac = float(wrap_degrees(split["filter_sensing_deg"] - split["filter_reference_deg"]))
     print(f"filter_ac_deg = {filter_ac:.4f}")
     trip = trips(folder)
@@ -101,13 +102,13 @@ def main():
         opamp = degrees * (split["offset_sensing_mv"] / sensing["amplitude_mv"]
                            - split["offset_reference_mv"] / reference["amplitude_mv"])
         residual = -degrees * (trip["sensing"] / sensing["amplitude_mv"] - trip["reference"] / reference["amplitude_mv"])
-        delay = sensing["delay"] - reference["delay"]
+        delay = float(wrap_degrees(sensing["delay"] - reference["delay"]))
         total = filter_ac + opamp + residual + delay
         print(f"* {level} mVpk: filter outputs {sensing['amplitude_mv']:.1f} and {reference['amplitude_mv']:.1f} mVpk, "
               f"comparator delays {-sensing['delay'] / 0.36:.2f} and {-reference['delay'] / 0.36:.2f} ns")
-        print(f"* {level} mVpk transient shares: filter {sensing['filter'] - reference['filter']:.4f}, "
-              f"offset {sensing['offset'] - reference['offset']:.4f}, trip {sensing['trip'] - reference['trip']:.4f}, "
-              f"delay {delay:.4f} deg")
+        pair = {name: float(wrap_degrees(sensing[name] - reference[name])) for name in ("filter", "offset", "trip")}
+        print(f"* {level} mVpk transient shares: filter {pair['filter']:.4f}, offset {pair['offset']:.4f}, "
+              f"trip {pair['trip']:.4f}, delay {delay:.4f} deg")
         print(f"opamp_{level}_deg = {opamp:.4f}")
         print(f"delay_{level}_deg = {delay:.4f}")
         print(f"residual_{level}_deg = {residual:.4f}")
