@@ -2,7 +2,7 @@
 
 * beta multiplier
 * long core devices with k = 16 put about 0.19 v on the resistor and have the area to match, so that the
-* current follows their mismatch little; vbn comes from a unit diode fed by a pmos unit
+* current follows their mismatch little. vbn comes from a unit diode fed by a pmos unit.
 xm1 core core vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long diode, 64 um2 for matching
 xm2 vbp core source vss sky130_fd_pr__nfet_01v8 w=128 l=8 nf=1 ad=37.12 as=37.12 pd=256.58 ps=256.58 $ sixteen units, k = 16 for the resistor voltage
 xm3 core vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=4 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ pmos unit, l = 4 in strong inversion for matching, wide for headroom at ss
