@@ -1,26 +1,26 @@
 * the stability bench breaks the loop between the op-amp and this network
 .subckt tp_bpf_network vss in out inn normal
 
-* r1, 10.4 kohm as two strings of two
-xr1a in r1_mid_a vss sky130_fd_pr__res_high_po w=5.73 l=181.48 $ r1 segment, 1040 um2 each
-xr1b r1_mid_a a vss sky130_fd_pr__res_high_po w=5.73 l=181.48 $ r1 segment
-xr1c in r1_mid_b vss sky130_fd_pr__res_high_po w=5.73 l=181.48 $ r1 segment
-xr1d r1_mid_b a vss sky130_fd_pr__res_high_po w=5.73 l=181.48 $ r1 segment
+* r1, 10.41 kohm as two strings of two
+xr1a in r1_mid_a vss sky130_fd_pr__res_high_po w=5.73 l=181.74 $ r1 segment, 1040 um2 each
+xr1b r1_mid_a a vss sky130_fd_pr__res_high_po w=5.73 l=181.74 $ r1 segment
+xr1c in r1_mid_b vss sky130_fd_pr__res_high_po w=5.73 l=181.74 $ r1 segment
+xr1d r1_mid_b a vss sky130_fd_pr__res_high_po w=5.73 l=181.74 $ r1 segment
 
-* r2 to vss, 6.22 kohm as two in parallel
-xr2a a r2_return vss sky130_fd_pr__res_high_po w=5.73 l=218.02 $ r2 half, 1250 um2
-xr2b a r2_return vss sky130_fd_pr__res_high_po w=5.73 l=218.02 $ r2 half, 1250 um2
+* r2 to vss, 6.23 kohm with its return switch, as two in parallel
+xr2a a r2_return vss sky130_fd_pr__res_high_po w=5.73 l=217.51 $ r2 half, 1250 um2, 48 ohm short for the switch
+xr2b a r2_return vss sky130_fd_pr__res_high_po w=5.73 l=217.51 $ r2 half, 1250 um2, 48 ohm short for the switch
 
 * r2 return
 * opened in trim mode, so that once a has charged to vcm the shorted input draws no current from the
 * shared mid-rail; the filter's output level does not depend on a
 xr2_switch r2_return normal vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.74 $ about 25 ohm in series with r2, 0.4 % of it
 
-* r3, 62.2 kohm in four segments
-xr3a out r3_1 vss sky130_fd_pr__res_high_po w=2.85 l=135.1 $ r3 segment, 1540 um2 in all
-xr3b r3_1 r3_2 vss sky130_fd_pr__res_high_po w=2.85 l=135.1 $ r3 segment
-xr3c r3_2 r3_3 vss sky130_fd_pr__res_high_po w=2.85 l=135.1 $ r3 segment
-xr3d r3_3 inn vss sky130_fd_pr__res_high_po w=2.85 l=135.1 $ r3 segment
+* r3, 62.25 kohm in four segments
+xr3a out r3_1 vss sky130_fd_pr__res_high_po w=2.85 l=135.30 $ r3 segment, 1540 um2 in all
+xr3b r3_1 r3_2 vss sky130_fd_pr__res_high_po w=2.85 l=135.30 $ r3 segment
+xr3c r3_2 r3_3 vss sky130_fd_pr__res_high_po w=2.85 l=135.30 $ r3 segment
+xr3d r3_3 inn vss sky130_fd_pr__res_high_po w=2.85 l=135.30 $ r3 segment
 
 * capacitors, 10 pf each
 xc1 a out sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56 $ c1, 10 pf keeps the resistor noise low
