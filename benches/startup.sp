@@ -9,7 +9,7 @@ xfast vdd_fast 0 vbn_fast vbp_fast ok_fast tp_bias
 vmeas_fast vdd_fast drain_fast 0
 xmirror_fast drain_fast vbn_fast 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cgates_fast_vbn vbn_fast 0 1p $ estimate of the mirror gates on vbn
-cgates_fast_vbp vbp_fast 0 0.2p
+cgates_fast_vbp vbp_fast 0 2.5p $ the op-amp reference units on vbp
 cload_fast ok_fast 0 5f
 
 * slow ramp
@@ -19,7 +19,7 @@ xslow vdd_slow 0 vbn_slow vbp_slow ok_slow tp_bias
 vmeas_slow vdd_slow drain_slow 0
 xmirror_slow drain_slow vbn_slow 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cgates_slow_vbn vbn_slow 0 1p $ estimate of the mirror gates on vbn
-cgates_slow_vbp vbp_slow 0 0.2p
+cgates_slow_vbp vbp_slow 0 2.5p $ the op-amp reference units on vbp
 cload_slow ok_slow 0 5f
 
 .control
