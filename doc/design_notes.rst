@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first cut of the channel, its cause and the fix that was
-made. Figures are from schematic simulations at the corner named.
+Each entry is a failure met while building the channel, its cause and the fix that was made. Figures are
+from schematic simulations at the corner named, unless an entry says that the comparator was extracted.
 
 Bias and supply sense
 ---------------------
@@ -119,3 +119,91 @@ A second analysis in one ngspice process
 
 Comparisons in .control
    `let x = v(a) > 0.9` is taken as an output redirect. The decks use `gt`.
+
+Phase spread of a pair
+----------------------
+
+A fixed phase difference between the two channels of a pair
+   A pair's error was the same at every step and amplitude, and spread 0.70 deg (one sigma) over ten
+   samples at tt. The breakdown bench put most of it in the filters' phase difference at 1 MHz, which
+   followed a bias-current difference of 11 to 16 % between the channels through the op-amp's GBW. Each
+   channel's beta multiplier dropped only about 90 mV on its resistor. The beta multiplier now has
+   k = 16, long devices and about 0.19 V on its resistor, the op-amp's tail mirrors a local diode fed from
+   vbp through matched units, and the input pair's gm is doubled, so the centre moves less with the GBW.
+   The spread fell to 0.19 deg at tt and 0.26 deg at slow_cold.
+
+Bias current rose with the supply
+   With a 2/8 diode, 16/4 PMOS units and k = 4 the current rose 15 to 33 % from 1.6 to 1.85 V at fast_hot,
+   and start-up took 9.1 us on the 100 us ramp. The diode needed 1.4 V, which pushed its PMOS towards
+   triode and left the k device in triode. An 8/8 diode with k = 16 and 48/4 PMOS units cut the rise to
+   about 2 %.
+
+Wide short PMOS mirror units matched worse
+   64/2 units gave 3.2 % between channels against 1.3 % at 16/4, because at L = 2 um they sat in weak
+   inversion, where the threshold mismatch turns into current through gm/I. The units are L = 4 um in
+   strong inversion.
+
+Phase margin of 46 deg after doubling the input pair's gm
+   The old 0.58 pF Miller capacitor left 46 deg at fast_hot, and a larger nulling resistor made it worse
+   (28 deg) by raising the unity-gain frequency. A 0.8 pF capacitor gives 59 deg.
+
+Start-up slower with the larger PMOS gates
+   The 0.42 um start-up pull needed 1.2 us on the 1 us ramp. At 2 um it takes under 1 us.
+
+Trim steps and the search's reads
+---------------------------------
+
+Wrong well at code 0
+   A die 0.16 mV above zero (slow_cold) took well B and ended at B/0. Entering trim mode steps the
+   filter's input to mid-rail, and the filter rings with its op-amp saturated. After the 64-clock entry
+   wait about 0.45 mV of it was left, and the hysteresis latched the comparator high at code 0. The entry
+   wait is 84 clocks, and the read at code 0 waits 12 clocks.
+
+False highs on well B
+   A die stopped three codes early at B/5 (fast_hot). Every code step kicks the selected well towards VDD
+   through the switch tree's gate capacitance, by about 17 mV with 1 pF, which lowers the trip on well B by
+   several fine steps. Each well now has 2.9 pF more, and a high counts only when a second read 6 clocks
+   later agrees.
+
+Fine steps ran out at 6.6 mV
+   A die 9.1 mV off at the comparator ended at A/26 with 0.79 mV, because the first graded string had its
+   fine steps only up to 6.6 mV. The fine steps, 0.30 to 0.50 mV at the comparator, now reach code 26
+   (10.4 mV), and five coarse codes take the rest.
+
+Channels stepping each other through the shared mid-rail
+   With the input shorted, each channel drew about 52 uA from vcm through R1 and R2, so one channel leaving
+   trim mode stepped vcm and rang the other's filter. With the mid-rail source at 1 kOhm the reference
+   channel stopped at B/20 against about B/6 and the main bench read 1.79 deg at tt. R2 now returns to
+   vss through a switch that opens in trim mode, so no current flows from vcm once node a has charged.
+
+Phase search read before it had ended
+   The longer reads made a search that runs up well A end after the 27 us transient of the phase bench's
+   search stage, which read the codes at its last point. That stage now stops once both channels have left
+   trim mode, and fails if either has not.
+
+Drawn comparator
+----------------
+
+Metal1 spacing at the single-finger 0.15 um devices
+   Source and drain stubs drawn as wires grow by half their width at each end, so the two stubs came
+   0.1 um apart over the gate. They are plain rectangles starting at the strips.
+
+Metal1 area at the unused gate contacts
+   The generator puts a gate contact at both ends of a 0.15 um device, and the unused one is too small on
+   its own. A small metal1 pad enlarges it.
+
+Contact spacing at the tap-ring corners
+   The horizontal and vertical contact runs met at the corners. They stop 0.45 um short of each corner.
+
+Metal3 notches in the buffer's routing channel
+   Two 0.38 um via pads of one net sat on a 0.3 um line. The channel's lines are 0.38 um wide.
+
+Preamp loads split for interdigitation
+   Each load is two series halves, so that the two loads interleave between dummies. Each half adds a
+   contact head of about 221 Ohm, so the halves are 12.14 um long rather than 12.75, which keeps each load
+   at 6.02 kOhm.
+
+Slower comparator when extracted
+   From the filter's crossing to the output edge the extracted comparator takes 13.0 to 13.8 ns against 9.5
+   to 10.1 ns on the schematic, mostly from the wiring on the preamp outputs (47 and 56 fF, and 28 fF
+   between them). The delay is common to both channels, and its mismatch is what the phase rows see.

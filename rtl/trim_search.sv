@@ -150,7 +150,7 @@ module trim_search #(
                     end
                 end
                 // stop with sat if the output stays high at B/31: the offset is then
-        // within the hysteresis of the range end and B/30 would leave it positive
+                // within the hysteresis of the range end and B/30 would leave it positive
                 B_TOP: begin
                     if (settled && !checking) begin
                         if (high) begin
