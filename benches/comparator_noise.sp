@@ -4,15 +4,15 @@ noise: the drawn comparator's own noise ahead of regeneration, as degrees at 20 
 .include sensor.spice
 
 * the comparator alone, biased by the channel's bias block, inputs at mid-rail. each input is driven
-* through the op-amp's closed-loop output impedance inside the filter, 147 ohm at 1 mhz at tt, drawn
+* through the op-amp's closed-loop output impedance inside the filter, 112 ohm at 1 mhz at tt, drawn
 * as a kit resistor. the noise is read at the preamp outputs, referred to the input and integrated
 * to pi/2 times the preamp's own -3 db bandwidth, as the channel's jitter bench does.
 vsupply supply 0 {vdd}
 rsupply supply vdd 10
 vmid mid 0 {vdd/2}
 vinput drive mid dc 0 ac 1
-xsourcep drive inp 0 sky130_fd_pr__res_high_po w=5.73 l=1.35 $ 147 ohm, the filter's output impedance
-xsourcen mid inn 0 sky130_fd_pr__res_high_po w=5.73 l=1.35 $ the same on the threshold side
+xsourcep drive inp 0 sky130_fd_pr__res_high_po w=5.73 l=0.69 $ 112 ohm, the filter's output impedance
+xsourcen mid inn 0 sky130_fd_pr__res_high_po w=5.73 l=0.69 $ the same on the threshold side
 xbias vdd 0 vbn vbp bias_ok tp_bias
 xcomparator vdd 0 inp inn vdd vdd vbn out tp_comparator
 xload out vdd timer_input
