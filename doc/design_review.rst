@@ -107,3 +107,90 @@ Second review of the plan
        pins, and the two vref pins sit 9 mV either side of vcm throughout.
      - main bench, which prints the codes that each channel found. With the search never started, the
        same pair read 6.17 deg at tt (a single run outside CI, schematic), against 0.317 deg trimmed.
+
+Review of the first landing
+---------------------------
+
+The whole channel on schematics was read again once every row was met, and its weakest places were raised
+as cases with their fixes. Figures in the last column are from the sign-off run in the README's results
+(comparator extracted, other blocks schematic) unless the cell names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A pair's phase error is a fixed difference between its channels, mostly the filters' phase at
+       1 MHz. The two beta multipliers set currents 11 to 16 % apart, and the op-amp's GBW pulls the
+       filter's centre by that. The spread over ten samples was 0.70 deg at tt and 0.73 deg at slow_cold.
+     - Costs margin on the phase rows, breaks the stretch row on some draws
+     - Beta multiplier with k = 16, long devices and about 0.19 V on its resistor; op-amp tail from a
+       local diode fed from vbp through matched units; input pair gm doubled for a smaller pull; filter
+       re-centred.
+     - ``make breakdown`` and ``make spread`` (figures in the README's section on the phase spread);
+       phase_equal 0.371 deg worst.
+   * - L2
+     - Equal taps spend the largest steps where the untrimmed offsets lie, and the residual at test was
+       0.41 mV.
+     - Costs margin on residual_offset_test, misses the stretch row
+     - Graded taps with steps of 0.30 to 0.50 mV at the comparator up to code 26 and five coarse codes
+       above. Each well has 2.9 pF more against the switch tree's gate kicks.
+     - trim bench, 20 samples at each corner: residual at test 0.130 mV worst, held 0.257 mV, range
+       9.23 mV least.
+   * - L3
+     - The stress row's worst is VDD across an ordinary inverter, so it cannot show the boosted loads'
+       margin.
+     - Hides margin on oxide_stress
+     - The stress bench also prints boost_peak_v, the boosted loads' own peak with its device and sequence.
+     - stress bench: boost_peak_v 1.752 V worst, source to body with VTRIM first on the 100 us ramp at
+       slow_cold.
+   * - L4
+     - Leaving trim mode rings the sensor for tens of us.
+     - Costs accuracy only after a trim
+     - The tester waits five sensor time constants after trim mode before it reads a phase. With R2 open
+       in trim mode the filter's input node now sits at mid-rail, so the kick at exit is larger.
+     - main bench window; the datasheet's tester procedure is not written yet (listed as datasheet).
+   * - L5
+     - The read at code 0 missed a near-zero offset on ss dies, which took the wrong well.
+     - Breaks residual_offset_test on ss dies
+     - Entry wait of 84 clocks, a 12-clock read at code 0, 5-clock reads at the fine codes. The test rows
+       hold on each process corner's die.
+     - trim bench at every corner: no wrong-well pick in 60 runs.
+   * - L6
+     - The comparator-alone row referred the noise through the nominal gain of 3 and read it at a trip of
+       loop gain 1.
+     - Row ill-defined
+     - The locked row reads the noise ahead of regeneration, biased by tp_bias, through a gain of 2.
+     - noise bench of signoff/tp_comparator.toml on the extracted comparator.
+   * - L7
+     - A fault in both filters moves the model and the transistors together, and an empty model can agree.
+     - The model fault is not caught
+     - Aim the model-moving fault at the jitter row, and compare a case with large known terms.
+     - Not built yet: the model and its fault stand in signoff/pending.
+   * - L8
+     - CI time with the drawn comparator, the model and the new faults passes the 30 minute aim and may
+       run on 2 cores.
+     - Costs margin on CI time
+     - A budget of 11,000 CPU-seconds. Coarser time steps on the phase steps and the slow stress ramps,
+       trim transients that stop when the search ends, phase searches that stop once both channels leave
+       trim mode.
+     - run times in the README: about 6,700 CPU-seconds for the channel's sign-off run.
+   * - L9
+     - On the extracted netlist the devices are renumbered, and only labelled nets can be probed under a
+       layout fault.
+     - Breaks the stress figure for a reason that is no stress
+     - The stress bench picks the boosted loads by their body nets, and pre_n, pre_p, dec_a, dec_b and buf
+       are labelled on metal in the top cell.
+     - stress bench on the extracted comparator at every corner; the one-well layout fault.
+   * - L10
+     - Two channels trimming on one mid-rail source step each other: at 1 kOhm one channel stopped at
+       B/20 against about B/6, and main read 1.79 deg at tt.
+     - Breaks main and the phase rows with a realistic mid-rail source
+     - R2's return opens in trim mode, so the shorted input draws no current from vcm, and the search
+       confirms a high before it stops.
+     - row main_shared_mid_rail: 0.984 deg at tt with the source at 1 kOhm.
