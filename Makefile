@@ -66,6 +66,8 @@ crossings: setup all
 	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner slow_cold --at vdd=1.85 --samples 0 --out build/signoff/crossing_slow_high
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner slow_passive_low,fast_passive_high --samples 0 --out build/signoff/crossing_passives
 	signoff sim $(CONFIG) phase_equal phase_unequal --corner fast_hot --at vdd=1.75 --out build/signoff/crossing_phase_fast_low
+	signoff sim signoff/tp_comparator.toml noise --corner fast_hot --at vdd=1.75 --out build/signoff/crossing_noise_fast_low
+	signoff sim signoff/tp_comparator.toml noise --corner slow_cold --at vdd=1.85 --out build/signoff/crossing_noise_slow_high
 
 JOBS ?= 3
 CORNER ?= tt

@@ -10,7 +10,10 @@ noise: the drawn comparator's own noise ahead of regeneration, as degrees at 20 
 vsupply supply 0 {vdd}
 rsupply supply vdd 10
 vmid mid 0 {vdd/2}
-vinput drive mid dc 0 ac 1
+* the signal input sits 3 mv below the threshold, outside the hysteresis, so that the operating point has
+* the output low. balanced inputs also admit the metastable solution, in which the hysteresis loop holds
+* the preamp outputs and the gain reads near zero (ss, -20 c, 1.85 v). the preamp is linear at 3 mv.
+vinput drive mid dc -3m ac 1
 xsourcep drive inp 0 sky130_fd_pr__res_high_po w=5.73 l=0.69 $ 112 ohm, the filter's output impedance
 xsourcen mid inn 0 sky130_fd_pr__res_high_po w=5.73 l=0.69 $ the same on the threshold side
 xbias vdd 0 vbn vbp bias_ok tp_bias

@@ -16,7 +16,9 @@ vtrimsupply trimsupply 0 {vtrim}
 rtrimsupply trimsupply vtrim 10
 vmid mid 0 {vdd/2}
 rmid mid vcm 100
-vthreshold vref vcm dc 0 ac {threshold_ac}
+* the threshold sits 3 mv above mid-rail, outside the hysteresis, so that the operating point has the output
+* low rather than the metastable solution that balanced inputs also admit
+vthreshold vref vcm dc 3m ac {threshold_ac}
 vgenerator generator 0 dc 0 ac {tone_ac}
 rgenerator generator drive 50
 xsensor drive in fpw_sensor

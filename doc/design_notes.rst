@@ -207,3 +207,10 @@ Slower comparator when extracted
    From the filter's crossing to the output edge the extracted comparator takes 13.0 to 13.8 ns against 9.5
    to 10.1 ns on the schematic, mostly from the wiring on the preamp outputs (47 and 56 fF, and 28 fF
    between them). The delay is common to both channels, and its mismatch is what the phase rows see.
+
+Noise bench on a metastable operating point
+   At ss, -20 C and 1.85 V the comparator's own noise bench found the operating point with the decision
+   stage balanced and the output at mid-rail. Balanced inputs admit that solution beside the two latched
+   ones, and in it the hysteresis loop holds the preamp outputs, so the preamp's gain read 0.008 and the
+   bench failed. Both noise benches now set the threshold 3 mV above the signal input, outside the
+   hysteresis, so that the output is low and the preamp is still linear.
