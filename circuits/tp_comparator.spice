@@ -15,7 +15,8 @@ xrpre_n2 load_n pre_n vss sky130_fd_pr__res_high_po w=1.41 l=12.14 $ halves inte
 xrpre_p1 pre_cm load_p vss sky130_fd_pr__res_high_po w=1.41 l=12.14 $ half of 6.0 kohm, gain 4.6 sets the trim range
 xrpre_p2 load_p pre_p vss sky130_fd_pr__res_high_po w=1.41 l=12.14 $ halves interdigitated with rpre_n, same total with both heads
 xrpre_cm vdd pre_cm vss sky130_fd_pr__res_high_po w=1.41 l=20 $ 4.8 kohm, output common mode 1.07 v
-xcpre pre_n pre_p sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 580 ff across the outputs, the band that sets the jitter
+xcpre_n pre_n pre_p sky130_fd_pr__cap_mim_m3_1 w=11.98 l=11.98 $ half of the 580 ff band across the outputs, 11.98 keeps the pair within 1% of it at every cap corner
+xcpre_p pre_p pre_n sky130_fd_pr__cap_mim_m3_1 w=11.98 l=11.98 $ anti-parallel twin, so each output carries one bottom plate
 
 * decision stage
 xmdec_tail dec_tail bias_l vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74 $ 46 uA, the boosted diode limits it

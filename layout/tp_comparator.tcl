@@ -158,8 +158,8 @@ foreach {row y left right} {1 10.5 dec_a dec_b 2 17.5 dec_b dec_a} {
         rect metal1 [expr {$xs - 0.115 * ($xg > $xs ? 1 : -1)}] [expr {$y + 1.7}] [expr {($xs + $xg) / 2.0}] [expr {$y + 2.42}]
     }
     via1 0 [expr {$y - 1.0}]
-    hwire metal2 [expr {$y - 1.0}] 0 9.5
-    via2 9.5 [expr {$y - 1.0}]
+    hwire metal2 [expr {$y - 1.0}] -9.5 9.5
+    via2 -9.5 [expr {$y - 1.0}]; via2 9.5 [expr {$y - 1.0}]
 }
 # lower row: dec_a on the left strips, dec_b on the right
 foreach j {0 1} { via1 [strip 0 $l 4 $j] 11.5 }
@@ -180,11 +180,13 @@ vwire metal1 $xa 19.775 20.4; via1 $xa 20.4; hwire metal2 20.4 -7.6 $xa; via2 -7
 vwire metal1 $xb 19.775 20.4; via1 $xb 20.4; hwire metal2 20.4 $xb 7.6; via2 7.6 20.4
 
 # pre_n and pre_p trunks, mirror images about the axis
-vwire metal3 -7.6 -25.5 20.4 0.4
-vwire metal3 7.6 -25.5 20.4 0.4
+vwire metal3 -7.6 -52.0 20.4 0.4
+vwire metal3 7.6 -52.0 20.4 0.4
 via2 -7.6 3.0; via2 7.6 1.0
-vwire metal3 -5.0 11.5 34.1 0.4
-vwire metal3 5.0 11.5 33.37 0.4
+vwire metal3 -5.0 11.5 31.0 0.4
+vwire metal3 5.0 11.5 31.0 0.4
+# the tail's riser beside pre_p has a twin beside pre_n, so that both trunks see the same neighbour
+vwire metal3 -9.5 -12.0 16.3 0.4
 vwire metal3 9.5 -12.0 16.3 0.4
 
 # decision tail
@@ -219,8 +221,10 @@ via1 -6.4 -38.0; via1 6.4 -38.0; hwire metal2 -38.0 -6.4 6.4
 hwire metal1 $yr -12.0 -6.4 0.4; via12 -12.0 $yr
 
 place xrcm sky130_fd_pr__res_high_po_1p41 0 -55 {w 1.41 l 20 guard 0}
-via2 3.8 -26.9; vwire metal3 3.8 -26.9 -44.0; via2 3.8 -44.0
-hwire metal2 -44.0 0 3.8; via1 0 -44.0
+# pre_cm rises on both sides so that it passes pre_n and pre_p alike
+hwire metal2 -26.9 -3.8 -0.945
+foreach x {-3.8 3.8} { via2 $x -26.9; vwire metal3 $x -26.9 -44.0; via2 $x -44.0 }
+hwire metal2 -44.0 -3.8 3.8; via1 0 -44.0
 via1 0 -66.0; hwire metal2 -66.0 0 45.0; via2 45.0 -66.0
 
 # hysteresis switches either side of the pair
@@ -235,11 +239,17 @@ via2 13.5 1.6; vwire metal3 13.5 1.6 2.4; via3 13.5 2.4
 hwire metal4 1.6 -13.5 42.0
 hwire metal4 2.4 13.5 43.0
 
-# preamplifier capacitor, mirrored so that its bottom-plate strap faces away from the pair
-place xcpre sky130_fd_pr__cap_mim_m3_1 -26.0 0 {w 17 l 17} 1
-via3 -7.6 5.0; hwire metal4 5.0 -18.5 -7.6 0.5
-rect metal3 -17.0 -6.6 -15.3 -5.8
-hwire metal2 -6.2 -15.6 7.6; via2 -15.6 -6.2; via2 7.6 -6.2
+# preamplifier capacitor as two anti-parallel halves below the loads, each with its top plate
+# on the trunk beside it and its bottom plate on the far trunk, bottom-plate straps facing out
+place xcpre_n sky130_fd_pr__cap_mim_m3_1 -15.92 -52.0 {w 11.98 l 11.98} 1
+place xcpre_p sky130_fd_pr__cap_mim_m3_1 15.92 -52.0 {w 11.98 l 11.98}
+foreach side {-1 1} {
+    set x [expr {$side * 7.6}]
+    via3 $x -52.0; hwire metal4 -52.0 $x [expr {$side * 10.0}] 0.5
+    vwire metal3 [expr {$side * 10.0}] -46.2 -41.5 0.4
+}
+via2 -10.0 -41.5; hwire metal2 -41.5 -10.0 7.6; via2 7.6 -41.5
+via2 10.0 -42.5; hwire metal2 -42.5 -7.6 10.0; via2 -7.6 -42.5
 
 # bias and hysteresis tail
 single xbiasnd nfet 8 1 24.0 -14.0 -8.0
@@ -298,11 +308,14 @@ foreach {side net vnet cnet} {-1 wella dec_a dec_b 1 wellb dec_b dec_a} {
     tapring n [expr {min($x1,$x2) + 0.18}] [expr {$yw - 4.02}] [expr {max($x1,$x2) - 0.18}] [expr {$yw + 4.82}]
     tapring p [expr {min($x1,$x2) - 0.81}] [expr {$yw - 5.01}] [expr {max($x1,$x2) + 0.81}] [expr {$yw + 5.81}]
 }
-# cross-coupled gates over metal4
-set ga [expr {-3.6 + 0.24}]
-via123 $ga 33.37; hwire metal4 33.37 $ga 5.0; via3 5.0 33.37
-set gb [expr {3.6 - 0.24}]
-via12 $gb 33.37; vwire metal3 $gb 33.37 34.1 0.5; via3 $gb 34.1; hwire metal4 34.1 -5.0 $gb; via3 -5.0 34.1
+# cross-coupled gates, mirror images: each drops on metal3 to the dummy tie of the upper
+# decision row's outer strip, which carries the other side's drain
+foreach side {-1 1} {
+    set x [expr {$side * (3.6 - 0.24)}]
+    via12 $x 33.37
+    vwire metal3 $x 19.56 33.37 0.4
+    via12 $x 19.56
+}
 hwire metal1 [expr {$yw - 4.8}] -0.8 0.8 0.3
 hwire metal1 [expr {$yw - 4.0}] -12.0 -10.8 0.4; via12 -12.0 [expr {$yw - 4.0}]
 vwire metal3 -12.0 -33.32 26.0 0.4
@@ -324,7 +337,7 @@ tapstrip n 17.0 36.2 41.5 36.2
 vwire metal1 17.2 36.2 37.5; via123 17.2 37.5
 tapstrip p 26.5 12.0 43.0 12.0
 
-set chan {bias_p 21.0 out 21.7 out_b 22.4 bias_l 23.1 buf 23.8 buf_m 24.5 dec_a 25.2 dec_b 25.9 vdd 26.6 vss 27.3}
+set chan {bias_p 21.0 out 21.7 out_b 22.4 bias_l 23.1 buf 23.8 dec_a 24.5 vdd 25.2 dec_b 25.9 buf_m 26.6 vss 27.3}
 # pins of each net in the buffer block: device and terminal (0 source, 1 drain, 2 gate)
 set pins {
     bias_p {xbiaspd 1 xbiaspd 2 xbiaspm 2}
@@ -338,7 +351,8 @@ set pins {
     vdd {xbiaspd 0 xbiaspm 0 xbufpa 0 xbufpb 0 xinv1p 0 xinv2p 0}
     vss {xbufnd 0 xbufnm 0 xinv1n 0 xinv2n 0}
 }
-set ends {bias_p {29.3} out {42.0} out_b {43.0} bias_l {15.5} dec_a {16.8} dec_b {17.8} vdd {45.0} vss {10.8}}
+# dec_a's row runs on past its pin so that dec_a and dec_b carry the same load to the supplies
+set ends {bias_p {29.3} out {42.0} out_b {43.0} bias_l {15.5} dec_a {16.8 33.5} dec_b {17.8} vdd {45.0} vss {10.8}}
 foreach {net y} $chan {
     set xs {}
     if {[dict exists $ends $net]} { set xs [dict get $ends $net] }
@@ -352,7 +366,7 @@ foreach {net y} $chan {
     }
     hwire metal3 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] 0.38
 }
-via2 45.0 26.6
+via2 45.0 25.2
 vwire metal3 45.0 -66.0 37.5 0.4
 via3 45.0 37.5
 hwire metal4 37.5 -8.4 45.0 0.5
@@ -361,9 +375,9 @@ vwire metal3 42.0 1.6 21.7; vwire metal3 43.0 2.4 22.4
 via3 42.0 1.6; via3 43.0 2.4
 via3 33.3 -1.5
 vwire metal3 15.5 -8.0 23.1; via2 15.5 -8.0
-via3 -5.0 25.2; via3 5.0 25.9
-hwire metal4 25.2 -5.0 16.8; hwire metal4 25.9 -5.0 17.8
-via3 16.8 25.2 0.21; via3 17.8 25.9 0.21
+via3 -5.0 24.5; via3 5.0 25.9
+hwire metal4 24.5 -5.0 17.8; hwire metal4 25.9 -5.0 17.8
+via3 16.8 24.5 0.21; via3 17.8 25.9 0.21
 
 # ports and probed nets
 tag vdd metal4 0 37.5 1
