@@ -337,7 +337,7 @@ tapstrip n 17.0 36.2 41.5 36.2
 vwire metal1 17.2 36.2 37.5; via123 17.2 37.5
 tapstrip p 26.5 12.0 43.0 12.0
 
-set chan {bias_p 21.0 out 21.7 out_b 22.4 bias_l 23.1 buf 23.8 dec_a 24.5 vdd 25.2 dec_b 25.9 buf_m 26.6 vss 27.3}
+set chan {bias_p 21.0 out 21.7 out_b 22.4 dec_a 23.1 vdd 23.8 dec_b 24.5 buf_m 25.2 bias_l 25.9 buf 26.6 vss 27.3}
 # pins of each net in the buffer block: device and terminal (0 source, 1 drain, 2 gate)
 set pins {
     bias_p {xbiaspd 1 xbiaspd 2 xbiaspm 2}
@@ -351,8 +351,8 @@ set pins {
     vdd {xbiaspd 0 xbiaspm 0 xbufpa 0 xbufpb 0 xinv1p 0 xinv2p 0}
     vss {xbufnd 0 xbufnm 0 xinv1n 0 xinv2n 0}
 }
-# dec_a's row runs on past its pin so that dec_a and dec_b carry the same load to the supplies
-set ends {bias_p {29.3} out {42.0} out_b {43.0} bias_l {15.5} dec_a {16.8 33.5} dec_b {17.8} vdd {45.0} vss {10.8}}
+# dec_a's row runs on past its pin to where dec_b's ends, so that both carry the same load to the supplies
+set ends {bias_p {29.3} out {42.0} out_b {43.0} bias_l {15.5} dec_a {16.8 30.7} dec_b {17.8} vdd {45.0} vss {10.8}}
 foreach {net y} $chan {
     set xs {}
     if {[dict exists $ends $net]} { set xs [dict get $ends $net] }
@@ -366,7 +366,7 @@ foreach {net y} $chan {
     }
     hwire metal3 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] 0.38
 }
-via2 45.0 25.2
+via2 45.0 23.8
 vwire metal3 45.0 -66.0 37.5 0.4
 via3 45.0 37.5
 hwire metal4 37.5 -8.4 45.0 0.5
@@ -374,10 +374,10 @@ via12 10.8 27.3
 vwire metal3 42.0 1.6 21.7; vwire metal3 43.0 2.4 22.4
 via3 42.0 1.6; via3 43.0 2.4
 via3 33.3 -1.5
-vwire metal3 15.5 -8.0 23.1; via2 15.5 -8.0
-via3 -5.0 24.5; via3 5.0 25.9
-hwire metal4 24.5 -5.0 17.8; hwire metal4 25.9 -5.0 17.8
-via3 16.8 24.5 0.21; via3 17.8 25.9 0.21
+vwire metal3 15.5 -8.0 25.9; via2 15.5 -8.0
+via3 -5.0 23.1; via3 5.0 24.5
+hwire metal4 23.1 -5.0 17.8; hwire metal4 24.5 -5.0 17.8
+via3 16.8 23.1 0.21; via3 17.8 24.5 0.21
 
 # ports and probed nets
 tag vdd metal4 0 37.5 1
