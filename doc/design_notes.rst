@@ -205,8 +205,15 @@ Preamp loads split for interdigitation
 
 Slower comparator when extracted
    From the filter's crossing to the output edge the extracted comparator takes 13.0 to 13.8 ns against 9.5
-   to 10.1 ns on the schematic, mostly from the wiring on the preamp outputs (47 and 56 fF, and 28 fF
+   to 10.1 ns on the schematic, mostly from the wiring on the preamp outputs (57 and 58 fF, and 30 fF
    between them). The delay is common to both channels, and its mismatch is what the phase rows see.
+
+Preamp outputs loaded unequally
+   The first layout put 9.4 fF to the supplies on pre_n against 14.7 fF on pre_p, because the 580 fF MIM
+   had its bottom plate on pre_p. The capacitor is now two anti-parallel halves of 11.98 by 11.98 um
+   mirrored about the axis, and a twin of the decision tail's riser and of pre_cm's riser stands beside
+   pre_n, which brought the two within 2 %. dec_a and dec_b were 8 % apart until vdd was run between their
+   rows in the buffer channel and both rows were given the same length. They are within 1.1 %.
 
 Noise bench on a metastable operating point
    At ss, -20 C and 1.85 V the comparator's own noise bench found the operating point with the decision
