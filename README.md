@@ -126,4 +126,128 @@ Icarus runs one analysis in an ngspice process, and one design a process. The st
 (benches/stages.py) therefore run the search in one ngspice process and the later analyses in another, on
 the same netlist and mismatch seed, so that both see the same sample.
 
-@@RESULTS@@
+## Results
+
+The table is spec/table.md of `signoff run signoff/turnphase.toml` (verdict SIGNOFF OPEN), with the
+comparator's extracted layout in every channel bench and the schematics of the other blocks. signoff words
+every status as "on the schematic" because the other blocks are schematics. The mismatch rows use 20 fixed
+seeds for trim and 2 for the phase rows at each corner. The model and flow rows are not built and stand in
+signoff/pending with the other open parts. The last row is a row of the project's own.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Phase-difference error, -90 to 90 deg in 45 deg steps, both inputs 100 mVpk, both channels trimmed; comparator extracted | at most 2 | 0.4531 | deg | slow_cold sample 1 | 0.0004 | 0.4531 | met on the schematic |
+| Phase-difference error, -90 to 90 deg in 45 deg steps, sensing 40 mVpk and reference 150 mVpk (swap 0) and the reverse (swap 1) | at most 3.5 | 0.9058 | deg | slow_cold swap=1 sample 1 | 0.0009 | 0.9058 | met on the schematic |
+| Residual rising-trip offset after trim, with the code the search picks, at 1.8 V and 27 C on each process corner's die | at most 0.5 | 0.1715 | mV | fast_hot sample 3 | 0.0003 | 0.1715 | met on the schematic |
+| Residual rising-trip offset with the code found at 1.8 V and 27 C held at the corner's supplies and temperature | at most 1.2 | 0.3054 | mV | slow_cold sample 15 | 0.0014 | 0.3054 | met on the schematic |
+| Trim range before trim: rising-trip shift at full code on each well, the smaller of the two | at least 6 | 9.3036 | mV | tt sample 13 | 9.3036 | 14.492 | met on the schematic |
+| Peak voltage across any pfet_01v8's gate oxide or junctions, boosted wells included, at power-up and in trim mode | at most 1.95 | 1.8766 | V | fast_hot | 1.7729 | 1.8766 | met on the schematic |
+| Edge jitter at 20 mVpk, estimated from .noise at the trip point; comparator extracted | at most 0.5 | 0.26544 | deg | fast_hot | 0.1598 | 0.26544 | met on the schematic |
+| Power per channel from both rails, 100 mVpk tone, normal mode | at most 1.6 | 0.92384 | mW | tt | 0.92384 | 0.92384 | met on the schematic |
+| The model against the transistors on phase error at 100 mVpk, the same channel pair | at most 0.3 |  | deg |  |  |  | not measured |
+| Whole circuit with the trim logic live: both channels trim themselves, then read +45 deg at 40 and 150 mVpk | at most 3.5 | 1.4293 | deg | tt | 1.4293 | 1.4293 | met on the schematic |
+| The same whole-circuit run at every corner | at most 3.5 | 1.844 | deg | fast_hot | 0.9317 | 1.844 | met on the schematic |
+| Phase margin of the op-amp's loop inside the band-pass filter | at least 45 | 58.758 | deg | fast_hot | 58.758 | 66.709 | met on the schematic |
+| Beta-multiplier start-up: time from the core supply reaching 1.6 V to the bias current within 10% of its final value, slow and fast ramps | at most 10 | 0.3 | us | slow_cold | 0 | 0.3 | met on the schematic |
+| Failed checks of the self-checking trim-search bench and its reset test in Icarus (any unknown output fails) | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack of the routed trim-search logic at the slow and fast Liberty corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the routed trim-search logic at the slow and fast Liberty corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Routing and DRC violations of the routed trim-search logic | at most 0 |  |  |  |  |  | not measured |
+| Phase-difference error at 100 mVpk, typical | at most 1 | 0.2786 | deg | tt sample 1 | 0.0605 | 0.2786 | met on the schematic (stretch) |
+| Residual rising-trip offset after trim at 1.8 V and 27 C on each process corner's die | at most 0.25 | 0.1715 | mV | fast_hot sample 3 | 0.0003 | 0.1715 | met on the schematic (stretch) |
+| Whole circuit with the trim logic live and the shared mid-rail source at 1 kOhm: both channels trim themselves, then read +45 deg at 40 and 150 mVpk | at most 3.5 | 0.9962 | deg | tt mid_ohm=1000 | 0.9962 | 0.9962 | met on the schematic |
+
+In the same run the stress bench's boosted loads (picked by their body nets) peaked at 1.752 V, source to body with VTRIM first on the 100 us ramp at slow_cold (1.403 V at tt, 1.591 V at fast_hot), and the
+trim bench marked two of its 60 runs as wrong-well picks: dies whose trip at code 0 was 0.004 and 0.007 mV above zero, which ended at B/0 with residuals under 0.01 mV, where the well does not matter. Offsets before trim, referred to the channel input at the
+test condition, ran from -1.10 to 2.82 mV over the three corners' dies (tt -0.67 to 1.38 mV), and the codes found from A/17 to B/8.
+
+The main bench sets the two thresholds 9 mV either side of vcm at the comparator, which with the die's own
+offset lies beyond the fine steps (10.4 mV at the comparator), so its codes fall among the five coarse taps
+(A/24 to A/28 and B/19). Its error is therefore larger than the phase rows', where the codes lie among the
+fine taps.
+
+`signoff run signoff/tp_comparator.toml` ended SIGNOFF PASS: DRC clean in the kit's KLayout deck and in
+Magic, LVS matched, and the noise row met at 0.094, 0.084 and 0.105 deg (tt, slow_cold, fast_hot, extracted). The drawn
+comparator covers 7151.5 um2 and its extraction adds 323.3 fF of wiring capacitance. The planted
+layout fault (wells A and B drawn as one n-well) fails its LVS.
+
+![comparator layout](doc/tp_comparator_layout.png)
+
+## Phase spread of a pair
+
+A pair's phase error is a phase difference between its two channels, the same at every step. Its spread is
+the standard deviation over samples of the signed error (measured minus true, averaged over the five steps),
+from `make spread`, ten samples of phase_equal at tt and slow_cold. The breakdown bench split the first
+landing's error mostly into the filters' phase at 1 MHz, which followed the channels' bias currents through
+the op-amp's GBW. The bias and op-amp were then changed as in the block table.
+
+| run | tt samples 1 to 10, deg | tt spread | tt worst | slow_cold samples 1 to 10, deg | slow_cold spread | slow_cold worst |
+|---|---|---|---|---|---|---|
+| before, schematic comparator, first landing's bias | -0.680 +0.880 +0.870 -0.400 -0.148 +0.919 -0.814 +0.755 +0.424 -0.437 | 0.702 | 0.931 | -0.725 +1.005 +0.584 -0.625 -0.329 +0.811 -0.750 +0.889 +0.383 -0.541 | 0.728 | 1.017 |
+| after, schematic comparator, new bias and op-amp, first landing's trim | +0.352 +0.041 -0.188 +0.108 +0.194 +0.139 -0.166 -0.132 +0.174 -0.175 | 0.190 | 0.366 | +0.494 -0.068 -0.003 +0.440 +0.077 +0.227 +0.030 -0.185 +0.448 -0.174 | 0.258 | 0.510 |
+| after, extracted comparator, graded trim and R2 switch (the sign-off design) | +0.252 -0.087 +0.018 -0.065 -0.190 +0.107 -0.248 +0.189 +0.342 +0.253 | 0.202 | 0.368 | +0.434 -0.022 +0.191 -0.051 -0.256 +0.237 -0.408 +0.304 +0.622 +0.419 | 0.326 | 0.643 |
+
+The first drawing of the comparator, before its preamp capacitor was split into mirrored halves, gave
+0.172 deg at tt and 0.285 deg at slow_cold in the same run. The slow_cold spread of the sign-off design
+sits at the aim of 0.33 deg.
+
+Sample numbers name seeds, and each change of the device list draws different dies from the same seed,
+so a sample of one row is not the same die as in another.
+
+`make breakdown` on the same seeds gave these shares at 100 mVpk (schematic, deg). The sum is that of the
+shares, and the signed error is the phase bench's at 0 deg.
+
+| sample | bias current difference | filters at 1 MHz | op-amp offset | residual trip | comparator delay | sum | signed error |
+|---|---|---|---|---|---|---|---|
+| tt 1, before | -11.6 % | -0.497 | -0.225 | +0.193 | -0.092 | -0.620 | -0.675 |
+| tt 2, before | +16.0 % | +0.734 | +0.038 | -0.102 | +0.164 | +0.833 | +0.883 |
+| slow_cold 2, before | +16.9 % | +0.658 | +0.047 | -0.029 | +0.297 | +0.973 | +1.003 |
+| tt 1, after | +0.12 % | +0.153 | +0.027 | -0.057 | +0.230 | +0.353 | +0.355 |
+| tt 2, after | +1.51 % | +0.001 | +0.097 | +0.020 | -0.076 | +0.041 | +0.043 |
+| slow_cold 1, after | +0.08 % | +0.101 | +0.036 | -0.010 | +0.363 | +0.490 | +0.489 |
+| slow_cold 4, after | +2.10 % | +0.004 | -0.116 | +0.310 | +0.239 | +0.437 | +0.438 |
+
+After the change the comparators' own delay difference (0.6 to 1.0 ns of 10 to 14 ns, with their bias
+currents within 0.5 %) is the largest share.
+
+## Corner crossings
+
+`make crossings` runs the channel benches once, without mismatch, at the crossings that the three locked
+corners leave out, then both phase benches with their two samples at fast_hot on the lowest core supply, and
+the comparator's noise bench at the two supply crossings. Every row held (comparator extracted, other blocks
+schematic):
+
+| crossing | main, deg (1 kOhm mid-rail) | stress peak, V | boosted loads, V | jitter, deg | stability, deg | startup, us | trim range, mV | residual at test, held, mV |
+|---|---|---|---|---|---|---|---|---|
+| ff, 85 C, 1.75 V | 2.004 (2.520) | 1.754 | 1.404 | 0.270 | 58.9 | 0.37 | 12.95 | 0.064, 0.074 |
+| ss, -20 C, 1.85 V | 1.347 (1.376) | 1.877 | 1.752 | 0.183 | 67.0 | 0.19 | 12.64 | 0.093, 0.092 |
+| ss, -20 C, 1.75 V, res and cap low | 0.020 (0.402) | 1.781 | 1.742 | 0.259 | 58.2 | 0.42 | 17.91 | 0.099, 0.152 |
+| ff, 85 C, 1.85 V, res and cap high | 2.896 (2.784) | 1.876 | 1.397 | 0.245 | 67.2 | 0.22 | 12.69 | 0.055, 0.138 |
+
+At fast_hot and 1.75 V, phase_equal read 0.255 deg worst and phase_unequal 0.468 deg worst over both swaps
+and both samples. The comparator's own noise bench read 0.106 deg at fast_hot and 1.75 V and 0.083 deg at
+slow_cold and 1.85 V. These runs used the first drawing of the comparator, before its preamp capacitor was split into two mirrored halves.
+
+## Run time
+
+CPU time of each bench in the sign-off run above (8 cores, one ngspice thread a run), summed from each
+run's own time:
+
+| bench | runs | mean, s | most, s | CPU-seconds |
+|---|---|---|---|---|
+| phase_unequal | 12 | 194.7 | 212.0 | 2336 |
+| trim | 60 | 27.5 | 39.6 | 1652 |
+| phase_equal | 6 | 198.8 | 229.1 | 1193 |
+| main | 4 | 197.1 | 204.5 | 788 |
+| stress | 3 | 140.8 | 142.1 | 422 |
+| power | 1 | 25.8 | 25.8 | 26 |
+| jitter | 3 | 2.6 | 2.7 | 8 |
+| startup | 3 | 1.3 | 1.3 | 4 |
+| stability | 3 | 0.3 | 0.3 | 1 |
+| logic | 1 | 0.0 | 0.0 | 0 |
+| all | 96 | | | 6430 |
+
+The planted faults rerun the start-up row at three corners and the logic bench, and the comparator's
+configuration (DRC, LVS, extraction, three noise runs and its fault) takes under a minute. The whole of
+`.ci/run` therefore stays near 6,600 CPU-seconds, inside the 11,000 budget that lets CI finish on two
+cores.
