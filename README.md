@@ -250,4 +250,5 @@ run's own time:
 The planted faults rerun the start-up row at three corners and the logic bench, and the comparator's
 configuration (DRC, LVS, extraction, three noise runs and its fault) takes under a minute. The whole of
 `.ci/run` therefore stays near 6,600 CPU-seconds, inside the 11,000 budget that lets CI finish on two
-cores.
+cores. The whole of `.ci/run` on a clean clone of this design took 1133 s on 8 cores, and ended SIGNOFF
+PASS for the comparator and SIGNOFF OPEN for the channel.
