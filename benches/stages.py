@@ -67,9 +67,7 @@ def main_bench():
 
 def phase_bench(target_sensing, target_reference):
     found = stage("search", "channel_pair.spice", source("phase_search.ctl"), {"conditions": 0}, logic="trim_pair")
-    if found["search_us"] > 39.9:
-        sys.exit("error: a search had not ended when its transient stopped; see search.log")
-    print(f"search_us = {found['search_us']:.2f}")
+    report_search(found, 40.0)
     report_codes(found)
     held = {key: int(found[key]) for key in ("sel_sensing", "code_sensing", "sel_reference", "code_reference")}
     stage("steps", "channel_pair.spice", [f"set target_sensing = {target_sensing}", f"set target_reference = {target_reference}",
@@ -80,9 +78,7 @@ def phase_bench(target_sensing, target_reference):
 
 def trim_bench():
     found = stage("search", "trim_channel.spice", source("trim_search.ctl"), logic="trim_logic")
-    if found["search_us"] > 35.9:
-        sys.exit("error: the search had not ended when its transient stopped; see search.log")
-    print(f"search_us = {found['search_us']:.2f}")
+    report_search(found, 36.0)
     held = {"held_sel": int(found["held_sel"]), "held_code": int(found["held_code"])}
     trips = stage("measure", "trim_channel.spice", source("trim_corner.ctl"), held)
     print(f"* code found at test: {'b' if held['held_sel'] else 'a'}/{held['held_code']}, sat {int(found['sat'])}")
@@ -106,6 +102,13 @@ def trim_bench():
     print(f"residual_mv = {abs(test['held']):.4f}")
     print(f"residual_held_mv = {abs(corner['held']):.4f}")
     print(f"range_mv = {min(abs(corner['shift_a']), abs(corner['shift_b'])):.4f}")
+
+
+def report_search(found, window_us):
+    """The search stage stops once the search has ended, so a stage that ran to its whole window did not see it end."""
+    if found["search_us"] > window_us - 0.1:
+        sys.exit("error: a search had not ended when its transient stopped; see search.log")
+    print(f"search_us = {found['search_us']:.2f}")
 
 
 def report_codes(found):

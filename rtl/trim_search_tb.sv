@@ -265,6 +265,21 @@ module trim_search_tb;
         end
     endtask
 
+    // a high glitch when the search first sets the given well and code, which must not stop it there
+    task automatic ring_case(input real offset, input logic well, input logic [4:0] at_code, input string name);
+        logic found_sel;
+        logic [4:0] found_code;
+        logic found_sat;
+        int clocks;
+        offset_mv = offset;
+        ring_sel = well;
+        ring_code = at_code;
+        ring_armed = 1'b1;
+        run_search(found_sel, found_code, found_sat, clocks, 1'b0);
+        check(!ring_armed, {name, " fired"});
+        judge(found_sel, found_code, found_sat, name);
+    endtask
+
     // offsets within a read's dead band of a code's trip are left to the directed cases
     function automatic logic near_edge(input real value);
         real edges[4];
@@ -379,31 +394,13 @@ module trim_search_tb;
         judge(found_sel, found_code, found_sat, "B below the middle");
 
         // a ring that has gone by the confirm read does not stop the search
-        offset_mv = table_a[9] - 0.1;
-        ring_sel = 1'b0;
-        ring_code = 5'd4;
-        ring_armed = 1'b1;
-        run_search(found_sel, found_code, found_sat, entry_clocks, 1'b0);
-        check(!ring_armed, "ring on well A fired");
-        judge(found_sel, found_code, found_sat, "ring on well A");
-        offset_mv = -table_b[2] - 0.1;
-        ring_sel = 1'b1;
-        ring_code = 5'd4;
-        ring_armed = 1'b1;
-        run_search(found_sel, found_code, found_sat, entry_clocks, 1'b0);
-        check(!ring_armed, "ring on well B fired");
-        judge(found_sel, found_code, found_sat, "ring on well B");
+        ring_case(table_a[9] - 0.1, 1'b0, 5'd4, "ring on well A");
+        ring_case(-table_b[2] - 0.1, 1'b1, 5'd4, "ring on well B");
 
         // a ring at entry does not end the search with sat
-        offset_mv = 2.0;
-        ring_sel = 1'b1;
-        ring_code = 5'd31;
         glitch_high_mv = 30.0;
         glitch_high_ns = (ENTRY_WAIT - 1) * PERIOD;
-        ring_armed = 1'b1;
-        run_search(found_sel, found_code, found_sat, entry_clocks, 1'b0);
-        check(!ring_armed, "ring at entry fired");
-        judge(found_sel, found_code, found_sat, "ring at entry");
+        ring_case(2.0, 1'b1, 5'd31, "ring at entry");
         glitch_high_mv = 5.0;
         glitch_high_ns = 700.0;
 
