@@ -2,7 +2,7 @@ BUILD := build
 PYTHON ?= python3
 CONFIG := signoff/turnphase.toml
 
-.PHONY: all setup rtl logic test main signoff circuits crossings layout plots breakdown spread
+.PHONY: all setup rtl logic flow test main signoff circuits crossings layout plots breakdown spread
 
 all: rtl circuits layout
 
@@ -46,6 +46,9 @@ circuits/tp_switchtree.spice: circuits/switchtree.py
 
 logic: $(BUILD)/rtl/trim_search_tb.vvp
 	vvp -n $<
+
+flow:
+	flow/run.sh
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
