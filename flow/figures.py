@@ -1,4 +1,5 @@
 import json
+import math
 import sys
 from pathlib import Path
 
@@ -9,9 +10,12 @@ def metric(stage, key):
     path = logs / f"{stage}.json"
     if not path.is_file():
         sys.exit(f"flow figures: {path} is missing")
-    metrics = json.loads(path.read_text())
+    try:
+        metrics = json.loads(path.read_text())
+    except ValueError as error:
+        sys.exit(f"flow figures: {path} does not parse ({error})")
     value = metrics.get(key)
-    if not isinstance(value, (int, float)) or isinstance(value, bool):
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
         sys.exit(f"flow figures: {key} in {path} is missing or not a number ({value!r})")
     return value
 
