@@ -221,3 +221,11 @@ Noise bench on a metastable operating point
    ones, and in it the hysteresis loop holds the preamp outputs, so the preamp's gain read 0.008 and the
    bench failed. Both noise benches now set the threshold 3 mV above the signal input, outside the
    hysteresis, so that the output is low and the preamp is still linear.
+
+Trim logic through the flow
+---------------------------
+
+Delay cells on every port
+   The stock flow's port buffering put a clkdlybuf4s15_1, a delay cell, on every input and output of
+   trim_search. flow/config.mk now names sky130_fd_sc_hd__buf_2 for the port buffers. The routed block
+   still met setup and hold at both corners and routed clean.
