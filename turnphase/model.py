@@ -1,0 +1,270 @@
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+
+SIDES = ("sensing", "reference")
+CHANNEL_KEYS = ("filter", "offset_v", "codes", "noise")
+FILTER_KEYS = ("f0_hz", "q", "gain")
+CODE_KEYS = ("trip_v", "t0_s", "k_v")
+NOISE_KEYS = ("density_v_per_rthz", "band_hz")
+CODES = 32
+
+
+class ModelError(ValueError):
+    pass
+
+
+def code_label(sel, code):
+    """A code as the parameter file names it: code 0 is the same on both wells."""
+    if int(code) != code or not 0 <= code < CODES:
+        raise ModelError(f"code {code} is not one of 0 to {CODES - 1}")
+    return "0" if code == 0 else f"{'b' if sel else 'a'}/{int(code)}"
+
+
+def wrap_degrees(angle):
+    return (angle + 180.0) % 360.0 - 180.0
+
+
+# parameter file
+
+def read_parameters(path):
+    """The model's parameters of one channel pair, checked key by key."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no such parameter file")
+    try:
+        parameters = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ModelError(f"{path}: not JSON ({error})") from None
+    check_parameters(parameters, str(path))
+    return parameters
+
+
+def write_parameters(parameters, path):
+    check_parameters(parameters, str(path))
+    Path(path).write_text(json.dumps(parameters, indent=2) + "\n")
+
+
+def check_parameters(parameters, where):
+    number(parameters, "tone_hz", where, positive=True)
+    channels = entry(parameters, "channels", where, dict)
+    for side in SIDES:
+        channel = entry(channels, side, f"{where}: channels", dict)
+        place = f"{where}: channels.{side}"
+        for key in CHANNEL_KEYS:
+            entry(channel, key, place)
+        filter_ = entry(channel, "filter", place, dict)
+        for key in FILTER_KEYS:
+            number(filter_, key, f"{place}.filter", positive=True)
+        number(channel, "offset_v", place)
+        codes = entry(channel, "codes", place, dict)
+        if not codes:
+            raise ModelError(f"{place}.codes: no code is given")
+        for label, figures in codes.items():
+            if not isinstance(figures, dict):
+                raise ModelError(f"{place}.codes.{label}: not a table")
+            for key in CODE_KEYS:
+                number(figures, key, f"{place}.codes.{label}")
+        noise = entry(channel, "noise", place, dict)
+        for key in NOISE_KEYS:
+            number(noise, key, f"{place}.noise", positive=True)
+
+
+def entry(table, key, where, kind=None):
+    if not isinstance(table, dict):
+        raise ModelError(f"{where}: not a table")
+    if key not in table:
+        raise ModelError(f"{where}: key '{key}' is missing")
+    if kind is not None and not isinstance(table[key], kind):
+        raise ModelError(f"{where}: key '{key}' is not a {kind.__name__}")
+    return table[key]
+
+
+def number(table, key, where, positive=False):
+    value = entry(table, key, where)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ModelError(f"{where}: key '{key}' is not a number ({value!r})")
+    if positive and value <= 0:
+        raise ModelError(f"{where}: key '{key}' must be positive ({value!r})")
+    return float(value)
+
+
+# filter
+
+def filter_response(filter_, frequency):
+    """H(s) = -G (s w0/Q) / (s^2 + s w0/Q + w0^2)."""
+    w0 = 2 * math.pi * filter_["f0_hz"]
+    if filter_["q"] <= 0 or w0 <= 0:
+        raise ModelError(f"the filter needs a positive f0 and Q ({filter_})")
+    s = 2j * math.pi * np.asarray(frequency, dtype=float)
+    damping = s * w0 / filter_["q"]
+    return -filter_["gain"] * damping / (s * s + damping + w0 * w0)
+
+
+def fit_filter(frequency, response, iterations=20):
+    """f0, Q and G of the band-pass that fits a complex response by least squares.
+
+    Levy's linearisation gives the start, H (s^2 + a s + b) = -c s with a = w0/Q, b = w0^2, c = G a; Gauss-Newton
+    on the relative complex error then weights every point alike.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != response.shape or frequency.size < 3:
+        raise ModelError("the filter fit needs at least three points of frequency and response")
+    s = 2j * math.pi * frequency
+    scale = 2 * math.pi * np.sqrt(frequency.min() * frequency.max())
+    x = s / scale
+    columns = np.stack([x * response, response, x], axis=1)
+    target = -(x * x) * response
+    system = np.concatenate([columns.real, columns.imag])
+    goal = np.concatenate([target.real, target.imag])
+    (a, b, c), *_ = np.linalg.lstsq(system, goal, rcond=None)
+    if a <= 0 or b <= 0 or c <= 0:
+        raise ModelError("the response is not that of an inverting band-pass")
+    logs = np.log([math.sqrt(b) * scale / (2 * math.pi), math.sqrt(b) / a, c / a])
+
+    def residual(values):
+        f0, q, gain = np.exp(values)
+        model = filter_response({"f0_hz": f0, "q": q, "gain": gain}, frequency)
+        error = model / response - 1
+        return np.concatenate([error.real, error.imag])
+
+    for _ in range(iterations):
+        error = residual(logs)
+        jacobian = np.stack([(residual(logs + step) - error) / 1e-7 for step in 1e-7 * np.eye(3)], axis=1)
+        change, *_ = np.linalg.lstsq(jacobian, -error, rcond=None)
+        logs = logs + change
+        if np.max(np.abs(change)) < 1e-12:
+            break
+    f0, q, gain = np.exp(logs)
+    return {"f0_hz": float(f0), "q": float(q), "gain": float(gain)}
+
+
+# one channel's edge
+
+def channel_code(channel, label):
+    codes = channel["codes"]
+    if label not in codes:
+        raise ModelError(f"the parameters hold no figures for code {label} (they hold {', '.join(codes)})")
+    return codes[label]
+
+
+def crossing(channel, amplitude, vref_shift, label, tone_hz):
+    """Angle psi of the filter output's tone where f - vref rises through the trip, and the slope there.
+
+    f - vref = offset + |H| A sin(psi) - (vref - vcm), so the trip is reached at sin(psi) = (trip - offset + shift) / (|H| A).
+    """
+    if amplitude <= 0:
+        raise ModelError(f"the amplitude must be positive ({amplitude})")
+    peak = abs(filter_response(channel["filter"], tone_hz)) * amplitude
+    level = channel_code(channel, label)["trip_v"] - channel["offset_v"] + vref_shift
+    if abs(level) >= peak:
+        raise ModelError(f"trip {1e3 * level:.3f} mV from the tone's centre is beyond its peak {1e3 * peak:.3f} mV: "
+                         "the output never rises")
+    psi = math.asin(level / peak)
+    return psi, peak * 2 * math.pi * tone_hz * math.cos(psi)
+
+
+def delay(channel, slope, label):
+    """t_d = t0 + k / slope."""
+    figures = channel_code(channel, label)
+    return figures["t0_s"] + figures["k_v"] / slope
+
+
+def edge_lag(channel, amplitude, vref_shift, label, tone_hz):
+    """Phase in degrees by which a channel's rising edge trails its input tone.
+
+    The tone sin(w t + phase) gives the filter output's tone at phase + arg H, whose angle psi marks the trip, so
+    the edge falls at w t = psi - phase - arg H + w t_d and its phase is phase + arg H - psi - w t_d.
+    """
+    psi, slope = crossing(channel, amplitude, vref_shift, label, tone_hz)
+    turn = np.angle(filter_response(channel["filter"], tone_hz))
+    return math.degrees(psi - turn) + 360.0 * tone_hz * delay(channel, slope, label)
+
+
+def pair_error(parameters, amplitude_sensing, amplitude_reference, codes, vref_shift=0.0):
+    """The pair's signed error in degrees: measured minus true phase difference, sensing minus reference.
+
+    codes maps each side to its label (code_label); vref_shift lifts the sensing threshold and lowers the
+    reference one, as channel_pair.spice does. The error does not depend on the tones' phases.
+    """
+    tone_hz = parameters["tone_hz"]
+    channels = parameters["channels"]
+    sensing = edge_lag(channels["sensing"], amplitude_sensing, vref_shift, codes["sensing"], tone_hz)
+    reference = edge_lag(channels["reference"], amplitude_reference, -vref_shift, codes["reference"], tone_hz)
+    return float(wrap_degrees(reference - sensing))
+
+
+# noise
+
+def edge_jitter(parameters, side, amplitude, label, vref_shift=0.0):
+    """Rms edge jitter in degrees: rms noise at the comparator input over the slope at the crossing."""
+    channel = parameters["channels"][side]
+    noise = channel["noise"]
+    _, slope = crossing(channel, amplitude, vref_shift, label, parameters["tone_hz"])
+    rms_v = noise["density_v_per_rthz"] * math.sqrt(noise["band_hz"])
+    return 360.0 * parameters["tone_hz"] * rms_v / slope
+
+
+def noisy_record(parameters, amplitude, codes, cycles, average, seed):
+    """Per-cycle signed errors of a record with each edge jittered, and the means of blocks of average cycles."""
+    mean = pair_error(parameters, amplitude, amplitude, codes)
+    spread = [edge_jitter(parameters, side, amplitude, codes[side]) for side in SIDES]
+    generator = np.random.default_rng(seed)
+    # an earlier sensing edge reads as a larger phase, so the sensing jitter enters with a minus sign
+    errors = mean - spread[0] * generator.standard_normal(cycles) + spread[1] * generator.standard_normal(cycles)
+    readings = errors[: cycles // average * average].reshape(-1, average).mean(axis=1)
+    return errors, readings
+
+
+# trim search
+
+def search_pick(trips_a, trips_b):
+    """The well, code and sat flag that rtl/trim_search.sv ends on, for a die's rising trips against code.
+
+    trips_a and trips_b hold the trip at codes 0 to 31 of each well, referred to where the search reads it (the
+    output reads high where the trip is at or below zero); index 0 of both is the untrimmed trip. The search
+    reads code 0 and steps up well A while the output reads low, or reads well B at 26 and 13 and steps down
+    from wherever it stayed low, so it ends on the first code whose trip is at or below zero. Each read takes
+    the rising trip, as if the output were low before it.
+    """
+    trips = {"a": checked_curve(trips_a, "a"), "b": checked_curve(trips_b, "b")}
+    if trips["a"][0] != trips["b"][0]:
+        raise ModelError("code 0 is the same on both wells, so the two curves must start alike")
+
+    def high(well, code):
+        return trips[well][code] <= 0
+
+    if high("b", 31):
+        return "b", 31, True
+    if not high("a", 0):
+        for code in range(1, CODES):
+            if high("a", code):
+                return "a", code, False
+        return "a", 31, True
+    top, middle = 26, 13
+    if high("b", top):
+        start = 30
+    elif high("b", middle):
+        start = top - 1
+    else:
+        start = middle - 1
+    for code in range(start, 0, -1):
+        if high("b", code):
+            return "b", code, False
+    return "b", 0, False
+
+
+def search_residual(trips_a, trips_b):
+    """The trip left at the code the search picks, in the units of the curves."""
+    well, code, _ = search_pick(trips_a, trips_b)
+    return float((trips_a if well == "a" else trips_b)[code])
+
+
+def checked_curve(trips, well):
+    trips = np.asarray(trips, dtype=float)
+    if trips.shape != (CODES,) or not np.all(np.isfinite(trips)):
+        raise ModelError(f"well {well} needs {CODES} finite trips, codes 0 to {CODES - 1}")
+    return trips
