@@ -2,7 +2,7 @@ BUILD := build
 PYTHON ?= python3
 CONFIG := signoff/turnphase.toml
 
-.PHONY: all setup rtl logic test main signoff circuits crossings layout plots breakdown spread
+.PHONY: all setup rtl logic test main signoff circuits crossings layout plots breakdown spread records
 
 all: rtl circuits layout
 
@@ -81,3 +81,10 @@ breakdown: setup all
 spread: setup all
 	signoff sim $(CONFIG) phase_equal --corner tt,slow_cold --samples 10 -j $(JOBS) --out $(SPREAD_OUT)
 	$(PYTHON) benches/spread.py $(SPREAD_OUT)
+
+RECORDS_OUT ?= build/signoff/records_model
+
+# the noise record uses the model only, on the parameters of a model bench run at each locked corner
+records: setup all
+	test -d $(RECORDS_OUT) || signoff sim $(CONFIG) model --corner tt,slow_cold,fast_hot -j $(JOBS) --out $(RECORDS_OUT)
+	$(PYTHON) benches/model.py record $(RECORDS_OUT)

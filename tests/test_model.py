@@ -12,7 +12,7 @@ HELD = {"sensing": "b/12", "reference": "b/12"}
 
 
 def channel(trip=0.0, t0=10e-9, k=0.0, offset=0.0):
-    return {"filter": {"f0_hz": 1e6, "q": 2.0, "gain": 3.0}, "offset_v": offset,
+    return {"filter": {"f0_hz": 1e6, "q": 2.0, "gain": 3.0}, "offset_v": offset, "held_code": "b/12",
             "codes": {"b/12": {"trip_v": trip, "t0_s": t0, "k_v": k}},
             "noise": {"density_v_per_rthz": 10e-9, "band_hz": 1e8}}
 
@@ -133,6 +133,7 @@ def broken(change):
     (broken(lambda p: p["channels"]["sensing"]["filter"].update(q=0)), r"key 'q' must be positive"),
     (broken(lambda p: p["channels"]["sensing"]["filter"].update(f0_hz=-1e6)), r"key 'f0_hz' must be positive"),
     (broken(lambda p: p["channels"]["sensing"]["codes"]["b/12"].pop("k_v")), r"codes.b/12: key 'k_v' is missing"),
+    (broken(lambda p: p["channels"]["sensing"].update(held_code="a/3")), r"held_code 'a/3' has no figures"),
 ])
 def test_bad_parameters_fail(tmp_path, parameters, message):
     path = tmp_path / "model_parameters.json"

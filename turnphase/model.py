@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 SIDES = ("sensing", "reference")
-CHANNEL_KEYS = ("filter", "offset_v", "codes", "noise")
+CHANNEL_KEYS = ("filter", "offset_v", "held_code", "codes", "noise")
 FILTER_KEYS = ("f0_hz", "q", "gain")
 CODE_KEYS = ("trip_v", "t0_s", "k_v")
 NOISE_KEYS = ("density_v_per_rthz", "band_hz")
@@ -62,6 +62,9 @@ def check_parameters(parameters, where):
         codes = entry(channel, "codes", place, dict)
         if not codes:
             raise ModelError(f"{place}.codes: no code is given")
+        held = entry(channel, "held_code", place, str)
+        if held not in codes:
+            raise ModelError(f"{place}: held_code '{held}' has no figures under codes")
         for label, figures in codes.items():
             if not isinstance(figures, dict):
                 raise ModelError(f"{place}.codes.{label}: not a table")
