@@ -90,7 +90,8 @@ def filters(folder):
         measured = np.interp(TONE_HZ, frequency, np.unwrap(np.angle(response)))
         model = np.angle(filter_response(fitted[side], TONE_HZ))
         print(f"* {side} filter: f0 {fitted[side]['f0_hz'] / 1e6:.5f} MHz, Q {fitted[side]['q']:.4f}, "
-              f"G {fitted[side]['gain']:.4f}, fit against .ac at 1 MHz {math.degrees(model - measured):+.4f} deg")
+              f"G {fitted[side]['gain']:.4f}, excess delay {1e9 * fitted[side]['excess_delay_s']:.3f} ns, "
+              f"fit against .ac at 1 MHz {(math.degrees(model - measured) + 180) % 360 - 180:+.4f} deg")
     return fitted
 
 

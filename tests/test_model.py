@@ -12,7 +12,7 @@ HELD = {"sensing": "b/12", "reference": "b/12"}
 
 
 def channel(trip=0.0, t0=10e-9, k=0.0, offset=0.0):
-    return {"filter": {"f0_hz": 1e6, "q": 2.0, "gain": 3.0}, "offset_v": offset, "held_code": "b/12",
+    return {"filter": {"f0_hz": 1e6, "q": 2.0, "gain": 3.0, "excess_delay_s": 0.0}, "offset_v": offset, "held_code": "b/12",
             "codes": {"b/12": {"trip_v": trip, "t0_s": t0, "k_v": k}},
             "noise": {"density_v_per_rthz": 10e-9, "band_hz": 1e8}}
 
@@ -65,12 +65,21 @@ def test_dynamic_lag_acts_as_a_trip():
     assert lagged == pytest.approx(-0.477469, abs=1e-3)
 
 
-def test_filter_fit_recovers_its_figures():
-    truth = {"f0_hz": 1.037e6, "q": 1.93, "gain": 2.94}
-    frequency = np.logspace(5, 7, 81)
+@pytest.mark.parametrize("excess", [0.0, 2.5e-9])
+def test_filter_fit_recovers_its_figures(excess):
+    truth = {"f0_hz": 1.037e6, "q": 1.93, "gain": 2.94, "excess_delay_s": excess}
+    frequency = np.logspace(5.7, 6.3, 25)
     fitted = fit_filter(frequency, filter_response(truth, frequency))
-    for key, value in truth.items():
-        assert fitted[key] == pytest.approx(value, rel=1e-3)
+    for key in ("f0_hz", "q", "gain"):
+        assert fitted[key] == pytest.approx(truth[key], rel=1e-3)
+    assert fitted["excess_delay_s"] == pytest.approx(excess, abs=1e-12)
+
+
+def test_excess_delay_is_a_delay():
+    # 1 ns more in the sensing filter reads as 0.36 deg less
+    slow = channel()
+    slow["filter"]["excess_delay_s"] = 1e-9
+    assert pair_error(pair(slow, channel()), 0.1, 0.1, HELD) == pytest.approx(-0.36, abs=1e-9)
 
 
 def test_filter_phase_difference():
@@ -103,7 +112,7 @@ def test_search_picks_the_first_code_at_or_below_zero():
 def test_parameter_file_round_trip(tmp_path):
     path = tmp_path / "model_parameters.json"
     write_parameters(pair(), path)
-    assert read_parameters(path) == pair()
+    assert read_parameters(path) == {**pair(), "file": str(path)}
 
 
 @pytest.mark.parametrize("text, message", [
@@ -132,6 +141,7 @@ def broken(change):
     (broken(lambda p: p.pop("tone_hz")), r"key 'tone_hz' is missing"),
     (broken(lambda p: p["channels"]["sensing"]["filter"].update(q=0)), r"key 'q' must be positive"),
     (broken(lambda p: p["channels"]["sensing"]["filter"].update(f0_hz=-1e6)), r"key 'f0_hz' must be positive"),
+    (broken(lambda p: p["channels"]["sensing"]["filter"].pop("excess_delay_s")), r"key 'excess_delay_s' is missing"),
     (broken(lambda p: p["channels"]["sensing"]["codes"]["b/12"].pop("k_v")), r"codes.b/12: key 'k_v' is missing"),
     (broken(lambda p: p["channels"]["sensing"].update(held_code="a/3")), r"held_code 'a/3' has no figures"),
 ])
@@ -143,11 +153,14 @@ def test_bad_parameters_fail(tmp_path, parameters, message):
     assert str(path) in str(raised.value)
 
 
-def test_trip_beyond_the_tone_fails():
-    with pytest.raises(ModelError, match="beyond its peak"):
-        pair_error(pair(channel(trip=0.2)), 0.05, 0.05, HELD)
+def test_trip_beyond_the_tone_fails(tmp_path):
+    path = tmp_path / "model_parameters.json"
+    write_parameters(pair(channel(trip=0.2)), path)
+    with pytest.raises(ModelError, match=r"channels.sensing.codes.b/12: key 'trip_v' .* beyond its peak") as raised:
+        pair_error(read_parameters(path), 0.05, 0.05, HELD)
+    assert str(path) in str(raised.value)
 
 
 def test_unknown_code_fails():
-    with pytest.raises(ModelError, match="no figures for code a/3"):
+    with pytest.raises(ModelError, match="channels.sensing.codes: no figures for code a/3"):
         pair_error(pair(), 0.1, 0.1, {"sensing": "a/3", "reference": "b/12"})

@@ -6,7 +6,7 @@ import numpy as np
 
 SIDES = ("sensing", "reference")
 CHANNEL_KEYS = ("filter", "offset_v", "held_code", "codes", "noise")
-FILTER_KEYS = ("f0_hz", "q", "gain")
+FILTER_KEYS = ("f0_hz", "q", "gain", "excess_delay_s")
 CODE_KEYS = ("trip_v", "t0_s", "k_v")
 NOISE_KEYS = ("density_v_per_rthz", "band_hz")
 CODES = 32
@@ -39,12 +39,15 @@ def read_parameters(path):
     except json.JSONDecodeError as error:
         raise ModelError(f"{path}: not JSON ({error})") from None
     check_parameters(parameters, str(path))
+    # kept beside the figures so that a prediction's error can name the file
+    parameters["file"] = str(path)
     return parameters
 
 
 def write_parameters(parameters, path):
     check_parameters(parameters, str(path))
-    Path(path).write_text(json.dumps(parameters, indent=2) + "\n")
+    figures = {key: value for key, value in parameters.items() if key != "file"}
+    Path(path).write_text(json.dumps(figures, indent=2) + "\n")
 
 
 def check_parameters(parameters, where):
@@ -57,7 +60,7 @@ def check_parameters(parameters, where):
             entry(channel, key, place)
         filter_ = entry(channel, "filter", place, dict)
         for key in FILTER_KEYS:
-            number(filter_, key, f"{place}.filter", positive=True)
+            number(filter_, key, f"{place}.filter", positive=key != "excess_delay_s")
         number(channel, "offset_v", place)
         codes = entry(channel, "codes", place, dict)
         if not codes:
@@ -97,25 +100,26 @@ def number(table, key, where, positive=False):
 # filter
 
 def filter_response(filter_, frequency):
-    """H(s) = -G (s w0/Q) / (s^2 + s w0/Q + w0^2)."""
+    """H(s) = -G (s w0/Q) / (s^2 + s w0/Q + w0^2) exp(-s tau), tau being the op-amp's excess delay."""
     w0 = 2 * math.pi * filter_["f0_hz"]
     if filter_["q"] <= 0 or w0 <= 0:
         raise ModelError(f"the filter needs a positive f0 and Q ({filter_})")
     s = 2j * math.pi * np.asarray(frequency, dtype=float)
     damping = s * w0 / filter_["q"]
-    return -filter_["gain"] * damping / (s * s + damping + w0 * w0)
+    return -filter_["gain"] * damping / (s * s + damping + w0 * w0) * np.exp(-s * filter_["excess_delay_s"])
 
 
-def fit_filter(frequency, response, iterations=20):
-    """f0, Q and G of the band-pass that fits a complex response by least squares.
+def fit_filter(frequency, response, iterations=30):
+    """f0, Q, G and the excess delay of the band-pass that fits a complex response by least squares.
 
-    Levy's linearisation gives the start, H (s^2 + a s + b) = -c s with a = w0/Q, b = w0^2, c = G a; Gauss-Newton
-    on the relative complex error then weights every point alike.
+    Levy's linearisation gives the start, H (s^2 + a s + b) = -c s with a = w0/Q, b = w0^2, c = G a and no
+    excess delay; Gauss-Newton on the relative complex error then weights every point alike. The op-amp's finite
+    bandwidth adds phase that grows with frequency, which the excess delay takes up.
     """
     frequency = np.asarray(frequency, dtype=float)
     response = np.asarray(response, dtype=complex)
-    if frequency.ndim != 1 or frequency.shape != response.shape or frequency.size < 3:
-        raise ModelError("the filter fit needs at least three points of frequency and response")
+    if frequency.ndim != 1 or frequency.shape != response.shape or frequency.size < 4:
+        raise ModelError("the filter fit needs at least four points of frequency and response")
     s = 2j * math.pi * frequency
     scale = 2 * math.pi * np.sqrt(frequency.min() * frequency.max())
     x = s / scale
@@ -126,35 +130,37 @@ def fit_filter(frequency, response, iterations=20):
     (a, b, c), *_ = np.linalg.lstsq(system, goal, rcond=None)
     if a <= 0 or b <= 0 or c <= 0:
         raise ModelError("the response is not that of an inverting band-pass")
-    logs = np.log([math.sqrt(b) * scale / (2 * math.pi), math.sqrt(b) / a, c / a])
+    # log f0, log Q, log G and the excess delay in units of 1 / scale
+    values = np.array([math.log(math.sqrt(b) * scale / (2 * math.pi)), math.log(math.sqrt(b) / a), math.log(c / a), 0.0])
+
+    def figures(values):
+        f0, q, gain = np.exp(values[:3])
+        return {"f0_hz": float(f0), "q": float(q), "gain": float(gain), "excess_delay_s": float(values[3] / scale)}
 
     def residual(values):
-        f0, q, gain = np.exp(values)
-        model = filter_response({"f0_hz": f0, "q": q, "gain": gain}, frequency)
-        error = model / response - 1
+        error = filter_response(figures(values), frequency) / response - 1
         return np.concatenate([error.real, error.imag])
 
     for _ in range(iterations):
-        error = residual(logs)
-        jacobian = np.stack([(residual(logs + step) - error) / 1e-7 for step in 1e-7 * np.eye(3)], axis=1)
+        error = residual(values)
+        jacobian = np.stack([(residual(values + step) - error) / 1e-7 for step in 1e-7 * np.eye(4)], axis=1)
         change, *_ = np.linalg.lstsq(jacobian, -error, rcond=None)
-        logs = logs + change
+        values = values + change
         if np.max(np.abs(change)) < 1e-12:
             break
-    f0, q, gain = np.exp(logs)
-    return {"f0_hz": float(f0), "q": float(q), "gain": float(gain)}
+    return figures(values)
 
 
 # one channel's edge
 
-def channel_code(channel, label):
+def channel_code(channel, label, where="channel"):
     codes = channel["codes"]
     if label not in codes:
-        raise ModelError(f"the parameters hold no figures for code {label} (they hold {', '.join(codes)})")
+        raise ModelError(f"{where}.codes: no figures for code {label} (it holds {', '.join(codes)})")
     return codes[label]
 
 
-def crossing(channel, amplitude, vref_shift, label, tone_hz):
+def crossing(channel, amplitude, vref_shift, label, tone_hz, where="channel"):
     """Angle psi of the filter output's tone where f - vref rises through the trip, and the slope there.
 
     f - vref = offset + |H| A sin(psi) - (vref - vcm), so the trip is reached at sin(psi) = (trip - offset + shift) / (|H| A).
@@ -162,10 +168,10 @@ def crossing(channel, amplitude, vref_shift, label, tone_hz):
     if amplitude <= 0:
         raise ModelError(f"the amplitude must be positive ({amplitude})")
     peak = abs(filter_response(channel["filter"], tone_hz)) * amplitude
-    level = channel_code(channel, label)["trip_v"] - channel["offset_v"] + vref_shift
+    level = channel_code(channel, label, where)["trip_v"] - channel["offset_v"] + vref_shift
     if abs(level) >= peak:
-        raise ModelError(f"trip {1e3 * level:.3f} mV from the tone's centre is beyond its peak {1e3 * peak:.3f} mV: "
-                         "the output never rises")
+        raise ModelError(f"{where}.codes.{label}: key 'trip_v' puts the trip {1e3 * level:.3f} mV from the tone's "
+                         f"centre, beyond its peak of {1e3 * peak:.3f} mV, so the output never rises")
     psi = math.asin(level / peak)
     return psi, peak * 2 * math.pi * tone_hz * math.cos(psi)
 
@@ -176,13 +182,13 @@ def delay(channel, slope, label):
     return figures["t0_s"] + figures["k_v"] / slope
 
 
-def edge_lag(channel, amplitude, vref_shift, label, tone_hz):
+def edge_lag(channel, amplitude, vref_shift, label, tone_hz, where="channel"):
     """Phase in degrees by which a channel's rising edge trails its input tone.
 
     The tone sin(w t + phase) gives the filter output's tone at phase + arg H, whose angle psi marks the trip, so
     the edge falls at w t = psi - phase - arg H + w t_d and its phase is phase + arg H - psi - w t_d.
     """
-    psi, slope = crossing(channel, amplitude, vref_shift, label, tone_hz)
+    psi, slope = crossing(channel, amplitude, vref_shift, label, tone_hz, where)
     turn = np.angle(filter_response(channel["filter"], tone_hz))
     return math.degrees(psi - turn) + 360.0 * tone_hz * delay(channel, slope, label)
 
@@ -195,8 +201,11 @@ def pair_error(parameters, amplitude_sensing, amplitude_reference, codes, vref_s
     """
     tone_hz = parameters["tone_hz"]
     channels = parameters["channels"]
-    sensing = edge_lag(channels["sensing"], amplitude_sensing, vref_shift, codes["sensing"], tone_hz)
-    reference = edge_lag(channels["reference"], amplitude_reference, -vref_shift, codes["reference"], tone_hz)
+    where = parameters.get("file", "parameters")
+    sensing = edge_lag(channels["sensing"], amplitude_sensing, vref_shift, codes["sensing"], tone_hz,
+                       f"{where}: channels.sensing")
+    reference = edge_lag(channels["reference"], amplitude_reference, -vref_shift, codes["reference"], tone_hz,
+                         f"{where}: channels.reference")
     return float(wrap_degrees(reference - sensing))
 
 
@@ -206,7 +215,8 @@ def edge_jitter(parameters, side, amplitude, label, vref_shift=0.0):
     """Rms edge jitter in degrees: rms noise at the comparator input over the slope at the crossing."""
     channel = parameters["channels"][side]
     noise = channel["noise"]
-    _, slope = crossing(channel, amplitude, vref_shift, label, parameters["tone_hz"])
+    _, slope = crossing(channel, amplitude, vref_shift, label, parameters["tone_hz"],
+                        f"{parameters.get('file', 'parameters')}: channels.{side}")
     rms_v = noise["density_v_per_rthz"] * math.sqrt(noise["band_hz"])
     return 360.0 * parameters["tone_hz"] * rms_v / slope
 
@@ -216,7 +226,7 @@ def noisy_record(parameters, amplitude, codes, cycles, average, seed):
     mean = pair_error(parameters, amplitude, amplitude, codes)
     spread = [edge_jitter(parameters, side, amplitude, codes[side]) for side in SIDES]
     generator = np.random.default_rng(seed)
-    # an earlier sensing edge reads as a larger phase, so the sensing jitter enters with a minus sign
+    # a late sensing edge lowers the reading and a late reference edge raises it
     errors = mean - spread[0] * generator.standard_normal(cycles) + spread[1] * generator.standard_normal(cycles)
     readings = errors[: cycles // average * average].reshape(-1, average).mean(axis=1)
     return errors, readings
