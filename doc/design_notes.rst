@@ -229,3 +229,25 @@ Delay cells on every port
    The stock flow's port buffering put a clkdlybuf4s15_1, a delay cell, on every input and output of
    trim_search. flow/config.mk now names sky130_fd_sc_hd__buf_2 for the port buffers. The routed block
    still met setup and hold at both corners and routed clean.
+
+Model
+-----
+
+A plain band-pass missed the filter's phase at 1 MHz
+   Fitted over 0.5 to 2 MHz, H(s) with f0, Q and G alone missed the .ac phase at 1 MHz by 0.03 deg at tt
+   and 0.42 deg at fast_hot, because the op-amp's finite bandwidth adds phase that grows with frequency.
+   The model's filter carries an excess delay (2.1 to 3.6 ns over the corners), which brings the fit
+   within 0.034 deg.
+
+No CPU time in the ngspice logs
+   The model bench first read its CPU time from `rusage totalcputime`, which in this ngspice build prints
+   the elapsed time. It takes the simulations' CPU time from the operating system's accounting of its
+   child processes instead.
+
+The transistors' error moves between steps
+   In the model bench the pair's error moves by 0.05 to 0.09 deg between the -45 and +45 deg steps, which
+   is most of agree_deg. A separate supply and mid-rail for the reference channel left it unchanged. A
+   window at 17 to 20 us instead of 6 to 9 us shrank it and centred it on the model, and the in pins'
+   amplitude still grows between those windows, so the pair has not fully settled when the window
+   opens. The steady-state set-up starts the sensors' motional branches in their steady state but the
+   filters from their operating point. This was not mended, and the model has no term for it.
