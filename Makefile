@@ -2,7 +2,7 @@ BUILD := build
 PYTHON ?= python3
 CONFIG := signoff/turnphase.toml
 
-.PHONY: all setup rtl logic test main signoff circuits crossings layout plots breakdown spread
+.PHONY: all setup rtl logic test main signoff circuits crossings layout plots breakdown spread curves
 
 all: rtl circuits layout
 
@@ -35,8 +35,6 @@ $(BUILD)/layout/tp_comparator.gds: layout/tp_comparator.tcl
 	rm -f $@
 	cd $(@D) && $(MAGIC) $(CURDIR)/$< . > magic.log 2>&1
 	test -s $@
-
-plots: doc/tp_comparator_layout.png
 
 doc/tp_comparator_layout.png: doc/plot_layout.py $(BUILD)/layout/tp_comparator.gds
 	$(PYTHON_EXE) $^ $@
@@ -81,3 +79,26 @@ breakdown: setup all
 spread: setup all
 	signoff sim $(CONFIG) phase_equal --corner tt,slow_cold --samples 10 -j $(JOBS) --out $(SPREAD_OUT)
 	$(PYTHON) benches/spread.py $(SPREAD_OUT)
+
+CURVES_CORNERS := tt,slow_cold,fast_hot
+CURVES_SAMPLES := 20
+CURVES_OUT := build/signoff/curves
+CURVES_RUN = signoff sim benches/curves.toml curves --corner $(CURVES_CORNERS) --samples $(CURVES_SAMPLES) -j $(JOBS) --out $(CURVES_OUT)
+PHASE_OUT := build/signoff/plots_phase
+PHASE_RUN = signoff sim $(CONFIG) phase_equal --corner tt,slow_cold,fast_hot --samples 2 -j $(JOBS) --out $(PHASE_OUT)
+
+curves: setup all
+	$(CURVES_RUN)
+	$(PYTHON) benches/curves.py collect $(CURVES_OUT) build/curves/curves.json $(CURVES_CORNERS) $(CURVES_SAMPLES) "$(CURVES_RUN)"
+
+build/curves/curves.json:
+	$(MAKE) curves
+
+$(PHASE_OUT)/spec/table.md:
+	$(MAKE) setup all
+	$(PHASE_RUN)
+
+# the curves and the phase run are made only where they are missing
+plots: doc/tp_comparator_layout.png build/curves/curves.json $(PHASE_OUT)/spec/table.md
+	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+	$(PYTHON) doc/plots.py build/curves/curves.json $(PHASE_OUT) "$(PHASE_RUN)" doc

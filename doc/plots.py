@@ -1,0 +1,158 @@
+import json
+import re
+import sys
+import textwrap
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from turnphase.measure import phase_error, read_columns  # noqa: E402
+from turnphase.split import signed_error  # noqa: E402
+
+CORNERS = ("tt", "slow_cold", "fast_hot")
+COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
+ANGLES = (-90, -45, 0, 45, 90)
+SOURCE = "schematic blocks, comparator extracted"
+RUN_FOLDER = re.compile(r"^(\w+)_sample_(\d+)$")
+
+
+def read_curves(path):
+    path = Path(path)
+    if not path.exists():
+        sys.exit(f"error: {path} is missing; run make curves")
+    curves = json.loads(path.read_text())
+    missing = [corner for corner in CORNERS if not curves.get("corners", {}).get(corner)]
+    if missing:
+        sys.exit(f"error: {path} holds no runs at {', '.join(missing)}")
+    return curves
+
+
+def read_phase(folder):
+    """Signed phase error (measured minus true, deg) of each step of each phase_equal run, by corner and sample."""
+    runs = Path(folder) / "spec" / "phase_equal"
+    found = {}
+    for run in sorted(runs.glob("*_sample_*")) if runs.is_dir() else []:
+        name = RUN_FOLDER.match(run.name)
+        if not name:
+            continue
+        missing = [angle for angle in ANGLES if not (run / f"step_{angle}.dat").exists()]
+        if missing:
+            sys.exit(f"error: {run} has no steps {missing}; the run failed or is still going")
+        errors = [signed_error(phase_error(read_columns(run / f"step_{angle}.dat"))) for angle in ANGLES]
+        found.setdefault(name[1], []).append((int(name[2]), errors))
+    missing = [corner for corner in CORNERS if corner not in found]
+    if missing:
+        sys.exit(f"error: {runs} holds no phase_equal runs at {', '.join(missing)}")
+    return found
+
+
+def titled(axes, title, run):
+    axes.set_title(title + "\n" + "\n".join(textwrap.wrap(run, 110)), fontsize=8)
+
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+    size = Path(path).stat().st_size
+    if size > 150_000:
+        sys.exit(f"error: {path} is {size} bytes, over 150 kB")
+    print(f"wrote {path} ({size // 1000} kB)")
+
+
+def plot_filter(curves, path):
+    figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(7, 6), sharex=True)
+    for corner in CORNERS:
+        for index, run in enumerate(curves["corners"][corner]):
+            response = np.array(run["filter"])
+            value = response[:, 1] + 1j * response[:, 2]
+            label = f"{corner}, {len(curves['corners'][corner])} samples" if index == 0 else None
+            magnitude.semilogx(response[:, 0], 20 * np.log10(np.abs(value)), color=COLOURS[corner], lw=0.5, label=label)
+            phase.semilogx(response[:, 0], np.degrees(np.unwrap(np.angle(value))), color=COLOURS[corner], lw=0.5)
+    magnitude.set_ylabel("gain in to f (dB)")
+    phase.set_ylabel("phase in to f (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    for axes in (magnitude, phase):
+        axes.grid(True, which="both", lw=0.3)
+    magnitude.legend(fontsize=7)
+    titled(magnitude, f"Band-pass filter at each corner's supplies and temperature ({SOURCE})", curves["run"])
+    save(figure, path)
+
+
+def plot_shift(curves, path):
+    figure, panels = plt.subplots(1, 2, figsize=(9, 4.5), sharey=True)
+    codes = np.arange(32)
+    for axes, place, words in zip(panels, ("test", "corner"), ("at 1.8 V, 27 C, 3.3 V", "at the corner")):
+        for corner in CORNERS:
+            for index, run in enumerate(curves["corners"][corner]):
+                label = f"{corner}, {len(curves['corners'][corner])} samples" if index == 0 else None
+                axes.plot(-codes, run[f"shift_a_{place}_mv"], color=COLOURS[corner], lw=0.5, label=label)
+                axes.plot(codes, run[f"shift_b_{place}_mv"], color=COLOURS[corner], lw=0.5)
+        axes.axhline(0, color="black", lw=0.4)
+        axes.axvline(0, color="black", lw=0.4)
+        axes.set_xlabel("code, well A left (negative), well B right")
+        axes.set_title(words, fontsize=9)
+        axes.grid(True, lw=0.3)
+    panels[0].set_ylabel("rising-trip shift referred to the input (mV)")
+    panels[0].legend(fontsize=7)
+    figure.suptitle("Trip shift against code on each well (" + SOURCE + ")\n"
+                    + "\n".join(textwrap.wrap(curves["run"], 130)), fontsize=8)
+    save(figure, path)
+
+
+def plot_delay(curves, path):
+    figure, axes = plt.subplots(figsize=(7, 4.5))
+    for corner in CORNERS:
+        for index, run in enumerate(curves["corners"][corner]):
+            slope, delay = np.array(run["delay_ns"]).T
+            label = f"{corner}, {len(curves['corners'][corner])} samples" if index == 0 else None
+            axes.semilogx(slope, delay, color=COLOURS[corner], lw=0.5, marker=".", ms=3, label=label)
+    axes.set_xlabel("input slope at the comparator (V/us)")
+    axes.set_ylabel("delay, slow trip to output at VDD/2 (ns)")
+    axes.grid(True, which="both", lw=0.3)
+    axes.legend(fontsize=7)
+    titled(axes, f"Comparator delay against input slope, code 0, at the corner ({SOURCE})", curves["run"])
+    save(figure, path)
+
+
+def plot_phase(phase, run, path, model=None):
+    """Signed error against the true angle; model, if given, maps a corner to (angles, errors) drawn dashed."""
+    figure, axes = plt.subplots(figsize=(7, 4.5))
+    for corner in CORNERS:
+        for index, (sample, errors) in sorted(enumerate(phase[corner]), key=lambda item: item[1][0]):
+            label = f"{corner}, transistors" if index == 0 else None
+            axes.plot(ANGLES, errors, color=COLOURS[corner], lw=0.8, marker="o", ms=3, label=label)
+        if model and corner in model:
+            angles, errors = model[corner]
+            axes.plot(angles, errors, color=COLOURS[corner], lw=0.8, ls="--", label=f"{corner}, model")
+    axes.axhline(0, color="black", lw=0.4)
+    axes.set_xticks(ANGLES)
+    axes.set_xlabel("true phase difference (deg)")
+    axes.set_ylabel("signed error, measured minus true (deg)")
+    axes.grid(True, lw=0.3)
+    axes.legend(fontsize=7)
+    titled(axes, f"Phase error of a trimmed pair, both inputs 100 mVpk, one line a sample ({SOURCE})", run)
+    save(figure, path)
+
+
+def main(argv):
+    if len(argv) != 5:
+        sys.exit("usage: plots.py CURVES_JSON PHASE_RUN_FOLDER PHASE_COMMAND OUTPUT_FOLDER")
+    curves = read_curves(argv[1])
+    phase = read_phase(argv[2])
+    output = Path(argv[4])
+    plot_filter(curves, output / "tp_filter.png")
+    plot_shift(curves, output / "tp_trim_shift.png")
+    plot_delay(curves, output / "tp_comparator_delay.png")
+    plot_phase(phase, argv[3], output / "tp_phase_error.png")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
