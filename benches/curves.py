@@ -184,11 +184,13 @@ def ramp_trips(name, place, windows, delay_zero=None, before=()):
     and the stage's figures."""
     parameters, temperature, high = conditions(place)
     slots = Slots(high)
-    for well, code, low, top, beyond in windows:
+    for index, (well, code, low, top, beyond) in enumerate(windows):
         slots.add(f"{well}{code}", int(well == "b"), code, low, top, beyond)
-    if delay_zero is not None:
-        for index, slope in enumerate(SLOPES_V_PER_US):
-            slots.add(f"delay{index}", 0, 0, delay_zero - DELAY_BELOW_V, delay_zero + DELAY_ABOVE_V, slope=slope * 1e6, wait=DELAY_WAIT_S, after=DELAY_AFTER_S)
+        # the delay ramps follow code 0 at once, before any well has been boosted
+        if index == 0 and delay_zero is not None:
+            for number, slope in enumerate(SLOPES_V_PER_US):
+                slots.add(f"delay{number}", 0, 0, delay_zero - DELAY_BELOW_V, delay_zero + DELAY_ABOVE_V, slope=slope * 1e6,
+                          wait=DELAY_WAIT_S, after=DELAY_AFTER_S)
     found = stage(name, channel(slots.netlist()), [f"option temp={temperature:g}", *ACCURACY, *before, *slots.control()],
                   parameters)
     trips, missed, rises = {}, [], {}
