@@ -8,6 +8,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import matplotlib.ticker  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,6 +20,7 @@ from turnphase.split import signed_error  # noqa: E402
 CORNERS = ("tt", "slow_cold", "fast_hot")
 COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
 ANGLES = (-90, -45, 0, 45, 90)
+SLOPES = (0.3, 0.6, 1.2, 2.5, 5.0)
 SOURCE = "schematic blocks, comparator extracted"
 RUN_FOLDER = re.compile(r"^(\w+)_sample_(\d+)$")
 
@@ -114,6 +116,9 @@ def plot_delay(curves, path):
             slope, delay = np.array(run["delay_ns"]).T
             label = f"{corner}, {len(curves['corners'][corner])} samples" if index == 0 else None
             axes.semilogx(slope, delay, color=COLOURS[corner], lw=0.5, marker=".", ms=3, label=label)
+    axes.set_xticks(SLOPES)
+    axes.xaxis.set_major_formatter(matplotlib.ticker.FormatStrFormatter("%g"))
+    axes.xaxis.set_minor_locator(matplotlib.ticker.NullLocator())
     axes.set_xlabel("input slope at the comparator (V/us)")
     axes.set_ylabel("delay, slow trip to output at VDD/2 (ns)")
     axes.grid(True, which="both", lw=0.3)
