@@ -1,6 +1,5 @@
 import json
 import os
-import re
 import resource
 import sys
 import time
@@ -180,8 +179,8 @@ def ramp_trips(name, place, windows, delay_zero=None, before=()):
     """Rising trips at the comparator (vcm - vref at the output's rise, mV) through the given windows, and with
     delay_zero, the trip at code 0 in volts, the delay ramps at code 0 after them.
 
-    Returns the trips that fell in the slow part of their windows, the requests that did not, the delays in ns
-    and the stage's figures."""
+    Returns the trips that fell in the slow part of their windows, the requests that did not, and the slots with
+    their output rises."""
     parameters, temperature, high = conditions(place)
     slots = Slots(high)
     for index, (well, code, low, top, beyond) in enumerate(windows):
@@ -241,7 +240,7 @@ def pchip(x, y, at):
         if left * right > 0:
             weight_left, weight_right = 2 * step[index] + step[index - 1], step[index] + 2 * step[index - 1]
             derivative[index] = (weight_left + weight_right) / (weight_left / left + weight_right / right)
-    for end, inner, first, second in ((0, 1, 0, 1), (-1, -2, -1, -2)):
+    for end, first, second in ((0, 0, 1), (-1, -1, -2)):
         value = ((2 * step[first] + step[second]) * slope[first] - step[first] * slope[second]) / (step[first] + step[second])
         if np.sign(value) != np.sign(slope[first]):
             value = 0.0
@@ -300,9 +299,9 @@ def main():
         full = {well: 1e-3 * (trim[f"trip_{well}_{place}_cmv"] - trim[f"trip_zero_{place}_cmv"]) for well in WELLS}
         extra = {}
         if place == "corner":
-            extra = {"delay_zero": zero, "before": [f"ac {FREQUENCIES}",
-                                              "let response = v(xchannel.f)/v(in)", "let re = real(response)",
-                                              "let im = imag(response)", "wrdata filter.dat re im"]}
+            response = [f"ac {FREQUENCIES}", "let response = v(xchannel.f)/v(in)", "let re = real(response)",
+                        "let im = imag(response)", "wrdata filter.dat re im"]
+            extra = {"delay_zero": zero, "before": response}
         trips, run = measured_trips(f"shifts_{place}", place, requests, zero, boosts[place], full, **extra)
         result[f"offset_{place}_mv"] = trim[f"trip_zero_{place}_cmv"] / gain
         result[f"gain_{place}"] = gain
