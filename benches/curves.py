@@ -74,7 +74,9 @@ class Slots:
 
     def __init__(self, high):
         self.high = high
-        self.points = [(0.0, 0.0), (0.3e-6, 0.0), (0.301e-6, LOW)]
+        # u starts low so that every operating point finds the comparator latched low; balanced at u = 0 it can
+        # settle part way into regeneration, where its input loads the filter
+        self.points = [(0.0, LOW)]
         self.codes = []
         self.time = 0.3e-6
         self.slots = []
@@ -297,12 +299,13 @@ def main():
         gain = trim[f"gain_{place}"]
         zero = 1e-3 * trim[f"trip_zero_{place}_cmv"]
         full = {well: 1e-3 * (trim[f"trip_{well}_{place}_cmv"] - trim[f"trip_zero_{place}_cmv"]) for well in WELLS}
-        extra = {}
+        extra = {"before": ["ac lin 1 1meg 1meg", "let gain = mag(v(xchannel.f)/v(in))", 'echo "gain_latched = $&gain"']}
         if place == "corner":
             response = [f"ac {FREQUENCIES}", "let response = v(xchannel.f)/v(in)", "let re = real(response)",
                         "let im = imag(response)", "wrdata filter.dat re im"]
-            extra = {"delay_zero": zero, "before": response}
+            extra = {"delay_zero": zero, "before": extra["before"] + response}
         trips, run = measured_trips(f"shifts_{place}", place, requests, zero, boosts[place], full, **extra)
+        result[f"gain_latched_{place}"] = run["found"]["gain_latched"]
         result[f"offset_{place}_mv"] = trim[f"trip_zero_{place}_cmv"] / gain
         result[f"gain_{place}"] = gain
         result[f"zero_difference_{place}_cmv"] = trips[("a", 0)] - trim[f"trip_zero_{place}_cmv"]
@@ -329,6 +332,8 @@ def main():
         for well in WELLS:
             print(f"shift_{well}_31{suffix}_mv = {result[f'shift_{well}_{place}_mv'][31]:.4f}")
         print(f"zero_difference_{place}_cmv = {result[f'zero_difference_{place}_cmv']:.4f}")
+        # the trim bench takes its gain with the comparator balanced at u = 0, and the offsets here follow it
+        print(f"gain_difference_{place}_pct = {100 * (result[f'gain_{place}'] / result[f'gain_latched_{place}'] - 1):.3f}")
     steps = {key: np.diff(curve) * (1 if key[1] == "b" else -1) for key, curve in curves.items()}
     for place in PLACES:
         fine = np.concatenate([step[:FINE_CODES] for (where, _), step in steps.items() if where == place])
