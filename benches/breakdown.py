@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from stages import report_codes, source, stage  # noqa: E402
+from stages import at_test, report_codes, source, stage  # noqa: E402
 from turnphase.measure import phase_error, read_columns  # noqa: E402
 from turnphase.phase import wrap_degrees  # noqa: E402
 from turnphase.split import crossing_phase, first_rise, fundamental, signed_error  # noqa: E402
@@ -74,7 +74,7 @@ def shares(columns, trip):
 def main():
     started = time.monotonic()
     folder = Path(os.environ["SIGNOFF_DIR"])
-    found = stage("search", "channel_pair.spice", source("phase_search.ctl"), {"conditions": 0}, logic="trim_pair")
+    found = stage("search", "channel_pair.spice", at_test("phase_search.ctl"), {"conditions": 0}, logic="trim_pair")
     report_codes(found)
     held = {key: int(found[key]) for key in ("sel_sensing", "code_sensing", "sel_reference", "code_reference")}
     split = stage("split", ramped_pair(), source("breakdown.ctl"), held)

@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-from stages import source, stage  # noqa: E402
+from stages import stage, trim_trips  # noqa: E402
 
 CODES = range(32)
 WELLS = ("a", "b")
@@ -288,9 +288,7 @@ def main():
     started = time.monotonic()
     folder = Path(os.environ["SIGNOFF_DIR"])
     boosts, tree = well_voltages()
-    # ngspice ignores an option temp inside a sourced script, so the test condition's temperature is set here;
-    # the reset to the corner restores the corner's own
-    trim = stage("trips", "trim_channel.spice", ["option temp=27", *source("trim_corner.ctl")], {"held_sel": 0, "held_code": 0})
+    trim = trim_trips({"held_sel": 0, "held_code": 0})
     requests = [("a", 0)] + [(well, code) for well in WELLS for code in sorted(NODES + CHECKS)]
     result = {}
     curves = {}

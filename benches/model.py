@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from stages import report_codes, report_search, source, stage  # noqa: E402
+from stages import at_test, report_codes, report_search, source, stage  # noqa: E402
 from turnphase.measure import phase_error, read_columns  # noqa: E402
 from turnphase.model import (SIDES, code_label, fit_filter, filter_response, noisy_record, pair_error,  # noqa: E402
                              read_parameters, write_parameters)
@@ -130,7 +130,7 @@ def ramps(path, offsets):
 def main():
     started = time.monotonic()
     folder = Path(os.environ["SIGNOFF_DIR"])
-    found = stage("search", "channel_pair.spice", source("phase_search.ctl"), {"conditions": 0}, logic="trim_pair")
+    found = stage("search", "channel_pair.spice", at_test("phase_search.ctl"), {"conditions": 0}, logic="trim_pair")
     report_search(found, 40.0)
     report_codes(found)
     held = {key: int(found[key]) for key in ("sel_sensing", "code_sensing", "sel_reference", "code_reference")}

@@ -56,6 +56,15 @@ def source(script):
     return [f"source $root/benches/{script}"]
 
 
+def at_test(script):
+    """A control script that starts at the test condition's 27 C.
+
+    ngspice ignores an option line inside a sourced script, so the temperature is set in the deck's own control
+    block. A reset brings back the corner's temperature from the header.
+    """
+    return ["option temp=27", *source(script)]
+
+
 def main_bench():
     shared = {"vref_shift": "9m", "mid_ohm": os.environ.get("SIGNOFF_MID_OHM", "100")}
     setup = stage("setup", "channel_pair.spice", source("main_setup.ctl"), shared)
@@ -66,7 +75,7 @@ def main_bench():
 
 
 def phase_bench(target_sensing, target_reference):
-    found = stage("search", "channel_pair.spice", source("phase_search.ctl"), {"conditions": 0}, logic="trim_pair")
+    found = stage("search", "channel_pair.spice", at_test("phase_search.ctl"), {"conditions": 0}, logic="trim_pair")
     report_search(found, 40.0)
     report_codes(found)
     held = {key: int(found[key]) for key in ("sel_sensing", "code_sensing", "sel_reference", "code_reference")}
@@ -77,10 +86,10 @@ def phase_bench(target_sensing, target_reference):
 
 
 def trim_bench():
-    found = stage("search", "trim_channel.spice", source("trim_search.ctl"), logic="trim_logic")
+    found = stage("search", "trim_channel.spice", at_test("trim_search.ctl"), logic="trim_logic")
     report_search(found, 36.0)
     held = {"held_sel": int(found["held_sel"]), "held_code": int(found["held_code"])}
-    trips = stage("measure", "trim_channel.spice", source("trim_corner.ctl"), held)
+    trips = trim_trips(held)
     print(f"* code found at test: {'b' if held['held_sel'] else 'a'}/{held['held_code']}, sat {int(found['sat'])}")
     print(f"code_signed = {(1 if held['held_sel'] else -1) * held['held_code']}")
     referred = {}
@@ -102,6 +111,16 @@ def trim_bench():
     print(f"residual_mv = {abs(test['held']):.4f}")
     print(f"residual_held_mv = {abs(corner['held']):.4f}")
     print(f"range_mv = {min(abs(corner['shift_a']), abs(corner['shift_b'])):.4f}")
+
+
+def trim_trips(held):
+    """Gain and the trips of the four slots at the test condition and at the corner, on one channel.
+
+    The trips need a tighter time-step control than the default, which moves a trip by up to 0.12 mV at the
+    comparator against 2 ns steps.
+    """
+    channel = (ROOT / "benches" / "trim_channel.spice").read_text().split("\n") + [".option trtol=1"]
+    return stage("measure", channel, at_test("trim_corner.ctl"), held)
 
 
 def report_search(found, window_us):

@@ -15,8 +15,10 @@ rmid mid vcm 100
 * threshold
 * vref = vcm - u, and the output rises where u passes the channel's rising trip, op-amp offset included.
 * four slots, each from a low output: code 0, a/31, b/31 and the held code. u stays 0 while the logic runs.
+* u starts low, so that the operating point under the gain's .ac has the comparator latched low rather than
+* balanced, where its input loads the filter
 * code 0 and the held code ramp at 3 uv/ns, the range ends at 10 uv/ns
-vramp vcm vref_pin pwl(0 0 0.3u 0 0.301u {-0.1*(1-from_logic)} 1u {-0.1*(1-from_logic)} 1.001u {-12m*(1-from_logic)}
+vramp vcm vref_pin pwl(0 {-0.1*(1-from_logic)} 1u {-0.1*(1-from_logic)} 1.001u {-12m*(1-from_logic)}
 + 9u {12m*(1-from_logic)} 9.001u {-0.1*(1-from_logic)} 9.5u {-0.1*(1-from_logic)} 9.501u {-70m*(1-from_logic)} 16u {-5m*(1-from_logic)}
 + 16.001u {-0.1*(1-from_logic)} 16.5u {-0.1*(1-from_logic)} 16.501u {5m*(1-from_logic)} 23u {70m*(1-from_logic)}
 + 23.001u {-0.1*(1-from_logic)} 23.5u {-0.1*(1-from_logic)} 23.501u {-8m*(1-from_logic)} 28.833u {8m*(1-from_logic)})

@@ -1,6 +1,5 @@
 *ng_script
-* gain and the trips of the four slots at the test condition, then the same at the corner
-option temp=27
+* gain and the trips of the four slots at the test condition (27 c set by the bench), then the same at the corner
 ac lin 1 1meg 1meg
 let gain = mag(v(xchannel.f)/v(in))
 echo "gain_test = $&gain"

@@ -1,7 +1,6 @@
 *ng_script
-* the search at 1.8 v, 27 c, 3.3 v, with the input shorted
+* the search at 1.8 v, 3.3 v and 27 c (set by the bench), with the input shorted
 * the transient stops once busy has fallen and the tester holds the frame on the pins
-option temp=27
 save v(sel) v(b4) v(b3) v(b2) v(b1) v(b0) v(sat) v(busy_late)
 stop when time gt 2u when v(busy_late) lt 0.1
 tran 25n 36u

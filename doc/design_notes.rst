@@ -251,3 +251,28 @@ The transistors' error moves between steps
    amplitude still grows between those windows, so the pair has not fully settled when the window
    opens. The steady-state set-up starts the sensors' motional branches in their steady state but the
    filters from their operating point. This was not mended, and the model has no term for it.
+
+Benches
+-------
+
+The test condition ran at the corner's temperature
+   ngspice ignores an option line inside a sourced control script, so `option temp=27` in the search and
+   trim scripts did nothing, and at slow_cold and fast_hot the searches and the test-condition trips ran
+   at 1.8 V and 3.3 V but at -20 C or 85 C. On fast_hot sample 1 the code-0 trip at the comparator read
+   2.80 mV at 85 C against 2.27 mV at 27 C. The benches now set the temperature in the deck's own control
+   block ahead of the sourced script, and the reset to the corner brings back the corner's temperature.
+
+The trim bench read its gain with the comparator balanced
+   The threshold ramp started at vref = vcm, so the operating point under the gain's .ac could sit part
+   way into regeneration, where the comparator's input loads the filter. On fast_hot sample 10 the filter's
+   centre read 1343 kHz and the gain 1.93 against 1275 kHz and 2.10 with the comparator latched low, and
+   that die's offsets were referred through a gain 8 % low. The ramp now starts 100 mV low.
+
+Trips moved with the time step
+   With 40 ns steps and the default trtol, a trip at the comparator moved by up to 0.12 mV against 2 ns
+   steps, because the comparator regenerates slowly near its fold and the solver placed the edge coarsely.
+   The trip measurements run with trtol=1, which agrees with 2 ns steps within 0.01 mV.
+
+The fastest delay ramp gave no edge at slow_cold
+   The curves bench's 5 V/us ramp closed its measure window 16 ns after the ramp, before the output rose.
+   Each delay ramp now holds for 100 ns after its end.
