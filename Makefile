@@ -120,4 +120,4 @@ $(YIELD): build/curves/curves.json benches/trim_yield.py
 
 plots: doc/tp_comparator_layout.png build/curves/curves.json $(PHASE_OUT)/spec/table.md $(RECORDS_OUT)/spec/table.md $(YIELD)
 	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
-	$(PYTHON) doc/plots.py build/curves/curves.json $(PHASE_OUT) "$(PHASE_RUN)" doc
+	$(PYTHON) doc/plots.py build/curves/curves.json $(PHASE_OUT) "$(PHASE_RUN)" $(RECORDS_OUT) $(YIELD) doc

@@ -154,7 +154,7 @@ as cases with their fixes. Figures in the last column are from the sign-off run 
      - Costs accuracy only after a trim
      - The tester waits five sensor time constants after trim mode before it reads a phase. With R2 open
        in trim mode the filter's input node now sits at mid-rail, so the kick at exit is larger.
-     - main bench window; the datasheet's tester procedure is not written yet (listed as datasheet).
+     - main bench window; the datasheet's trim procedure (step 8) asks for an 80 us wait.
    * - L5
      - The read at code 0 missed a near-zero offset on ss dies, which took the wrong well.
      - Breaks residual_offset_test on ss dies
@@ -171,7 +171,11 @@ as cases with their fixes. Figures in the last column are from the sign-off run 
      - A fault in both filters moves the model and the transistors together, and an empty model can agree.
      - The model fault is not caught
      - Aim the model-moving fault at the jitter row, and compare a case with large known terms.
-     - Not built yet: the model and its fault stand in signoff/pending.
+     - model bench: agree_deg 0.039 to 0.084 deg over the six runs of the sign-off run named in the README,
+       with the known case at -0.36 to -1.73 deg. Fed the same parameter files, a model without its delay
+       terms missed by 0.579 deg and one without its filter by up to 2.21 deg. The fault
+       narrow_input_resistor (R1 on the narrow resistor, filter gain about fourfold low) fails the jitter
+       row at 0.70 to 0.88 deg.
    * - L8
      - CI time with the drawn comparator, the model and the new faults passes the 30 minute aim and may
        run on 2 cores.
@@ -179,7 +183,8 @@ as cases with their fixes. Figures in the last column are from the sign-off run 
      - A budget of 11,000 CPU-seconds. Coarser time steps on the phase steps and the slow stress ramps,
        trim transients that stop when the search ends, phase searches that stop once both channels leave
        trim mode.
-     - run times in the README: about 6,700 CPU-seconds for the channel's sign-off run.
+     - run times in the README: about 6,500 CPU-seconds for the channel's sign-off run with the model bench
+       (837) and the flow (about 280), about 6,700 for the whole of .ci/run.
    * - L9
      - On the extracted netlist the devices are renumbered, and only labelled nets can be probed under a
        layout fault.

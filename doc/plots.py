@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from turnphase.measure import phase_error, read_columns  # noqa: E402
+from turnphase.model import SIDES, ModelError, pair_error, read_parameters  # noqa: E402
 from turnphase.split import signed_error  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
@@ -127,36 +128,85 @@ def plot_delay(curves, path):
     save(figure, path)
 
 
-def plot_phase(phase, run, path, model=None):
-    """Signed error against the true angle; model, if given, maps a corner to (angles, errors) drawn dashed."""
+def read_model(folder):
+    """The model's signed error at 100 mVpk on the held codes of each model bench run, by corner and sample."""
+    runs = Path(folder) / "spec" / "model"
+    found = {}
+    for run in sorted(runs.glob("*_sample_*")) if runs.is_dir() else []:
+        name = RUN_FOLDER.match(run.name)
+        if not name:
+            continue
+        try:
+            parameters = read_parameters(run / "model_parameters.json")
+            codes = {side: parameters["channels"][side]["held_code"] for side in SIDES}
+            found.setdefault(name[1], []).append((int(name[2]), pair_error(parameters, 0.1, 0.1, codes)))
+        except ModelError as error:
+            sys.exit(f"error: {error}")
+    missing = [corner for corner in CORNERS if corner not in found]
+    if missing:
+        sys.exit(f"error: {runs} holds no model runs at {', '.join(missing)}")
+    return found
+
+
+def plot_phase(phase, model, run, path):
+    """Signed error against the true angle, transistors as points and the model as a dashed line a sample.
+
+    The model bench's pair is the phase bench's, sample for sample, since both draw the same devices in the
+    same order from the same seed.
+    """
     figure, axes = plt.subplots(figsize=(7, 4.5))
     for corner in CORNERS:
-        for index, (sample, errors) in sorted(enumerate(phase[corner]), key=lambda item: item[1][0]):
+        for index, (sample, errors) in enumerate(sorted(phase[corner])):
             label = f"{corner}, transistors" if index == 0 else None
             axes.plot(ANGLES, errors, color=COLOURS[corner], lw=0.8, marker="o", ms=3, label=label)
-        if model and corner in model:
-            angles, errors = model[corner]
-            axes.plot(angles, errors, color=COLOURS[corner], lw=0.8, ls="--", label=f"{corner}, model")
+        for index, (sample, error) in enumerate(sorted(model[corner])):
+            label = f"{corner}, model" if index == 0 else None
+            axes.plot(ANGLES, [error] * len(ANGLES), color=COLOURS[corner], lw=0.8, ls="--", label=label)
     axes.axhline(0, color="black", lw=0.4)
     axes.set_xticks(ANGLES)
     axes.set_xlabel("true phase difference (deg)")
     axes.set_ylabel("signed error, measured minus true (deg)")
     axes.grid(True, lw=0.3)
-    axes.legend(fontsize=7)
-    titled(axes, f"Phase error of a trimmed pair, both inputs 100 mVpk, one line a sample ({SOURCE})", run)
+    axes.legend(fontsize=7, ncol=2)
+    titled(axes, f"Phase error of a trimmed pair, both inputs 100 mVpk, one line a sample ({SOURCE}; model "
+                 "from the model bench of the same run)", run)
+    save(figure, path)
+
+
+def plot_yield(path_in, path):
+    path_in = Path(path_in)
+    if not path_in.exists():
+        sys.exit(f"error: {path_in} is missing; run make records")
+    record = json.loads(path_in.read_text())
+    figure, panels = plt.subplots(1, 2, figsize=(9, 4), sharey=True)
+    for axes, key, words, limit in zip(panels, ("test_mv", "held_mv"), ("at 1.8 V, 27 C with the code found",
+                                                                        "with that code held at the corner"), (0.5, 1.2)):
+        bins = np.linspace(-limit, limit, 61)
+        for corner in CORNERS:
+            axes.hist(record["corners"][corner][key], bins=bins, histtype="step", color=COLOURS[corner],
+                      label=f"{corner}, yield {record['corners'][corner]['yield_pct']:.2f} %")
+        axes.set_xlabel("residual rising-trip offset at the input (mV)")
+        axes.set_title(f"{words}, limit {limit} mV", fontsize=9)
+        axes.grid(True, lw=0.3)
+    panels[0].set_ylabel(f"dies of {record['dies']}")
+    panels[0].legend(fontsize=7)
+    figure.suptitle(f"Trim yield from the model over {record['dies']} drawn dies a corner, on the code curves of "
+                    f"{Path(record['curves']).name}", fontsize=8)
     save(figure, path)
 
 
 def main(argv):
-    if len(argv) != 5:
-        sys.exit("usage: plots.py CURVES_JSON PHASE_RUN_FOLDER PHASE_COMMAND OUTPUT_FOLDER")
+    if len(argv) != 7:
+        sys.exit("usage: plots.py CURVES_JSON PHASE_RUN_FOLDER PHASE_COMMAND MODEL_RUN_FOLDER YIELD_JSON OUTPUT_FOLDER")
     curves = read_curves(argv[1])
     phase = read_phase(argv[2])
-    output = Path(argv[4])
+    model = read_model(argv[4])
+    output = Path(argv[6])
     plot_filter(curves, output / "tp_filter.png")
     plot_shift(curves, output / "tp_trim_shift.png")
     plot_delay(curves, output / "tp_comparator_delay.png")
-    plot_phase(phase, argv[3], output / "tp_phase_error.png")
+    plot_phase(phase, model, argv[3], output / "tp_phase_error.png")
+    plot_yield(argv[5], output / "tp_trim_yield.png")
 
 
 if __name__ == "__main__":

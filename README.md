@@ -86,25 +86,36 @@ The project needs `signoff`, the sign-off command installed on the machine. It h
 `signoff run signoff/turnphase.toml` runs every channel bench at the typical, slow_cold and fast_hot
 corners, with fixed-seed mismatch where a row asks for samples, and judges each figure against the locked
 rows. Every channel bench simulates the comparator's extracted layout and the schematics of the other blocks.
-`signoff run signoff/tp_comparator.toml` checks the drawn comparator alone: DRC, LVS, extraction and its own
-noise row. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in
-signoff/pending, which lists the rows not met yet and the parts not built yet.
+It also runs the model bench, takes the trim logic through the stock OpenROAD flow and plants the channel's
+faults. `signoff run signoff/tp_comparator.toml` checks the drawn comparator alone: DRC, LVS, extraction and
+its own noise row. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN would mean that every
+failure stands in signoff/pending, which lists the rows not met yet and the parts not built yet.
+
+The datasheet (doc/datasheet.rst) gives the pins, operating conditions, electrical characteristics, the
+trim procedure at test and the application notes.
 
 ## Commands
 
-On a fresh machine with the kit, ngspice, Icarus and Magic installed:
+On a fresh machine with the kit, ngspice, Icarus, Magic and OpenROAD-flow-scripts installed:
 
 | command | what it does |
 |---|---|
 | `make main` | installs the Python packages, builds the logic and the layout and runs the main bench at tt |
-| `make test` | installs the Python packages, builds the logic and the layout and runs the extraction tests |
+| `make test` | installs the Python packages, builds the logic and the layout and runs the tests of the extraction code, the model and the yield record |
 | `make logic` | the trim search's self-checking bench in Icarus |
 | `make layout` | draws the comparator in Magic into build/layout |
-| `make plots` | the layout picture in doc/, with KLayout's Python module |
+| `make flow` | the trim search through the stock OpenROAD flow on sky130hd, into build/flow |
+| `make curves` | the characterisation curves of one channel at the three corners, 20 samples each, into build/curves/curves.json |
+| `make records` | the model's long records: phase error with noise, and trim yield over drawn dies |
+| `make plots` | the datasheet's plots in doc/, from the curves, a phase_equal run, a model run and the yield record (each made where missing) |
 | `make breakdown CORNER=tt SAMPLE=2` | splits each pair's phase error into its shares, for samples 1 to SAMPLE |
 | `make spread` | ten-sample phase_equal runs at tt and slow_cold and the spread of the pair error |
 | `make crossings` | the channel benches at the corner crossings that the locked corners leave out |
 | `bash .ci/run` | CI: tests, then the whole sign-off of both configurations and the pending list |
+
+`make records` and `make plots` take their model runs from RECORDS_OUT and their phase runs from PHASE_OUT.
+Pointed at a sign-off run (`make plots PHASE_OUT=build/signoff/turnphase RECORDS_OUT=build/signoff/turnphase`),
+they simulate nothing beyond the curves.
 
 ## Benches
 
@@ -113,53 +124,65 @@ On a fresh machine with the kit, ngspice, Icarus and Magic installed:
 | main | staged command | both channels trim themselves with the tone on and the thresholds 9 mV either side of vcm, then read +45 deg at 40 and 150 mVpk; the shared mid-rail source is 100 Ohm, and 1 kOhm for the row main_shared_mid_rail |
 | phase_equal, phase_unequal | staged command | both channels trimmed at the test condition, then every 45 deg step from -90 to 90 deg at the corner |
 | trim | staged command | search at the test condition, then trips at code 0, A/31, B/31 and the held code at the test condition and at the corner; also wrong-well picks |
+| model | staged command | search at the test condition, then op-amp offsets, each filter's .ac, each comparator's trip at its held code and at code 0, its delay on ramps at 0.75 and 2.8 V/us and its noise; the model predicts -45 and +45 deg at 100 mVpk on the held codes, and at code 0 with the thresholds 3 mV either side of vcm, against a transistor run of the same pair |
 | stress | command | every pfet_01v8 found in the netlist, on six power-up sequences with code 31 on each well and during a search; also the boosted loads' own peak, picked by their body nets |
 | jitter | deck | .noise at the preamp outputs, referred to the comparator input and integrated to pi/2 times the preamp's bandwidth |
 | power | deck | both rails, 100 mVpk, normal mode, transient average per channel |
 | stability | deck | Tian's probe at the op-amp output inside the filter |
 | startup | deck | bias current within 10% on 1 us and 100 us VDD ramps |
 | logic | command | the trim search's Icarus bench, failures |
+| flow | command | the trim search through the stock flow at the slow and fast Liberty corners: worst setup and hold slack and routing violations |
 | noise (tp_comparator) | deck | the drawn comparator alone on its extracted netlist, biased by tp_bias, .noise at the preamp outputs as degrees at 20 mVpk through a gain of 2 |
 | breakdown | staged command | filter phase at 1 MHz, op-amp offset, comparator delay and residual trip of each channel at 40, 100 and 150 mVpk, beside the pair's signed error (benches/spread.toml) |
+| curves | staged command | one channel's offset, trip shift against code on each well, comparator delay against slope and filter response (benches/curves.toml, whose rows print figures and gate nothing) |
 
 Icarus runs one analysis in an ngspice process, and one design a process. The staged benches
 (benches/stages.py) therefore run the search in one ngspice process and the later analyses in another, on
-the same netlist and mismatch seed, so that both see the same sample.
+the same netlist and mismatch seed, so that both see the same sample. The search and the test-condition
+trips run at 27 C, set in each deck's own control block because ngspice ignores an option line inside a
+sourced script. The model bench's pair is the phase benches' pair, sample for sample.
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/turnphase.toml` (verdict SIGNOFF OPEN), with the
-comparator's extracted layout in every channel bench and the schematics of the other blocks. signoff words
-every status as "on the schematic" because the other blocks are schematics. The mismatch rows use 20 fixed
-seeds for trim and 2 for the phase rows at each corner. The model and flow rows are not built and stand in
-signoff/pending with the other open parts. The last row is a row of the project's own.
+The table is spec/table.md of `signoff run signoff/turnphase.toml -j 8` on commit 949599c, which ended
+SIGNOFF PASS, with the comparator's extracted layout in every channel bench and the schematics of the other
+blocks. signoff words every status as "on the schematic" because the other blocks are schematics. The
+mismatch rows use 20 fixed seeds for trim and 2 for the phase and model rows at each corner. The flow rows
+come from the routed layout of the trim logic. The last row is a row of the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase-difference error, -90 to 90 deg in 45 deg steps, both inputs 100 mVpk, both channels trimmed; comparator extracted | at most 2 | 0.4531 | deg | slow_cold sample 1 | 0.0004 | 0.4531 | met on the schematic |
-| Phase-difference error, -90 to 90 deg in 45 deg steps, sensing 40 mVpk and reference 150 mVpk (swap 0) and the reverse (swap 1) | at most 3.5 | 0.9058 | deg | slow_cold swap=1 sample 1 | 0.0009 | 0.9058 | met on the schematic |
-| Residual rising-trip offset after trim, with the code the search picks, at 1.8 V and 27 C on each process corner's die | at most 0.5 | 0.1715 | mV | fast_hot sample 3 | 0.0003 | 0.1715 | met on the schematic |
-| Residual rising-trip offset with the code found at 1.8 V and 27 C held at the corner's supplies and temperature | at most 1.2 | 0.3054 | mV | slow_cold sample 15 | 0.0014 | 0.3054 | met on the schematic |
-| Trim range before trim: rising-trip shift at full code on each well, the smaller of the two | at least 6 | 9.3036 | mV | tt sample 13 | 9.3036 | 14.492 | met on the schematic |
+| Phase-difference error, -90 to 90 deg in 45 deg steps, both inputs 100 mVpk, both channels trimmed; comparator extracted | at most 2 | 0.4365 | deg | slow_cold sample 1 | 0.0061 | 0.4365 | met on the schematic |
+| Phase-difference error, -90 to 90 deg in 45 deg steps, sensing 40 mVpk and reference 150 mVpk (swap 0) and the reverse (swap 1) | at most 3.5 | 0.6956 | deg | fast_hot swap=0 sample 1 | 0.0086 | 0.6956 | met on the schematic |
+| Residual rising-trip offset after trim, with the code the search picks, at 1.8 V and 27 C on each process corner's die | at most 0.5 | 0.1882 | mV | fast_hot sample 15 | 0.0014 | 0.1882 | met on the schematic |
+| Residual rising-trip offset with the code found at 1.8 V and 27 C held at the corner's supplies and temperature | at most 1.2 | 0.4221 | mV | fast_hot sample 17 | 0.0014 | 0.4221 | met on the schematic |
+| Trim range before trim: rising-trip shift at full code on each well, the smaller of the two | at least 6 | 9.3021 | mV | tt sample 13 | 9.3021 | 14.493 | met on the schematic |
 | Peak voltage across any pfet_01v8's gate oxide or junctions, boosted wells included, at power-up and in trim mode | at most 1.95 | 1.8766 | V | fast_hot | 1.7729 | 1.8766 | met on the schematic |
 | Edge jitter at 20 mVpk, estimated from .noise at the trip point; comparator extracted | at most 0.5 | 0.26544 | deg | fast_hot | 0.1598 | 0.26544 | met on the schematic |
 | Power per channel from both rails, 100 mVpk tone, normal mode | at most 1.6 | 0.92384 | mW | tt | 0.92384 | 0.92384 | met on the schematic |
-| The model against the transistors on phase error at 100 mVpk, the same channel pair | at most 0.3 |  | deg |  |  |  | not measured |
+| The model against the transistors on phase error at 100 mVpk, the same channel pair | at most 0.3 | 0.0842 | deg | fast_hot sample 1 | 0.0392 | 0.0842 | met on the schematic |
 | Whole circuit with the trim logic live: both channels trim themselves, then read +45 deg at 40 and 150 mVpk | at most 3.5 | 1.4293 | deg | tt | 1.4293 | 1.4293 | met on the schematic |
 | The same whole-circuit run at every corner | at most 3.5 | 1.844 | deg | fast_hot | 0.9317 | 1.844 | met on the schematic |
 | Phase margin of the op-amp's loop inside the band-pass filter | at least 45 | 58.758 | deg | fast_hot | 58.758 | 66.709 | met on the schematic |
 | Beta-multiplier start-up: time from the core supply reaching 1.6 V to the bias current within 10% of its final value, slow and fast ramps | at most 10 | 0.3 | us | slow_cold | 0 | 0.3 | met on the schematic |
 | Failed checks of the self-checking trim-search bench and its reset test in Icarus (any unknown output fails) | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack of the routed trim-search logic at the slow and fast Liberty corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed trim-search logic at the slow and fast Liberty corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing and DRC violations of the routed trim-search logic | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack of the routed trim-search logic at the slow and fast Liberty corners, 5% derate | at least 0 | 56.671 | ns | tt | 56.671 | 56.671 | met |
+| Worst hold slack of the routed trim-search logic at the slow and fast Liberty corners, 5% derate | at least 0 | 0.1692 | ns | tt | 0.1692 | 0.1692 | met |
+| Routing and DRC violations of the routed trim-search logic | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Phase-difference error at 100 mVpk, typical | at most 1 | 0.2786 | deg | tt sample 1 | 0.0605 | 0.2786 | met on the schematic (stretch) |
-| Residual rising-trip offset after trim at 1.8 V and 27 C on each process corner's die | at most 0.25 | 0.1715 | mV | fast_hot sample 3 | 0.0003 | 0.1715 | met on the schematic (stretch) |
+| Residual rising-trip offset after trim at 1.8 V and 27 C on each process corner's die | at most 0.25 | 0.1882 | mV | fast_hot sample 15 | 0.0014 | 0.1882 | met on the schematic (stretch) |
 | Whole circuit with the trim logic live and the shared mid-rail source at 1 kOhm: both channels trim themselves, then read +45 deg at 40 and 150 mVpk | at most 3.5 | 0.9962 | deg | tt mid_ohm=1000 | 0.9962 | 0.9962 | met on the schematic |
 
-In the same run the stress bench's boosted loads (picked by their body nets) peaked at 1.752 V, source to body with VTRIM first on the 100 us ramp at slow_cold (1.403 V at tt, 1.591 V at fast_hot), and the
-trim bench marked two of its 60 runs as wrong-well picks: dies whose trip at code 0 was 0.004 and 0.007 mV above zero, which ended at B/0 with residuals under 0.01 mV, where the well does not matter. Offsets before trim, referred to the channel input at the
-test condition, ran from -1.10 to 2.82 mV over the three corners' dies (tt -0.67 to 1.38 mV), and the codes found from A/17 to B/8.
+In the same run the stress bench's boosted loads (picked by their body nets) peaked at 1.752 V, source to
+body with VTRIM first on the 100 us ramp at slow_cold (1.403 V at tt, 1.591 V at fast_hot). The trim bench
+marked three of its 60 runs as wrong-well picks: dies whose trip at code 0 was 0.004 to 0.022 mV above zero,
+which ended at B/0 with residuals under 0.022 mV, where the well does not matter. Offsets before trim,
+referred to the channel input at the test condition, ran from -1.01 to 2.75 mV over the three corners'
+dies (tt -0.67 to 1.37 mV), and the codes found from A/16 to B/6.
+
+These trim figures are from benches that run the test condition at 27 C. Before that fix the searches at
+slow_cold and fast_hot ran at the corner's temperature (see doc/design_notes.rst), and the same rows read
+0.172 mV at test, 0.305 mV held and 0.906 deg on phase_unequal.
 
 The main bench sets the two thresholds 9 mV either side of vcm at the comparator, which with the die's own
 offset lies beyond the fine steps (10.4 mV at the comparator), so its codes fall among the five coarse taps
@@ -172,6 +195,70 @@ comparator covers 7151.5 um2 and its extraction adds 323.3 fF of wiring capacita
 layout fault (wells A and B drawn as one n-well) fails its LVS.
 
 ![comparator layout](doc/tp_comparator_layout.png)
+
+Planted faults, each a patch in tests/faults/ that signoff applies to a copy:
+
+| fault | slip | caught by |
+|---|---|---|
+| startup_never_fires | the start-up device's gate tied to vss | startup row (turnphase) |
+| narrow_input_resistor | the filter's R1 drawn on the 1.41 um res_high_po instead of the 5.73 um one, which moves the model's filter gain G | jitter row (turnphase): 0.70, 0.88 and 0.75 deg at tt, slow_cold and fast_hot against 0.5 |
+| direct_steps | the search steps codes without bridge codes | logic bench (turnphase) |
+| one_nwell | wells A and B drawn as one n-well | LVS (tp_comparator) |
+
+## Model
+
+turnphase/model.py predicts a pair's phase error from block figures of the same sample and corner. Each
+channel's filter is H(s) = -G (s w0/Q) / (s^2 + s w0/Q + w0^2) exp(-s tau), fitted to that channel's .ac from
+0.5 to 2 MHz, where tau is the op-amp's excess delay (2.1 to 3.6 ns). The filter output's tone G A sin(w t +
+phase + arg H), on the op-amp's output offset, rises through the comparator's rising trip at the angle psi
+where sin psi = (trip - offset + (vref - vcm)) / (|H| A). The edge follows by the delay t_d = t0 + k / S,
+fitted on ramps at two slopes, with S = |H| A w cos psi the slope there. The pair's signed error is the
+sensing edge's phase minus the reference edge's, minus the true phase difference. The input-referred noise
+over its band gives each edge's jitter, 360 f e_n / S in degrees. The same figures and the search's
+read-for-read rules give a die's code and residual for any offset and code curves.
+
+The model bench (locked row model_agreement, at most 0.3 deg) compared the model with the transistors in the
+sign-off run above (signed errors in deg, model / transistors):
+
+| run | codes | held -45 | held +45 | known -45 | known +45 | agree_deg |
+|---|---|---|---|---|---|---|
+| tt 1 | A/5, A/11 | +0.237 / +0.206 | +0.237 / +0.297 | -0.486 / -0.528 | -0.490 / -0.445 | 0.060 |
+| tt 2 | A/2, A/3 | -0.076 / -0.131 | -0.077 / -0.043 | -1.171 / -1.230 | -1.175 / -1.148 | 0.059 |
+| slow_cold 1 | A/4, A/11 | +0.375 / +0.397 | +0.374 / +0.447 | -0.400 / -0.415 | -0.407 / -0.364 | 0.073 |
+| slow_cold 2 | A/1, A/2 | -0.028 / -0.057 | -0.030 / +0.002 | -1.465 / -1.504 | -1.472 / -1.456 | 0.039 |
+| fast_hot 1 | A/7, A/13 | +0.013 / +0.027 | +0.013 / -0.059 | -0.995 / -0.993 | -0.994 / -1.078 | 0.084 |
+| fast_hot 2 | A/5, A/5 | -0.052 / -0.030 | -0.051 / -0.117 | -1.674 / -1.649 | -1.673 / -1.733 | 0.065 |
+
+The known case holds both channels at code 0 with the thresholds 3 mV either side of vcm. Fed with the
+same run's parameter files, a model with the same fixed delay in both channels missed the transistors by up
+to 0.579 deg (slow_cold sample 1, and 0.305 deg at tt sample 1), and one whose filters have unit gain and no
+phase by 0.85 to 2.21 deg on every run, so neither would meet the row. One filter for both channels, the
+pair's average, still agreed within 0.128 deg, because the two filters now match closely. Most of what
+remains is the transistors' error moving by 0.05 to 0.09 deg between the two steps, which a later window
+shrinks (doc/design_notes.rst).
+
+![phase error against angle](doc/tp_phase_error.png)
+
+## Logic through the flow
+
+`make flow` takes rtl/trim_search.sv through the stock OpenROAD flow on sky130hd (flow/run.sh, work folder
+build/flow). The flow repairs and times the logic at the ss, -40 C, 1.60 V and ff, 100 C, 1.95 V Liberty
+views, with a 100 ns clock and a 5% derate early and late. The tester's pins get 5 to 20 ns input delays
+and 20 ns output delays, counted from the clock's mean arrival, and timing is repaired once the clock tree
+is built. The flow bench prints the final report's worst slacks over both corners and the detailed route's
+DRC and antenna count. The sign-off run above gave these figures on the routed layout.
+
+| figure | value | limit |
+|---|---|---|
+| worst setup slack, slow and fast | 56.67 ns | at least 0 |
+| worst hold slack, slow and fast | 0.169 ns | at least 0 |
+| routing, DRC and antenna violations | 0 | at most 0 |
+| cells (taps included, fill aside) | 493, 39 of them flip-flops | |
+| cell area, core area, utilisation | 3638.5 um2, 7767.5 um2, 46.8 % | |
+
+The worst setup paths run from rst_n and the fuse pins straight through to the code outputs. The worst hold
+path is the comparator's synchroniser at the fast corner, and the flow added no hold buffers. cmp reaches
+that synchroniser asynchronously, and the flow times it as a tester input.
 
 ## Phase spread of a pair
 
@@ -226,29 +313,35 @@ schematic):
 
 At fast_hot and 1.75 V, phase_equal read 0.255 deg worst and phase_unequal 0.468 deg worst over both swaps
 and both samples. The comparator's own noise bench read 0.106 deg at fast_hot and 1.75 V and 0.083 deg at
-slow_cold and 1.85 V. These runs used the first drawing of the comparator, before its preamp capacitor was split into two mirrored halves.
+slow_cold and 1.85 V. These runs used the first drawing of the comparator, before its preamp capacitor was split into two mirrored halves. They also
+predate the fix that runs the test condition at 27 C, so their searches and residuals at test were run at
+the crossing's own temperature.
 
 ## Run time
 
-CPU time of each bench in the sign-off run above (8 cores, one ngspice thread a run), summed from each
-run's own time:
+Time of each bench in the sign-off run above (8 cores, eight runs at once, one ngspice thread a run),
+summed from each run's own time. The staged benches print their wall time, which on a loaded core equals
+the CPU time to within 2 % (the model bench prints both), and the decks print ngspice's elapsed time. The
+flow's time is its own wall time on two cores, and its CPU time was 264 to 278 s when measured alone.
 
 | bench | runs | mean, s | most, s | CPU-seconds |
 |---|---|---|---|---|
-| phase_unequal | 12 | 194.7 | 212.0 | 2336 |
-| trim | 60 | 27.5 | 39.6 | 1652 |
-| phase_equal | 6 | 198.8 | 229.1 | 1193 |
-| main | 4 | 197.1 | 204.5 | 788 |
-| stress | 3 | 140.8 | 142.1 | 422 |
-| power | 1 | 25.8 | 25.8 | 26 |
-| jitter | 3 | 2.6 | 2.7 | 8 |
-| startup | 3 | 1.3 | 1.3 | 4 |
+| phase_unequal | 12 | 143.4 | 174.1 | 1721 |
+| trim | 60 | 25.4 | 31.7 | 1525 |
+| phase_equal | 6 | 170.8 | 187.2 | 1025 |
+| model | 6 | 139.5 | 157.8 | 837 |
+| main | 4 | 175.2 | 179.3 | 701 |
+| stress | 3 | 125.2 | 134.6 | 376 |
+| flow | 1 | 192 | 192 | about 280 |
+| power | 1 | 20.3 | 20.3 | 20 |
+| jitter | 3 | 2.2 | 2.5 | 7 |
+| startup | 3 | 1.1 | 1.2 | 3 |
 | stability | 3 | 0.3 | 0.3 | 1 |
 | logic | 1 | 0.0 | 0.0 | 0 |
-| all | 96 | | | 6430 |
+| all | 103 | | | about 6,500 |
 
-The planted faults rerun the start-up row at three corners and the logic bench, and the comparator's
-configuration (DRC, LVS, extraction, three noise runs and its fault) takes under a minute. The whole of
-`.ci/run` therefore stays near 6,600 CPU-seconds, inside the 11,000 budget that lets CI finish on two
-cores. The whole of `.ci/run` on a clean clone of this design took 1133 s on 8 cores, and ended SIGNOFF
-PASS for the comparator and SIGNOFF OPEN for the channel.
+The planted faults rerun the start-up and jitter rows at three corners and the logic bench (6 s in all),
+and the comparator's configuration (DRC, LVS, extraction, three noise runs and its fault) takes under a
+minute. The whole of `.ci/run` therefore stays near 6,700 CPU-seconds, inside the 11,000 budget that lets
+CI finish on two cores. The make targets outside CI cost more: `make curves` about 3,900 CPU-seconds (60
+runs of 56 to 77 s), `make spread` 20 phase_equal runs of about 170 s.
