@@ -57,7 +57,7 @@ def read_phase(folder):
 
 
 def titled(axes, title, run):
-    axes.set_title(title + "\n" + "\n".join(textwrap.wrap(run, 110)), fontsize=8)
+    axes.set_title("\n".join(textwrap.wrap(title, 100) + textwrap.wrap(run, 110)), fontsize=8)
 
 
 def save(figure, path):
