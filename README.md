@@ -260,6 +260,52 @@ The worst setup paths run from rst_n and the fuse pins straight through to the c
 path is the comparator's synchroniser at the fast corner, and the flow added no hold buffers. cmp reaches
 that synchroniser asynchronously, and the flow times it as a tester input.
 
+## Characterisation curves
+
+`make curves` measures one channel at tt, slow_cold and fast_hot with 20 samples each (benches/curves.toml,
+extracted comparator, other blocks schematic): the offset at code 0, the trip shift against code on each
+well at the test condition and at the corner, the comparator's delay against input slope at code 0 and the
+filter's response. Trips are ramped at eight codes a well and at code 0, and the rest are interpolated
+against the well's voltage from operating points. Direct ramps at codes 3, 14 and 24 agreed with the
+interpolation within 0.023 mV at the comparator. The figures below are from the run on commit 949599c
+(offsets and shifts referred to the input, delays at code 0 at the corner).
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| offset sigma at test and at the corner, mV | 0.559, 0.559 | 0.761, 0.758 | 0.888, 0.772 |
+| offset range at test, mV | -0.67 to 1.37 | -1.01 to 1.64 | -0.72 to 2.75 |
+| shift at A/31 and B/31 at the corner, least magnitude, mV | 9.41, 9.30 | 12.69, 13.08 | 11.89, 11.68 |
+| fine step at the comparator, codes 1 to 26, least to most, mV | 0.270 to 0.530 | 0.271 to 0.586 | 0.229 to 0.507 |
+| delay at 0.3, 0.6, 1.2, 2.5 and 5 V/us, mean, ns | 15.2, 14.4, 13.4, 12.0, 10.5 | 20.6, 19.4, 17.9, 15.8, 13.8 | 10.8, 10.5, 10.0, 9.2, 8.1 |
+| filter centre and gain there, gain at 1 MHz | 1000 kHz, 3.01, 3.01 | 805 kHz, 3.00, 2.26 | 1275 kHz, 3.00, 2.10 |
+
+Every code moved the trip its well's way in every sample, and every delay fell with slope. The fine steps
+miss the grading's aim of 0.5 mV at the comparator on 27 of the 60 dies at the test condition (0.549 mV
+worst) and 28 at the corner (0.586 mV at slow_cold, codes 18 to 25): the top fine segments of the string
+are graded slightly too coarse at ss. The residual rows hold with them. The curves' own rows in
+benches/curves.toml print these as stretch rows and gate nothing.
+
+![trip shift against code](doc/tp_trim_shift.png)
+
+## Long records
+
+`make records` uses the model only. The noise record runs 100,000 cycles a level at 20, 40, 100 and 150
+mVpk on both inputs, for each model bench run, with each edge jittered by the noise that run measured
+(fixed seed). The yield record draws 10,000 dies a corner: offsets at the test condition and at the corner
+from the joint spread of the curves run's samples, each die on one sample's code curves, and the code that
+trim_search would pick. The figures below come from the sign-off run's model runs and the curves run above.
+
+| corner | rms per cycle at 20, 40, 100, 150 mVpk, deg | 1,000-cycle reading at 20 mVpk, deg | trim yield | residual at test, worst, mV | held, worst, mV |
+|---|---|---|---|---|---|
+| tt | 0.226, 0.113, 0.045, 0.030 | 0.0073 | 100 % | 0.141 | 0.142 |
+| slow_cold | 0.260, 0.130, 0.052, 0.035 | 0.0084 | 100 % | 0.197 | 0.485 |
+| fast_hot | 0.376, 0.188, 0.075, 0.050 | 0.0121 | 100 % | 0.224 | 0.649 |
+
+The noise leaves each pair's mean error where the model puts it without noise. The reading's averaging
+length of 1,000 cycles is a choice of the record, since the timer's own is set elsewhere.
+
+![trim yield](doc/tp_trim_yield.png)
+
 ## Phase spread of a pair
 
 A pair's phase error is a phase difference between its two channels, the same at every step. Its spread is
