@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from stages import at_test, report_codes, source, stage  # noqa: E402
+from stages import at_test, edited, report_codes, source, stage  # noqa: E402
 from turnphase.measure import phase_error, read_columns  # noqa: E402
 from turnphase.phase import wrap_degrees  # noqa: E402
 from turnphase.split import crossing_phase, first_rise, fundamental, signed_error  # noqa: E402
@@ -29,12 +29,7 @@ THRESHOLDS = {
 
 
 def ramped_pair():
-    text = (ROOT / "benches" / "channel_pair.spice").read_text()
-    for line, ramped in THRESHOLDS.items():
-        if line not in text:
-            sys.exit(f"error: channel_pair.spice no longer holds '{line}'")
-        text = text.replace(line, ramped)
-    return text.split("\n") + [".param ramp=0"]
+    return edited("channel_pair.spice", THRESHOLDS, "ramp=0")
 
 
 def trips(folder):

@@ -330,7 +330,7 @@ def main():
         for well in WELLS:
             print(f"shift_{well}_31{suffix}_mv = {result[f'shift_{well}_{place}_mv'][31]:.4f}")
         print(f"zero_difference_{place}_cmv = {result[f'zero_difference_{place}_cmv']:.4f}")
-        # the trim bench takes its gain with the comparator balanced at u = 0, and the offsets here follow it
+        # the offsets follow the trim bench's gain, shown here against one taken with the comparator latched
         print(f"gain_difference_{place}_pct = {100 * (result[f'gain_{place}'] / result[f'gain_latched_{place}'] - 1):.3f}")
     steps = {key: np.diff(curve) * (1 if key[1] == "b" else -1) for key, curve in curves.items()}
     for place in PLACES:

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from stages import at_test, report_codes, report_search, source, stage  # noqa: E402
+from stages import at_test, edited, report_codes, report_search, source, stage  # noqa: E402
 from turnphase.measure import phase_error, read_columns  # noqa: E402
 from turnphase.model import (SIDES, code_label, fit_filter, filter_response, noisy_record, pair_error,  # noqa: E402
                              read_parameters, write_parameters)
@@ -62,7 +62,6 @@ def model_pair():
     The changes touch sources only, which draw no mismatch, so the sample stays that of the search.
     """
     corners, _, _ = ramp_schedule()
-    text = (ROOT / "benches" / "channel_pair.spice").read_text()
     changes = {}
     for side, sign in (("sensing", ""), ("reference", "-")):
         # the threshold moves opposite to f - vref
@@ -71,11 +70,7 @@ def model_pair():
             f"vshift_{side} vref_{side} vcm dc {{{sign}vref_shift}} ac {{threshold_ac_{side}}} pwl({wave})"
         generator = f"vgenerator_{side} generator_{side} 0 dc 0 sin(0 {{generator_{side}}} 1meg 0 0 {{phase_{side}}})"
         changes[f"{generator} ac 1"] = f"{generator} ac {{tone_ac}}"
-    for line, changed in changes.items():
-        if line not in text:
-            sys.exit(f"error: channel_pair.spice no longer holds '{line}'")
-        text = text.replace(line, changed)
-    return text.split("\n") + [".param ramp=0 tone_ac=1 threshold_ac_sensing=0 threshold_ac_reference=0"]
+    return edited("channel_pair.spice", changes, "ramp=0 tone_ac=1 threshold_ac_sensing=0 threshold_ac_reference=0")
 
 
 def filters(folder):

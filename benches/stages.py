@@ -56,6 +56,19 @@ def source(script):
     return [f"source $root/benches/{script}"]
 
 
+def edited(deck, changes, parameters):
+    """The lines of a bench deck with whole lines replaced, and a .param line for what the new lines use.
+
+    A deck that no longer holds a line to replace stops the bench, rather than run with the line unchanged.
+    """
+    text = (ROOT / "benches" / deck).read_text()
+    for line, changed in changes.items():
+        if line not in text:
+            sys.exit(f"error: {deck} no longer holds '{line}'")
+        text = text.replace(line, changed)
+    return text.split("\n") + [f".param {parameters}"]
+
+
 def at_test(script):
     """A control script that starts at the test condition's 27 C.
 

@@ -7,7 +7,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from turnphase.model import ModelError, search_pick  # noqa: E402
+from turnphase.model import ModelError, read_json, search_pick  # noqa: E402
 
 DIES = 10_000
 SEED = 20262
@@ -21,12 +21,7 @@ KEYS = ("offset_test_mv", "offset_corner_mv", "shift_a_test_mv", "shift_b_test_m
 
 def read_curves(path):
     path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path}: no curves file; make curves writes it")
-    try:
-        curves = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise ModelError(f"{path}: not JSON ({error})") from None
+    curves = read_json(path, "no curves file; make curves writes it")
     corners = curves.get("corners")
     if not isinstance(corners, dict):
         raise ModelError(f"{path}: key 'corners' is missing")

@@ -37,22 +37,30 @@ def read_curves(path):
     return curves
 
 
-def read_phase(folder):
-    """Signed phase error (measured minus true, deg) of each step of each phase_equal run, by corner and sample."""
-    runs = Path(folder) / "spec" / "phase_equal"
-    found = {}
+def sample_runs(folder, bench):
+    """Each run folder of a bench in a signoff sim or run, as (corner, sample, folder), failing unless every
+    corner has one."""
+    runs = Path(folder) / "spec" / bench
+    found = []
     for run in sorted(runs.glob("*_sample_*")) if runs.is_dir() else []:
         name = RUN_FOLDER.match(run.name)
-        if not name:
-            continue
+        if name:
+            found.append((name[1], int(name[2]), run))
+    missing = [corner for corner in CORNERS if corner not in {corner for corner, _, _ in found}]
+    if missing:
+        sys.exit(f"error: {runs} holds no {bench} runs at {', '.join(missing)}")
+    return found
+
+
+def read_phase(folder):
+    """Signed phase error (measured minus true, deg) of each step of each phase_equal run, by corner and sample."""
+    found = {}
+    for corner, sample, run in sample_runs(folder, "phase_equal"):
         missing = [angle for angle in ANGLES if not (run / f"step_{angle}.dat").exists()]
         if missing:
             sys.exit(f"error: {run} has no steps {missing}; the run failed or is still going")
         errors = [signed_error(phase_error(read_columns(run / f"step_{angle}.dat"))) for angle in ANGLES]
-        found.setdefault(name[1], []).append((int(name[2]), errors))
-    missing = [corner for corner in CORNERS if corner not in found]
-    if missing:
-        sys.exit(f"error: {runs} holds no phase_equal runs at {', '.join(missing)}")
+        found.setdefault(corner, []).append((sample, errors))
     return found
 
 
@@ -130,21 +138,14 @@ def plot_delay(curves, path):
 
 def read_model(folder):
     """The model's signed error at 100 mVpk on the held codes of each model bench run, by corner and sample."""
-    runs = Path(folder) / "spec" / "model"
     found = {}
-    for run in sorted(runs.glob("*_sample_*")) if runs.is_dir() else []:
-        name = RUN_FOLDER.match(run.name)
-        if not name:
-            continue
+    for corner, sample, run in sample_runs(folder, "model"):
         try:
             parameters = read_parameters(run / "model_parameters.json")
             codes = {side: parameters["channels"][side]["held_code"] for side in SIDES}
-            found.setdefault(name[1], []).append((int(name[2]), pair_error(parameters, 0.1, 0.1, codes)))
+            found.setdefault(corner, []).append((sample, pair_error(parameters, 0.1, 0.1, codes)))
         except ModelError as error:
             sys.exit(f"error: {error}")
-    missing = [corner for corner in CORNERS if corner not in found]
-    if missing:
-        sys.exit(f"error: {runs} holds no model runs at {', '.join(missing)}")
     return found
 
 

@@ -29,15 +29,21 @@ def wrap_degrees(angle):
 
 # parameter file
 
+def read_json(path, missing):
+    """A JSON file, or a ModelError naming the file when it is missing (with the words given) or garbled."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: {missing}")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ModelError(f"{path}: not JSON ({error})") from None
+
+
 def read_parameters(path):
     """The model's parameters of one channel pair, checked key by key."""
     path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path}: no such parameter file")
-    try:
-        parameters = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise ModelError(f"{path}: not JSON ({error})") from None
+    parameters = read_json(path, "no such parameter file")
     check_parameters(parameters, str(path))
     # kept beside the figures so that a prediction's error can name the file
     parameters["file"] = str(path)
