@@ -77,7 +77,7 @@ SPREAD_OUT ?= build/signoff/spread
 
 # the breakdown runs samples 1 to SAMPLE (at least 2, as signoff asks), on the seeds of the phase rows' samples
 breakdown: setup all
-	signoff sim benches/spread.toml breakdown --corner $(CORNER) --samples $(if $(filter 1,$(SAMPLE)),2,$(SAMPLE)) -j $(JOBS) --out build/signoff/breakdown_$(CORNER)
+	signoff sim benches/spread.toml breakdown --schematic --corner $(CORNER) --samples $(if $(filter 1,$(SAMPLE)),2,$(SAMPLE)) -j $(JOBS) --out build/signoff/breakdown_$(CORNER)
 
 spread: setup all
 	signoff sim $(CONFIG) phase_equal --corner tt,slow_cold --samples 10 -j $(JOBS) --out $(SPREAD_OUT)

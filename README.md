@@ -108,7 +108,7 @@ On a fresh machine with the kit, ngspice, Icarus, Magic and OpenROAD-flow-script
 | `make curves` | the characterisation curves of one channel at the three corners, 20 samples each, into build/curves/curves.json |
 | `make records` | the model's long records: phase error with noise, and trim yield over drawn dies |
 | `make plots` | the datasheet's plots in doc/, from the curves, a phase_equal run, a model run and the yield record (each made where missing) |
-| `make breakdown CORNER=tt SAMPLE=2` | splits each pair's phase error into its shares, for samples 1 to SAMPLE |
+| `make breakdown CORNER=tt SAMPLE=2` | splits each pair's phase error into its shares, for samples 1 to SAMPLE, on the schematic comparator, whose devices its bias probes name |
 | `make spread` | ten-sample phase_equal runs at tt and slow_cold and the spread of the pair error |
 | `make crossings` | the channel benches at the corner crossings that the locked corners leave out |
 | `bash .ci/run` | CI: tests, then the whole sign-off of both configurations and the pending list |
