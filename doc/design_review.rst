@@ -184,7 +184,7 @@ as cases with their fixes. Figures in the last column are from the sign-off run 
        trim transients that stop when the search ends, phase searches that stop once both channels leave
        trim mode.
      - run times in the README: about 6,500 CPU-seconds for the channel's sign-off run with the model bench
-       (837) and the flow (about 280), and 7,679 for the whole of .ci/run on a clean clone.
+       (837) and the flow (about 280), and 7,679 to 8,642 for the whole of .ci/run on a clean clone.
    * - L9
      - On the extracted netlist the devices are renumbered, and only labelled nets can be probed under a
        layout fault.

@@ -388,8 +388,9 @@ flow's time is its own wall time on two cores, and its CPU time was 264 to 278 s
 
 The planted faults rerun the start-up and jitter rows at three corners and the logic bench (6 s in all),
 and the comparator's configuration (DRC, LVS, extraction, three noise runs and its fault) takes under a
-minute. The whole of `.ci/run` on a clean clone with an empty HOME (commit 9583682, 8 cores) took
-1072 s and 7,679 CPU-seconds of user and system time by /usr/bin/time, the Python tests, the builds and the
-flow included, inside the 11,000 budget that lets CI finish on two cores. It ended SIGNOFF PASS for both
+minute. The whole of `.ci/run` on a clean clone with an empty HOME (commit 580bfa7, 8 cores) took
+1218 s and 8,642 CPU-seconds of user and system time by /usr/bin/time, the Python tests, the builds and the
+flow included, inside the 11,000 budget that lets CI finish on two cores. An earlier clean-clone run of
+9583682 took 1072 s and 7,679 CPU-seconds. It ended SIGNOFF PASS for both
 configurations with nothing open. The make targets outside CI cost more: `make curves` about 3,900 CPU-seconds (60
 runs of 56 to 77 s), `make spread` 20 phase_equal runs of about 170 s.
