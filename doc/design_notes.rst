@@ -276,3 +276,8 @@ Trips moved with the time step
 The fastest delay ramp gave no edge at slow_cold
    The curves bench's 5 V/us ramp closed its measure window 16 ns after the ramp, before the output rose.
    Each delay ramp now holds for 100 ns after its end.
+
+The breakdown bench on the extracted comparator
+   The breakdown bench reads each comparator's bias current from its input mirror by the schematic's device
+   name, which the extraction renames, so `make breakdown` failed once the channel benches took the drawn
+   comparator. The target runs with the schematic comparator, as its recorded shares always were.
