@@ -21,10 +21,10 @@ RAMP_START = 2e-6
 
 # the thresholds ramp only in the trip stage; a source that draws no mismatch keeps the sample
 THRESHOLDS = {
-    "vshift_sensing vref_sensing vcm {vref_shift}":
-        "vshift_sensing vref_sensing vcm dc {vref_shift} pwl(0 {vref_shift+20m*ramp} 2u {vref_shift+20m*ramp} 15u {vref_shift-20m*ramp})",
-    "vshift_reference vref_reference vcm {-vref_shift}":
-        "vshift_reference vref_reference vcm dc {-vref_shift} pwl(0 {-vref_shift+20m*ramp} 2u {-vref_shift+20m*ramp} 15u {-vref_shift-20m*ramp})",
+    "vshift_sensing vref_sensing quiet_sensing {vref_shift}":
+        "vshift_sensing vref_sensing quiet_sensing dc {vref_shift} pwl(0 {vref_shift+20m*ramp} 2u {vref_shift+20m*ramp} 15u {vref_shift-20m*ramp})",
+    "vshift_reference vref_reference quiet_reference {-vref_shift}":
+        "vshift_reference vref_reference quiet_reference dc {-vref_shift} pwl(0 {-vref_shift+20m*ramp} 2u {-vref_shift+20m*ramp} 15u {-vref_shift-20m*ramp})",
 }
 
 

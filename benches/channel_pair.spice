@@ -15,8 +15,9 @@ vtrimsupply trimsupply 0 {conditions > 0.5 ? vtrim : 3.3}
 rtrimsupply trimsupply vtrim 10
 vmid mid 0 {conditions > 0.5 ? vdd/2 : 0.9}
 rmid mid vcm {mid_ohm}
-vshift_sensing vref_sensing vcm {vref_shift}
-vshift_reference vref_reference vcm {-vref_shift}
+* each vref is tied to its channel's filtered mid-rail, as in the application, and shifted from it
+vshift_sensing vref_sensing quiet_sensing {vref_shift}
+vshift_reference vref_reference quiet_reference {-vref_shift}
 
 * clock, reset and start
 * without the logic the clock stops after its first edge, since its edges only cost time steps
@@ -67,9 +68,9 @@ xsensor_reference drive_reference in_reference fpw_sensor vmotion={motion_refere
 + vport={port_reference} current={current_reference} vinductor={inductor_reference}
 
 * channels
-xsensing vdd 0 vtrim vcm vref_sensing in_sensing out_sensing trim_sensing sel_sensing
+xsensing vdd 0 vtrim vcm quiet_sensing vref_sensing in_sensing out_sensing trim_sensing sel_sensing
 + b4_sensing b3_sensing b2_sensing b1_sensing b0_sensing tp_channel
-xreference vdd 0 vtrim vcm vref_reference in_reference out_reference trim_reference sel_reference
+xreference vdd 0 vtrim vcm quiet_reference vref_reference in_reference out_reference trim_reference sel_reference
 + b4_reference b3_reference b2_reference b1_reference b0_reference tp_channel
 xload_sensing out_sensing vdd timer_input
 xload_reference out_reference vdd timer_input

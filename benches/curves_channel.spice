@@ -32,5 +32,5 @@ vgenerator generator 0 0 ac 1
 rgenerator generator drive 50
 xsensor drive in fpw_sensor
 
-xchannel vdd 0 vtrim vcm vref in out trim sel b4 b3 b2 b1 b0 tp_channel
+xchannel vdd 0 vtrim vcm quiet vref in out trim sel b4 b3 b2 b1 b0 tp_channel
 xload out vdd timer_input

@@ -18,13 +18,13 @@ vmid mid 0 {vdd/2}
 rmid mid vcm 100
 * the threshold sits 3 mv above mid-rail, outside the hysteresis, so that the operating point has the output
 * low rather than the metastable solution that balanced inputs also admit
-vthreshold vref vcm dc 3m ac {threshold_ac}
+vthreshold vref quiet dc 3m ac {threshold_ac}
 vgenerator generator 0 dc 0 ac {tone_ac}
 rgenerator generator drive 50
 xsensor drive in fpw_sensor
 rtrim trim 0 1k
 rcode code 0 1k
-xchannel vdd 0 vtrim vcm vref in out trim code code code code code code tp_channel
+xchannel vdd 0 vtrim vcm quiet vref in out trim code code code code code code tp_channel
 xload out vdd timer_input
 
 .control

@@ -66,8 +66,8 @@ def model_pair():
     for side, sign in (("sensing", ""), ("reference", "-")):
         # the threshold moves opposite to f - vref
         wave = " ".join(f"{moment:.6e} {{ramp*({-level:.6e})+(1-ramp)*({sign}vref_shift)}}" for moment, level in corners)
-        changes[f"vshift_{side} vref_{side} vcm {{{sign}vref_shift}}"] = \
-            f"vshift_{side} vref_{side} vcm dc {{{sign}vref_shift}} ac {{threshold_ac_{side}}} pwl({wave})"
+        changes[f"vshift_{side} vref_{side} quiet_{side} {{{sign}vref_shift}}"] = \
+            f"vshift_{side} vref_{side} quiet_{side} dc {{{sign}vref_shift}} ac {{threshold_ac_{side}}} pwl({wave})"
         generator = f"vgenerator_{side} generator_{side} 0 dc 0 sin(0 {{generator_{side}}} 1meg 0 0 {{phase_{side}}})"
         changes[f"{generator} ac 1"] = f"{generator} ac {{tone_ac}}"
     return edited("channel_pair.spice", changes, "ramp=0 tone_ac=1 threshold_ac_sensing=0 threshold_ac_reference=0")

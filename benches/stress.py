@@ -73,7 +73,7 @@ def power_deck(order, length_us):
     ]
     for well in ("a", "b"):
         lines += [f"rin_{well} in_{well} 0 50",
-                  f"xchannel_{well} vdd 0 vtrim vcm vcm in_{well} out_{well} trim sel_{well} code code code code code tp_channel",
+                  f"xchannel_{well} vdd 0 vtrim vcm quiet_{well} quiet_{well} in_{well} out_{well} trim sel_{well} code code code code code tp_channel",
                   f"xload_{well} out_{well} vdd timer_input"]
     window = (core_start + length_us + SETTLE_US / 2, trim_start) if order == "vdd_first" else None
     # the slow ramps take a coarser largest step, since the step control still resolves each switching event
@@ -89,7 +89,7 @@ def search_deck():
         "vstart start 0 pwl(0 0 1u 0 1.001u {vdd} 1.5u {vdd} 1.501u 0)",
         # the tone stays on through the search at the largest amplitude
         "vgenerator generator 0 sin(0 0.16 1meg)", "rgenerator generator drive 50", "xsensor drive in_a fpw_sensor",
-        "xchannel_a vdd 0 vtrim vcm vcm in_a out trim sel b4 b3 b2 b1 b0 tp_channel", "xload_a out vdd timer_input",
+        "xchannel_a vdd 0 vtrim vcm quiet_a quiet_a in_a out trim sel b4 b3 b2 b1 b0 tp_channel", "xload_a out vdd timer_input",
     ]
     return lines, "tran 20n 30u", None
 

@@ -1,9 +1,19 @@
-.subckt tp_channel vdd vss vtrim vcm vref in out trim sel b4 b3 b2 b1 b0
+.subckt tp_channel vdd vss vtrim vcm vcm_quiet vref in out trim sel b4 b3 b2 b1 b0
 
 * signal path
 xswitch vdd vss in vcm trim x tp_inputsw
-xfilter vdd vss vcm x f vbn vbp trim tp_bpf
-xcomparator vdd vss f vref wella wellb vbn out tp_comparator
+xfilter vdd vss vcm vcm_quiet x f vbn vbp trim tp_bpf
+xcomparator vdd vss f reference wella wellb vbn out tp_comparator
+
+* reference follower
+* vref is tied to vcm_quiet, a 10 pf node behind 1 mohm, where the comparator's input pair would leave
+* 25 to 40 fc at every decision; the follower holds the reference against it. it is the filter's op-amp,
+* whose offset the trim takes with the comparator's.
+xfollower vdd vss vref reference reference vbn vbp tp_opamp
+* with only a gate on its output the op-amp's inner miller loop rings at unity gain; a damping load holds it
+* at 60 to 67 deg of margin and draws no dc current
+xsnubber_r reference snubber vss sky130_fd_pr__res_high_po w=1.41 l=17 $ about 4 kohm
+xsnubber_c snubber vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 2.9 pf
 xbias vdd vss vbn vbp bias_ok tp_bias
 
 * trim dac and well switches
@@ -31,5 +41,6 @@ xhold_down hold bias_ok vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0
 
 cwire_f f vss 10f $ wire estimate, filter to comparator
 cwire_hold hold vss 20f $ wire estimate, across six shifters
-cwire_vref vref vss 10f $ wire estimate, pin to comparator
+cwire_vref vref vss 10f $ wire estimate, pin to follower
+cwire_reference reference vss 10f $ wire estimate, follower to comparator
 .ends tp_channel

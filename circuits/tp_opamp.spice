@@ -6,19 +6,24 @@ xreference reference vbp vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=4 nf=1 ad=27.84 
 xdiode reference reference vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 16 um2 diode at the tail's current density
 
 * input stage
-xtail tail reference vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ four diodes, about 80 ua tail for twice the old input pair gm
-xin1 stage1 inp tail vss sky130_fd_pr__nfet_01v8 w=48 l=2 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ input pair, twice the old width at the old current density
-xin2 mirror inn tail vss sky130_fd_pr__nfet_01v8 w=48 l=2 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ input pair, twice the old width at the old current density
+* each input device is split in two along its length, and the miller current enters at the split, a low
+* impedance node on the ground side. the output stage's gate is then left to follow vdd through the mirror,
+* which a miller capacitor on it would hold, so vdd ripple at the tone no longer reaches the output.
+xtail tail reference vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ four diodes, about 80 ua tail
+xin1_source split1 inp tail vss sky130_fd_pr__nfet_01v8 w=48 l=1.5 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ input pair, 48/2 split 1.5 to 0.5 for a low split impedance
+xin1_drain stage1 inp split1 vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ upper half, carries the miller current to stage1
+xin2_source split2 inn tail vss sky130_fd_pr__nfet_01v8 w=48 l=1.5 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ input pair, split as its twin
+xin2_drain mirror inn split2 vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ upper half, as its twin
 xload1 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror load, 64 um2, dominated the offset at 8 um2
 xload2 stage1 mirror vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror load, 64 um2, dominated the offset at 8 um2
 
 * output stage
-xdrive out stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 200 ua, w/l five loads for about 2.7 times their current keeps the systematic offset low
+xdrive out stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 200 ua, w/l five times a load's for five times its 40 ua, so stage1 sits at the mirror's level
 xsink out vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ twenty units, 200 ua drives the 4 kohm filter load
 
-* miller compensation
-xrz stage1 zero vss sky130_fd_pr__res_high_po w=1.41 l=15 $ nulling resistor, moves the zero into the left half-plane
-xcc zero out sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pf, 60 deg margin at the doubled input pair gm
+* compensation into the split
+xrz split1 zero vss sky130_fd_pr__res_high_po w=1.41 l=2 $ small series resistor; a larger one leaves the loop unstable
+xcc zero out sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ 1.15 pf, 54 deg margin in the filter and 48 deg as the follower at fast_hot
 
 * wire estimates
 cwire_stage1 stage1 vss 5f
