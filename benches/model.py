@@ -132,7 +132,7 @@ def main():
     labels = {side: code_label(held[f"sel_{side}"], held[f"code_{side}"]) for side in SIDES}
 
     # the thresholds sit 3 mV either side of vcm so that the operating point has each output settled
-    blocks = stage("blocks", model_pair(), source("model_blocks.ctl"), {**held, "vref_shift": KNOWN_SHIFT})
+    blocks = stage("blocks", model_pair(), source("model_blocks.ctl"), {**held, "vref_shift": KNOWN_SHIFT}, klu=False)
     _, _, ramp_stop = ramp_schedule()
     control = [f"set {name}_{side} = {held[f'{name}_{side}']}" for name in ("sel", "code") for side in SIDES]
     control = [line.replace("set ", "set held_", 1) for line in control]

@@ -1,7 +1,5 @@
 *ng_script
 * op-amp output offsets, filter responses and input-referred noise at the corner, codes held
-* klu breaks .noise, so this deck runs without it
-set klu=0
 op
 let offset_s = v(xsensing.f) - v(vcm)
 echo "offset_sensing_v = $&offset_s"

@@ -16,10 +16,11 @@ FAILED = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulatio
 FIGURE = re.compile(r"(?m)^(\w+) = ([-+0-9.eE]+)\s*$")
 
 
-def stage(name, circuit, control, parameters=None, logic=None):
+def stage(name, circuit, control, parameters=None, logic=None, klu=True):
     """Run one ngspice process on the corner's header and the cells, and return its 'name = number' lines.
 
-    circuit is a file in benches/ or a list of netlist lines.
+    circuit is a file in benches/ or a list of netlist lines. klu takes about a third off a channel transient,
+    but breaks .noise, so a stage with a noise analysis runs without it.
 
     Icarus runs one analysis a process, so a deck with the trim logic runs a single transient. Mismatch is drawn
     per device in netlist order from the header's seed, so every stage of a run sees the same sample.
@@ -39,6 +40,8 @@ def stage(name, circuit, control, parameters=None, logic=None):
         parts.append((ROOT / "benches" / f"{logic}.spice").read_text().replace(f"$ROOT/build/rtl/{logic}.vvp", f"./{logic}.vvp"))
         parts.append((ROOT / "benches" / f"logic_{'pair' if logic == 'trim_pair' else 'single'}.spice").read_text())
     parts += [f".param {key}={value}" for key, value in (parameters or {}).items()]
+    if klu:
+        parts.append(".option klu")
     parts += [".control", "set num_threads=1", f"set root = {ROOT}", "set wr_singlescale", "set wr_vecnames", *control,
               "rusage totalcputime", ".endc", ".end", ""]
     deck = folder / f"{name}.sp"
