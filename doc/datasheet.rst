@@ -235,7 +235,7 @@ Phase and trim figures are the worst over the typical, slow_cold (ss, -20 C, 1.7
      - 1.877
      - 1.95
      - V
-     - schematic, fast_hot
+     - extracted, fast_hot
    * - Power per channel from both rails, 100 mVpk (0.883 mW core, 0.041 mW trim rail)
      - 0.924
      - 1.6

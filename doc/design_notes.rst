@@ -72,8 +72,10 @@ Tails out of saturation
    gates, and a shorter common-mode resistor lifts the preamp outputs to 1.07 V.
 
 Delay change of 3.4 ns between input slopes
-   The decision stage is limited by its gain-bandwidth once it folds and must swing about 0.2 V. A skewed
-   output mirror lets the rising edge fire early in the flip (1.54 ns at tt).
+   The decision stage is limited by its gain-bandwidth once it folds and must swing about 0.2 V. A 1:10
+   output mirror first let the rising edge fire early in the flip (1.54 ns at tt). It went when the
+   hysteresis moved to a steered current and the decision loads were made equal, so the buffer's mirror is
+   now 1:1, and the curves run gives the delay against slope.
 
 Preamp noise of 210 uV
    The preamp's band reached 275 MHz. A 72 fF MIM capacitor across its outputs limits it.
@@ -252,6 +254,60 @@ The transistors' error moves between steps
    opens. The steady-state set-up starts the sensors' motional branches in their steady state but the
    filters from their operating point. This was not mended, and the model has no term for it.
 
+Rejection at the tone's frequency
+--------------------------------
+
+vcm's ripple reached the decision harder than the tone
+   R1 and R2 return to ground while the op-amp's input and vref sat on vcm, so ripple between vcm and vss
+   reached the filter's output with the noise gain, near 9 at 1 MHz, against the tone's gain of 3. The
+   rejection bench read -8.3 to -8.8 dB over the corners. The op-amp's input now sits on vcm_quiet, vcm
+   through about 1 MOhm and 10 pF in the filter's network, and vref is tied to vcm_quiet in the
+   application and drives the comparator's threshold through a follower. The rejection reads 26.8 to
+   30.8 dB. In trim mode an NMOS bypass ties vcm_quiet to vcm, where the input is shorted, so the search
+   sees vcm's ripple on both of the comparator's inputs alike and finds the node settled right after
+   power-up. The follower keeps the threshold low-impedance against the comparator's input pair, which
+   moved 25 fC (40 mVpk) to 57 fC (150 mVpk) peak to peak through vref in a phase step at tt, several
+   millivolts on a bare 10 pF node. vref itself passes no low-pass, so a trip ramp on vref reads the true
+   trip.
+
+A figure at the preamp's output missed the boosted wells
+   A boosted well moves the decision stage's own threshold, after the preamp, so the preamp's output at
+   A/31 read 105 dB from VTRIM where a slow trip ramp under 100 mV of 1 MHz ripple moved the trip by
+   1.05 mV at the comparator (46 dB). The bench takes the transfers to the decision stage's differential
+   output instead, 4 mV below the rising trip, where the output is low, the hysteresis branch holds one
+   state and the decision stage still amplifies the preamp's output 3 to 12 times. There the transfer from
+   VTRIM gave 1.057 mV for the same ripple, and from VDD 0.58 mV against the ramp's 0.46 to 0.53 mV (code
+   A/31, fast_hot); the preamp's output had given 1.28 mV there. The bench fails if the decision stage has
+   latched (less than twice the preamp's output).
+
+VDD's ripple reached the input at 27 to 33 dB
+   A breakdown on the rejection deck, with each block's supply on its own source, put most of it in the
+   op-amp. Above its dominant pole the Miller capacitor ties the output stage's gate to the output, so the
+   output follows VDD with the op-amp's gain at 1 MHz, f over GBW, which the filter's noise gain of 9 then
+   multiplies. An NMOS output stage on a PMOS current source moved the path to the mirror's output
+   conductance (28 to 29 dB at tt). An NMOS cascode with the Miller current fed into its source worked at
+   tt (50 dB) but left the cascode in triode at fast_hot, where the first stage's output sits at 0.57 V
+   under pfet_01v8 loads whose threshold is near 1 V. Each input device is now split along its length and
+   the Miller current enters at the split, which needs no headroom. The op-amp alone gives 44 to 51 dB at
+   code 0, and the channel 41.7 to 59.9 dB over codes 0, A/31 and B/31 at the three corners.
+
+A split of the supplies by block cut mirrors in two
+   With the op-amp's tail reference on vbp in one group and the bias in another, each read 18 dB alone and
+   they cancelled to 31 dB together; the comparator's boosted loads and the switch tree's ties did the same.
+   The breakdown groups the op-amp with the bias and the comparator with the tree and the well capacitors.
+
+The op-amp rang as a unity follower
+   With only the comparator's gate on its output, its inner Miller loop left 4 deg of margin at tt and none
+   at slow_cold, and a larger Miller capacitor made it worse. A damping load of about 4 kOhm and 2.9 pF on
+   the follower's output gives 48 to 55 deg and draws no DC current. The Miller capacitor is 1.15 pF,
+   which keeps 54 to 58 deg in the filter.
+
+The input's shunt coupled VDD into vcm_quiet
+   With the shunt moved to vcm_quiet, VDD reached the input at 51 dB through it alone, since its PMOS sits
+   in a well at VDD and its junctions couple VDD's ripple into the 10 pF node. The shunt stays on vcm, and
+   the bypass is 40 um wide, about 400 Ohm at ss, -20 C, so the two nodes follow each other within 4 ns in
+   trim mode.
+
 Benches
 -------
 
@@ -281,3 +337,10 @@ The breakdown bench on the extracted comparator
    The breakdown bench reads each comparator's bias current from its input mirror by the schematic's device
    name, which the extraction renames, so `make breakdown` failed once the channel benches took the drawn
    comparator. The target runs with the schematic comparator, as its recorded shares always were.
+
+Channel runs slower by a half
+   The follower and the filtered mid-rail made a trim run take about 50 s and a phase run about 220 s,
+   against 25 and 143 s. The staged benches now run on KLU, which gave 30 to 33 s and 148 to 172 s on the
+   same runs, with trims within 0.0001 mV and phase errors within 0.004 deg of the sparse solver's. KLU
+   breaks .noise even where the deck sets klu=0 in its control block, so the model's noise stage and the
+   jitter and noise decks run on the sparse solver.
