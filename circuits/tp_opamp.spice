@@ -18,12 +18,12 @@ xload1 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=1 ad=9.28 as=9.
 xload2 stage1 mirror vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror load, 64 um2, dominated the offset at 8 um2
 
 * output stage
-xdrive out stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 200 ua, w/l five times a load's for five times its 40 ua, so stage1 sits at the mirror's level
+xdrive out stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=104 l=1 nf=1 ad=30.16 as=30.16 pd=208.58 ps=208.58 $ 200 ua, w/l 6.5 loads for five times a load's 40 ua; wider than 80 it gives 1.9 db more of vdd rejection
 xsink out vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ twenty units, 200 ua drives the 4 kohm filter load
 
 * compensation into the split
 xrz split1 zero vss sky130_fd_pr__res_high_po w=1.41 l=2 $ small series resistor; a larger one leaves the loop unstable
-xcc zero out sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ 1.15 pf, 54 deg margin in the filter and 48 deg as the follower at fast_hot
+xcc zero out sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ 1.35 pf, 58 deg margin in the filter and 52 deg as the follower at fast_hot
 
 * wire estimates
 cwire_stage1 stage1 vss 5f
