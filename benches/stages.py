@@ -14,6 +14,8 @@ LEVELS = ["circuits/tp_bpf.spice", "circuits/tp_channel.spice", "benches/sensor.
 FAILED = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|mismatched XSPICE|already run|"
                     r"^\s*\w+\s*=\s*failed|measure .* failed")
 FIGURE = re.compile(r"(?m)^(\w+) = ([-+0-9.eE]+)\s*$")
+# the trim search's transient (benches/trim_search.ctl), which a search running up well a to sat nearly fills
+TRIM_SEARCH_US = 44.0
 
 
 def stage(name, circuit, control, parameters=None, logic=None):
@@ -100,7 +102,7 @@ def phase_bench(target_sensing, target_reference):
 
 def trim_bench():
     found = stage("search", "trim_channel.spice", at_test("trim_search.ctl"), logic="trim_logic")
-    report_search(found, 36.0)
+    report_search(found, TRIM_SEARCH_US)
     held = {"held_sel": int(found["held_sel"]), "held_code": int(found["held_code"])}
     trips = trim_trips(held)
     print(f"* code found at test: {'b' if held['held_sel'] else 'a'}/{held['held_code']}, sat {int(found['sat'])}")

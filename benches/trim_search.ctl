@@ -3,7 +3,7 @@
 * the transient stops once busy has fallen and the tester holds the frame on the pins
 save v(sel) v(b4) v(b3) v(b2) v(b1) v(b0) v(sat) v(busy_late)
 stop when time gt 2u when v(busy_late) lt 0.1
-tran 25n 36u
+tran 25n 44u
 let last = length(time) - 1
 let ended = 1e6*time[last]
 echo "search_us = $&ended"

@@ -1,8 +1,8 @@
 module trim_search #(
     parameter int ENTRY_WAIT = 84,
     parameter int ZERO_WAIT = 12,
-    parameter int STEP_WAIT = 4,
-    parameter int FINE_WAIT = 5,
+    parameter int STEP_WAIT = 8,
+    parameter int FINE_WAIT = 7,
     parameter int FINE_TOP = 26,
     parameter int CONFIRM_WAIT = 6
 ) (
@@ -134,7 +134,7 @@ module trim_search #(
                     end
                 end
                 // code 0 follows the largest well step and its trip can sit within a step of zero, so this
-                // read waits longest
+                // read waits longest, as do the reads after well B's jumps
                 ZERO: begin
                     if (settled && !checking) begin
                         count <= COUNT_BITS'(STEP_WAIT - 1);
@@ -161,7 +161,7 @@ module trim_search #(
                             code_search <= 5'd30;
                         end else begin
                             state <= B_JUMP;
-                            count <= COUNT_BITS'(FINE_WAIT - 1);
+                            count <= COUNT_BITS'(ZERO_WAIT - 1);
                             code_search <= 5'(FINE_TOP);
                             jumped <= 1'b1;
                         end
@@ -171,6 +171,10 @@ module trim_search #(
                 // wherever the output stayed low. A high at the top fine code puts the offset among the
                 // coarse codes, stepped down from B/31. A high at the middle code is cleared at B/31, which
                 // lifts the trip clear of the hysteresis, and the codes above the middle are stepped down.
+                // Each jump moves the well by a quarter to three quarters of the full boost, which settles
+                // through the tree in 5 to 6 time constants of about 150 ns, so the read after it waits
+                // ZERO_WAIT. A high missed at the top fine code would send the search below the middle and
+                // end it at B/0.
                 B_JUMP: begin
                     if (settled && !checking) begin
                         if (high) begin
@@ -180,6 +184,7 @@ module trim_search #(
                         end else begin
                             state <= B_MIDDLE;
                             step_to(5'(MIDDLE), code_search | 5'(MIDDLE));
+                            count <= COUNT_BITS'(ZERO_WAIT);
                         end
                     end
                 end
@@ -191,7 +196,7 @@ module trim_search #(
                             code_search <= 5'd31;
                         end else begin
                             state <= B_DOWN;
-                            step_to(code_search - 1'b1, code_search | (code_search - 1'b1));
+                            step_code(code_search - 1'b1, code_search | (code_search - 1'b1));
                         end
                     end
                 end
@@ -201,7 +206,7 @@ module trim_search #(
                             finish(1'b1);
                         end else begin
                             state <= B_DOWN;
-                            count <= COUNT_BITS'(FINE_WAIT - 1);
+                            count <= COUNT_BITS'(ZERO_WAIT - 1);
                             code_search <= 5'(FINE_TOP - 1);
                         end
                     end
@@ -211,7 +216,7 @@ module trim_search #(
                         if (high || code_search == 5'd0) begin
                             finish(1'b0);
                         end else begin
-                            step_to(code_search - 1'b1, code_search | (code_search - 1'b1));
+                            step_code(code_search - 1'b1, code_search | (code_search - 1'b1));
                         end
                     end
                 end
@@ -222,7 +227,7 @@ module trim_search #(
                         end else if (code_search == 5'd31) begin
                             finish(1'b1);
                         end else begin
-                            step_to(code_search + 1'b1, code_search & (code_search + 1'b1));
+                            step_code(code_search + 1'b1, code_search & (code_search + 1'b1));
                         end
                     end
                 end
@@ -253,13 +258,26 @@ module trim_search #(
     // clears bits on the way up well A, then only clears or only adds. The level shifters switch one way
     // faster than the other, so a direct step passes through codes on either side, and one that lowers
     // the trip for a few tens of ns latches the comparator high.
-    // Codes up to FINE_TOP move the trip least, so a read there waits FINE_WAIT to resolve a small
+    // A read samples the output FINE_WAIT or STEP_WAIT less two clocks after the code changes, while the
+    // well settles on its tap with a time constant of about 150 ns. On the slow die a fine step's trip comes
+    // within 0.05 mV (at the comparator) of its end after 450 ns and a coarse step's after 575 ns, and a
+    // read before that misses a small overdrive and stops a code late, so each read waits to resolve a small
     // overdrive.
     task automatic step_to(input logic [4:0] target, input logic [4:0] bridge);
         count <= COUNT_BITS'((target <= 5'(FINE_TOP)) ? FINE_WAIT : STEP_WAIT);
         code_search <= bridge;
         code_target <= target;
         bridging <= 1'b1;
+    endtask
+
+    // A bridge eight or more codes from its target (A/7 to A/8 passes through code 0, B/16 to B/15 through
+    // B/31) swings the well for a clock first, and on the slow die a small overdrive then appears 590 ns
+    // after the target, later than a fine read, so such a step waits ZERO_WAIT.
+    task automatic step_code(input logic [4:0] target, input logic [4:0] bridge);
+        step_to(target, bridge);
+        if ((target ^ bridge) >= 5'd8) begin
+            count <= COUNT_BITS'(ZERO_WAIT);
+        end
     endtask
 
     // frame is sel, code msb first, sat

@@ -4,8 +4,8 @@ module trim_search_tb;
 
     localparam int ENTRY_WAIT = 84;
     localparam int ZERO_WAIT = 12;
-    localparam int STEP_WAIT = 4;
-    localparam int FINE_WAIT = 5;
+    localparam int STEP_WAIT = 8;
+    localparam int FINE_WAIT = 7;
     localparam int FINE_TOP = 26;
     localparam int CONFIRM_WAIT = 6;
     localparam real PERIOD = 100.0;
@@ -80,6 +80,10 @@ module trim_search_tb;
     logic state = 1'b0;
     logic glitch_armed = 1'b0;
 
+    // the well settles on its tap, so the trip follows a code change with well_tau_ns; zero tau is instant
+    real well_tau_ns = 0.0;
+    real trip_now = 0.0;
+
     // a small overdrive resolves after resolve_tau_ns * ln(resolve_mv / overdrive); zero tau is instant
     real resolve_tau_ns = 0.0;
     real resolve_mv = 1.0;
@@ -120,6 +124,12 @@ module trim_search_tb;
         real vin, trip;
         vin = input_mv();
         trip = trip_mv(sel, code);
+        if (well_tau_ns > 0.0) begin
+            trip_now = trip + (trip_now - trip) * $exp(-5.0 / well_tau_ns);
+            trip = trip_now;
+        end else begin
+            trip_now = trip;
+        end
         if (!state && vin >= trip) begin
             if (!pending) begin
                 pending = 1'b1;
@@ -187,15 +197,20 @@ module trim_search_tb;
         end
     endtask
 
+    // steps at the comparator as the string grades them: even on the steepest die to code 19, even on the
+    // flattest to the top fine code, then five coarse
+    function automatic real step_mv(input int value);
+        if (value <= 19) return 0.65 + 0.15 * uniform();
+        if (value <= FINE_TOP) return 1.00 + 0.20 * uniform();
+        return 1.60 + 0.35 * uniform();
+    endfunction
+
     task automatic draw_tables();
-        real step;
         table_b[0] = 0.0;
         table_a[0] = 0.0;
         for (int i = 1; i < 32; i++) begin
-            step = (i <= FINE_TOP) ? 0.30 + 0.10 * uniform() : 2.40 + 0.40 * uniform();
-            table_b[i] = table_b[i-1] + step;
-            step = (i <= FINE_TOP) ? 0.30 + 0.10 * uniform() : 2.40 + 0.40 * uniform();
-            table_a[i] = table_a[i-1] + step;
+            table_b[i] = table_b[i-1] + step_mv(i);
+            table_a[i] = table_a[i-1] + step_mv(i);
         end
     endtask
 
@@ -393,6 +408,46 @@ module trim_search_tb;
         run_search(found_sel, found_code, found_sat, entry_clocks, 1'b0);
         judge(found_sel, found_code, found_sat, "B below the middle");
 
+        // every code of each well just past its trip, read slowly: the overdrive resolves within a fine read
+        // and within a coarse one, and the search must stop exactly there
+        resolve_tau_ns = 100.0;
+        hyst_mv = 2.0;
+        for (int i = 1; i < 32; i++) begin
+            offset_mv = table_a[i] - ((i <= FINE_TOP) ? 0.08 : 0.2);
+            run_search(found_sel, found_code, found_sat, entry_clocks, 1'b0);
+            judge(found_sel, found_code, found_sat, $sformatf("slow read at A/%0d", i));
+            check(found_sel == 1'b0 && found_code == 5'(i), $sformatf("slow read stops at A/%0d", i));
+        end
+        for (int i = 0; i < 31; i++) begin
+            offset_mv = -table_b[i] - ((i <= FINE_TOP) ? 0.08 : 0.2);
+            run_search(found_sel, found_code, found_sat, entry_clocks, 1'b0);
+            judge(found_sel, found_code, found_sat, $sformatf("slow read at B/%0d", i));
+            // within the hysteresis of the B end the search stops with sat, which judge checks
+            if (offset_mv > -table_b[31] + hyst_mv) begin
+                check(found_sel == 1'b1 && found_code == 5'(i), $sformatf("slow read stops at B/%0d", i));
+            end
+        end
+        resolve_tau_ns = 0.0;
+
+        // the same with the well settling on each tap at the circuit's rate: every read, and the reads after
+        // well B's jumps above all, must wait for a small overdrive to appear
+        well_tau_ns = 110.0;
+        for (int i = 1; i < 32; i++) begin
+            offset_mv = table_a[i] - 0.05;
+            run_search(found_sel, found_code, found_sat, entry_clocks, 1'b0);
+            judge(found_sel, found_code, found_sat, $sformatf("settling read at A/%0d", i));
+            check(found_sel == 1'b0 && found_code == 5'(i), $sformatf("settling read stops at A/%0d", i));
+        end
+        for (int i = 0; i < 31; i++) begin
+            offset_mv = -table_b[i] - 0.05;
+            run_search(found_sel, found_code, found_sat, entry_clocks, 1'b0);
+            judge(found_sel, found_code, found_sat, $sformatf("settling read at B/%0d", i));
+            if (offset_mv > -table_b[31] + hyst_mv) begin
+                check(found_sel == 1'b1 && found_code == 5'(i), $sformatf("settling read stops at B/%0d", i));
+            end
+        end
+        well_tau_ns = 0.0;
+
         // a ring that has gone by the confirm read does not stop the search
         ring_case(table_a[9] - 0.1, 1'b0, 5'd4, "ring on well A");
         ring_case(-table_b[2] - 0.1, 1'b1, 5'd4, "ring on well B");
@@ -408,6 +463,7 @@ module trim_search_tb;
         for (int n = 0; n < RANDOM_CASES; n++) begin
             hyst_mv = 1.0 + 2.0 * uniform();
             resolve_tau_ns = (n % 3) ? 100.0 : 0.0;
+            well_tau_ns = (n % 3) ? 0.0 : 110.0;
             ring_mv = (n % 2) ? 450.0 : 0.0;
             ring_tau_ns = 640.0 + 170.0 * uniform();
             state = $random(seed);
@@ -418,6 +474,7 @@ module trim_search_tb;
 
         // a start held high does not restart
         resolve_tau_ns = 0.0;
+        well_tau_ns = 0.0;
         offset_mv = 5.0;
         ring_mv = 0.0;
         run_search(found_sel, found_code, found_sat, entry_clocks, 1'b1);
