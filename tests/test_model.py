@@ -1,12 +1,14 @@
 import copy
 import json
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from turnphase.model import (ModelError, edge_jitter, fit_filter, filter_response, pair_error, read_parameters,
-                             search_pick, search_residual, write_parameters)
+from turnphase.model import (FINE_TOP, ModelError, edge_jitter, fit_filter, filter_response, pair_error,
+                             read_parameters, search_pick, search_residual, write_parameters)
 
 HELD = {"sensing": "b/12", "reference": "b/12"}
 
@@ -107,6 +109,45 @@ def test_search_picks_the_first_code_at_or_below_zero():
     assert search_pick(-20.0 - 0.4 * codes, -20.0 + 0.4 * codes) == ("b", 31, True)
     assert search_pick(20.0 - 0.4 * codes, 20.0 + 0.4 * codes) == ("a", 31, True)
     assert search_pick(0.0 - 0.4 * codes, 0.0 + 0.4 * codes) == ("b", 0, False)
+
+
+def graded(scale=1.0):
+    """Trip shifts against code as the string grades them, at the comparator: even on the steepest die to code
+    19, even on the flattest to the top fine code 26, then five coarse steps."""
+    steps = np.concatenate([np.full(19, 0.73), np.full(7, 1.08), np.full(5, 1.77)]) * scale
+    return np.concatenate([[0.0], np.cumsum(steps)])
+
+
+def test_search_pick_reads_where_the_logic_reads():
+    logic = (Path(__file__).resolve().parent.parent / "rtl" / "trim_search.sv").read_text()
+    found = re.search(r"parameter int FINE_TOP = (\d+)", logic)
+    assert found, "rtl/trim_search.sv no longer names FINE_TOP"
+    assert int(found[1]) == FINE_TOP
+
+
+@pytest.mark.parametrize("scale", [0.9, 1.0, 1.1])
+def test_search_stops_past_every_code_of_the_grading(scale):
+    # an offset just past each code's trip stops exactly there on either well, through the jumps to B/26 and B/13
+    shift = graded(scale)
+    for code in range(1, 32):
+        offset = shift[code] - 0.05
+        assert search_pick(offset - shift, offset + shift) == ("a", code, False)
+        assert search_residual(offset - shift, offset + shift) == pytest.approx(-0.05)
+        offset = -shift[code - 1] - 0.05
+        assert search_pick(offset - shift, offset + shift) == ("b", code - 1, False)
+        assert search_residual(offset - shift, offset + shift) == pytest.approx(-0.05)
+
+
+def test_search_residual_is_within_a_step_across_the_range():
+    shift = graded()
+    for offset in np.linspace(-shift[31] + 0.01, shift[31] - 0.01, 2001):
+        well, code, saturated = search_pick(offset - shift, offset + shift)
+        residual = search_residual(offset - shift, offset + shift)
+        # well a stops past the step into its code, well b below the step out of it
+        step = shift[code] - shift[code - 1] if well == "a" else shift[code + 1] - shift[code]
+        assert not saturated
+        assert -step <= residual <= 0.0
+        assert well == ("a" if offset > 0 else "b")
 
 
 def test_parameter_file_round_trip(tmp_path):

@@ -10,6 +10,8 @@ FILTER_KEYS = ("f0_hz", "q", "gain", "excess_delay_s")
 CODE_KEYS = ("trip_v", "t0_s", "k_v")
 NOISE_KEYS = ("density_v_per_rthz", "band_hz")
 CODES = 32
+# the search's FINE_TOP (rtl/trim_search.sv), the last code of the string's fine steps
+FINE_TOP = 26
 
 
 class ModelError(ValueError):
@@ -245,9 +247,9 @@ def search_pick(trips_a, trips_b):
 
     trips_a and trips_b hold the trip at codes 0 to 31 of each well, referred to where the search reads it (the
     output reads high where the trip is at or below zero); index 0 of both is the untrimmed trip. The search
-    reads code 0 and steps up well A while the output reads low, or reads well B at 26 and 13 and steps down
-    from wherever it stayed low, so it ends on the first code whose trip is at or below zero. Each read takes
-    the rising trip, as if the output were low before it.
+    reads code 0 and steps up well A while the output reads low, or reads well B at its top fine code and then
+    its middle one and steps down from wherever it stayed low, so it ends on the first code whose trip is at or
+    below zero. Each read takes the rising trip, as if the output were low before it.
     """
     trips = {"a": checked_curve(trips_a, "a"), "b": checked_curve(trips_b, "b")}
     if trips["a"][0] != trips["b"][0]:
@@ -263,7 +265,7 @@ def search_pick(trips_a, trips_b):
             if high("a", code):
                 return "a", code, False
         return "a", 31, True
-    top, middle = 26, 13
+    top, middle = FINE_TOP, FINE_TOP // 2
     if high("b", top):
         start = 30
     elif high("b", middle):
