@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from stages import at_test, edited, report_codes, report_search, source, stage  # noqa: E402
+from stages import PAIR_SEARCH_US, at_test, edited, report_codes, report_search, source, stage  # noqa: E402
 from turnphase.measure import phase_error, read_columns  # noqa: E402
 from turnphase.model import (SIDES, code_label, fit_filter, filter_response, noisy_record, pair_error,  # noqa: E402
                              read_parameters, write_parameters)
@@ -126,7 +126,7 @@ def main():
     started = time.monotonic()
     folder = Path(os.environ["SIGNOFF_DIR"])
     found = stage("search", "channel_pair.spice", at_test("phase_search.ctl"), {"conditions": 0}, logic="trim_pair")
-    report_search(found, 40.0)
+    report_search(found, PAIR_SEARCH_US)
     report_codes(found)
     held = {key: int(found[key]) for key in ("sel_sensing", "code_sensing", "sel_reference", "code_reference")}
     labels = {side: code_label(held[f"sel_{side}"], held[f"code_{side}"]) for side in SIDES}

@@ -14,7 +14,9 @@ LEVELS = ["circuits/tp_bpf.spice", "circuits/tp_channel.spice", "benches/sensor.
 FAILED = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|mismatched XSPICE|already run|"
                     r"^\s*\w+\s*=\s*failed|measure .* failed")
 FIGURE = re.compile(r"(?m)^(\w+) = ([-+0-9.eE]+)\s*$")
-# the trim search's transient (benches/trim_search.ctl), which a search running up well a to sat nearly fills
+# the searches' transients (benches/phase_search.ctl, benches/trim_search.ctl), which a search running up well
+# a to sat nearly fills
+PAIR_SEARCH_US = 48.0
 TRIM_SEARCH_US = 44.0
 
 
@@ -94,7 +96,7 @@ def main_bench():
 
 def phase_bench(target_sensing, target_reference):
     found = stage("search", "channel_pair.spice", at_test("phase_search.ctl"), {"conditions": 0}, logic="trim_pair")
-    report_search(found, 40.0)
+    report_search(found, PAIR_SEARCH_US)
     report_codes(found)
     held = {key: int(found[key]) for key in ("sel_sensing", "code_sensing", "sel_reference", "code_reference")}
     stage("steps", "channel_pair.spice", [f"set target_sensing = {target_sensing}", f"set target_reference = {target_reference}",
