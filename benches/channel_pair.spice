@@ -6,7 +6,7 @@
 .param generator_sensing=0 phase_sensing=0 generator_reference=0 phase_reference=0
 .param motion_sensing=0 drive_sensing=0 port_sensing=0 current_sensing=0 inductor_sensing=0
 .param motion_reference=0 drive_reference=0 port_reference=0 current_reference=0 inductor_reference=0
-.param start_at=0.5u vref_shift=0 mid_ohm=100
+.param start_at=0.5u vref_shift=0 mid_ohm=100 clock_period=100n
 
 * supplies
 vsupply supply 0 {conditions > 0.5 ? vdd : 1.8}
@@ -21,9 +21,11 @@ vshift_reference vref_reference quiet_reference {-vref_shift}
 
 * clock, reset and start
 * without the logic the clock stops after its first edge, since its edges only cost time steps
-vclock clock 0 pulse(0 {conditions > 0.5 ? vdd : 1.8} 50n 1n 1n 49n {from_logic > 0.5 ? 100n : 1})
-vreset reset 0 pwl(0 0 0.2u 0 0.201u {conditions > 0.5 ? vdd : 1.8})
-vstart start 0 pwl(0 0 {start_at} 0 {start_at+1n} {conditions > 0.5 ? vdd : 1.8} {start_at+0.5u} {conditions > 0.5 ? vdd : 1.8} {start_at+0.501u} 0)
+vclock clock 0 pulse(0 {conditions > 0.5 ? vdd : 1.8} {clock_period/2} 1n 1n {clock_period/2-1n} {from_logic > 0.5 ? clock_period : 1})
+* reset for two clocks and start for five
+vreset reset 0 pwl(0 0 {2*clock_period} 0 {2*clock_period+1n} {conditions > 0.5 ? vdd : 1.8})
+vstart start 0 pwl(0 0 {start_at} 0 {start_at+1n} {conditions > 0.5 ? vdd : 1.8} {start_at+5*clock_period} {conditions > 0.5 ? vdd : 1.8}
++ {start_at+5*clock_period+1n} 0)
 
 * code pins
 * the fuse sources hold the pins at a given code, and give way to the logic where a deck includes it

@@ -8,7 +8,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from turnphase.measure import phase_error, read_columns  # noqa: E402
+import numpy as np  # noqa: E402
+
+from turnphase.edges import rising_edges  # noqa: E402
+from turnphase.measure import TONE_HZ, phase_error, read_columns  # noqa: E402
+from turnphase.phase import tone_phase  # noqa: E402
 
 LEVELS = ["circuits/tp_bpf.spice", "circuits/tp_channel.spice", "benches/sensor.spice"]
 FAILED = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|mismatched XSPICE|already run|"
@@ -78,13 +82,140 @@ def at_test(script):
     return ["option temp=27", *source(script)]
 
 
+# the datasheet's wait after trim falls before a phase is read, and the longest search in clocks with its
+# synchroniser, frame and a margin
+EXIT_WAIT_S = 20e-6
+WINDOW_CYCLES = 10
+SEARCH_CLOCKS = 320
+
+
 def main_bench():
-    shared = {"vref_shift": "9m", "mid_ohm": os.environ.get("SIGNOFF_MID_OHM", "100")}
+    """Both channels trim themselves with the tone on, and ten cycles are read once the datasheet's wait after
+    the later exit has passed.
+
+    Every wait of the search is counted in clocks, so the clock period sets the reset, start and the
+    transient's bound. The clock may be stopped once both searches have ended.
+    """
+    period = float(os.environ.get("SIGNOFF_CLOCK_NS", "100")) * 1e-9
+    stops = float(os.environ.get("SIGNOFF_CLOCK_STOPS", "0")) > 0.5
+    shared, sensor = main_setup(period)
+    read_after_exit("channel_pair.spice", {**shared, **sensor}, period, 5 * period, stops)
+
+
+def main_setup(period):
+    """The parameters of main's pair, with each sensor's state for its tone at t = 0."""
+    shared = {"vref_shift": "9m", "mid_ohm": os.environ.get("SIGNOFF_MID_OHM", "100"), "clock_period": f"{period:.6g}"}
     setup = stage("setup", "channel_pair.spice", source("main_setup.ctl"), shared)
-    sensor = {key: value for key, value in setup.items() if key.endswith(("_sensing", "_reference"))}
-    run = stage("run", "channel_pair.spice", source("main_run.ctl"), {**shared, **sensor}, logic="trim_pair")
+    return shared, {key: value for key, value in setup.items() if key.endswith(("_sensing", "_reference"))}
+
+
+def read_after_exit(circuit, parameters, period, start, stops, saved=""):
+    """The search from start, then the phase over ten cycles once the wait after the later exit has passed."""
+    cycles_end = EXIT_WAIT_S + (WINDOW_CYCLES + 0.05) / TONE_HZ
+    bound = start + SEARCH_CLOCKS * period + cycles_end
+    control = [f"save {saved}"] if saved else []
+    control += [f"let entered = {start + 25 * period:.6g}", f"let cycles_end = {cycles_end:.6g}",
+                f"let clock_stops = {int(stops)}", f"set bound = {bound:.6g}", *source("main_run.ctl")]
+    if saved:
+        control.append(f"wrdata probes.dat {saved}")
+    run = stage("run", circuit, control, {**parameters, "start_at": f"{start:.6g}"}, logic="trim_pair")
+    if run["searches_ended"] < 0.5:
+        sys.exit("error: a search had not ended when the transient reached its bound; see run.log")
     report_codes(run)
-    report_phase(Path(os.environ["SIGNOFF_DIR"]) / "main.dat")
+    columns = read_columns(Path(os.environ["SIGNOFF_DIR"]) / "main.dat")
+    exits = [last_high(columns["time"], columns[f"v(trim_{side})"]) for side in ("sensing", "reference")]
+    opened = max(exits) + EXIT_WAIT_S
+    print(f"* exits at {1e6 * exits[0]:.2f} and {1e6 * exits[1]:.2f} us, window from {1e6 * opened:.2f} us")
+    print(f"search_us = {1e6 * (max(exits) - start):.2f}")
+    window = time_window(columns, opened, opened + WINDOW_CYCLES / TONE_HZ)
+    ticks = rising_edges(window["time"], window["v(clock)"], 0.5 * np.max(columns["v(clock)"]))
+    print(f"* {ticks.size} rising clock edges in the window")
+    for side in ("sensing", "reference"):
+        first, last = (1e3 * tone_phase(window["time"], window[f"v(in_{side})"], TONE_HZ, moment, 1)[0]
+                       for moment in (opened, opened + (WINDOW_CYCLES - 1) / TONE_HZ))
+        print(f"* {side} tone {first:.2f} mVpk in the window's first cycle, {last:.2f} mVpk in its last")
+    report_window(window, "main")
+
+
+# supplies ramp up together in 1 us, rst_n is released two clocks after they are in range and start rises one
+# clock later, the least that the synchroniser takes as an edge
+POWER_AT_S = 0.1e-6
+POWER_RAMP_S = 1e-6
+FIRST_READ_CLOCKS = 80
+PROBES = ("f", "reference", "x", "xfilter.xnetwork.a", "wella", "wellb", "vbn")
+POWER_UP = {
+    "vsupply supply 0 {conditions > 0.5 ? vdd : 1.8}": "vsupply supply 0 pwl(0 0 {power_at} 0 {powered} {vdd})",
+    "vtrimsupply trimsupply 0 {conditions > 0.5 ? vtrim : 3.3}": "vtrimsupply trimsupply 0 pwl(0 0 {power_at} 0 {powered} {vtrim})",
+    "vmid mid 0 {conditions > 0.5 ? vdd/2 : 0.9}": "vmid mid 0 pwl(0 0 {power_at} 0 {powered} {vdd/2})",
+    "vreset reset 0 pwl(0 0 {2*clock_period} 0 {2*clock_period+1n} {conditions > 0.5 ? vdd : 1.8})":
+        "vreset reset 0 pwl(0 0 {powered+2*clock_period} 0 {powered+2*clock_period+1n} {vdd})",
+}
+
+
+def main_powerup_bench():
+    """main from a power-up with start at the least delay the datasheet allows, against a run on steady supplies:
+    each probe at the search's first read, 80 clocks after trim rises, in both runs."""
+    period = 100e-9
+    shared, sensor = main_setup(period)
+    nodes = [f"v(x{side}.{probe})" for side in ("sensing", "reference") for probe in PROBES]
+    nodes += ["v(quiet_sensing)", "v(quiet_reference)", "v(vcm)", "v(vdd)", "v(vtrim)"]
+    saved = " ".join([*nodes, "v(trim_sensing)"])
+
+    start = 5 * period
+    read = start + (FIRST_READ_CLOCKS + 10) * period
+    stage("steady", "channel_pair.spice", [f"save {saved}", f"tran 5n {read:.6g}", f"wrdata steady.dat {saved}"],
+          {**shared, **sensor, "start_at": f"{start:.6g}"}, logic="trim_pair")
+
+    powered = POWER_AT_S + POWER_RAMP_S
+    start = powered + 3 * period
+    print(f"* supplies in range at {1e6 * powered:.2f} us, rst_n released two clocks later, start at {1e6 * start:.2f} us")
+    circuit = edited("channel_pair.spice", POWER_UP, f"power_at={POWER_AT_S:.6g} powered={powered:.6g}")
+    read_after_exit(circuit, {**shared, **sensor}, period, start, False, saved)
+
+    values = {}
+    for name in ("steady", "probes"):
+        columns = read_columns(Path(os.environ["SIGNOFF_DIR"]) / f"{name}.dat")
+        entered = first_high(columns["time"], columns["v(trim_sensing)"])
+        moment = entered + FIRST_READ_CLOCKS * period
+        values[name] = {node: float(np.interp(moment, columns["time"], columns[node])) for node in nodes}
+        print(f"* {'steady supplies' if name == 'steady' else 'powered up'}: trim rises at {1e6 * entered:.2f} us, "
+              f"first read at {1e6 * moment:.2f} us")
+    for node in nodes:
+        print(f"* {node}: {values['steady'][node]:.5f} V on steady supplies, "
+              f"{1e3 * (values['probes'][node] - values['steady'][node]):+.4f} mV powered up")
+    shifts = [values[name][f"v(x{side}.f)"] - values[name][f"v(x{side}.reference)"]
+              for side in ("sensing", "reference") for name in ("probes", "steady")]
+    print(f"first_read_mv = {1e3 * max(abs(shifts[0] - shifts[1]), abs(shifts[2] - shifts[3])):.4f}")
+
+
+def first_high(time, trim):
+    """The moment a channel's trim pin first rises through half its swing."""
+    level = 0.5 * np.max(trim)
+    high = np.nonzero(trim > level)[0]
+    if high.size == 0 or high[0] == 0:
+        sys.exit("error: a channel's trim pin never rose within the run")
+    index = high[0]
+    return float(np.interp(level, [trim[index - 1], trim[index]], [time[index - 1], time[index]]))
+
+
+def last_high(time, trim):
+    """The moment a channel's trim pin last fell through half its swing."""
+    high = np.nonzero(trim > 0.5 * np.max(trim))[0]
+    if high.size == 0 or high[-1] == time.size - 1:
+        sys.exit("error: a channel's trim pin never fell within the run")
+    index = high[-1]
+    level = 0.5 * np.max(trim)
+    return float(np.interp(level, [trim[index + 1], trim[index]], [time[index + 1], time[index]]))
+
+
+def time_window(columns, start, stop):
+    """The columns between two moments, with samples interpolated at both ends."""
+    time = columns["time"]
+    if start < time[0] or stop > time[-1]:
+        sys.exit(f"error: the window {1e6 * start:.2f} to {1e6 * stop:.2f} us reaches outside the run")
+    inside = (time > start) & (time < stop)
+    moments = np.concatenate(([start], time[inside], [stop]))
+    return {name: np.interp(moments, time, values) if name != "time" else moments for name, values in columns.items()}
 
 
 def phase_bench(target_sensing, target_reference):
@@ -150,8 +281,12 @@ def report_codes(found):
 
 
 def report_phase(path):
-    result = phase_error(read_columns(path))
-    print(f"* {path.stem}: true {result['true_deg']:.3f} deg, measured {result['measured_deg']:.3f} deg, "
+    report_window(read_columns(path), path.stem)
+
+
+def report_window(columns, name):
+    result = phase_error(columns)
+    print(f"* {name}: true {result['true_deg']:.3f} deg, measured {result['measured_deg']:.3f} deg, "
           f"sensing {result['sensing_mvpk']:.1f} mVpk, reference {result['reference_mvpk']:.1f} mVpk")
     print(f"err_deg = {result['err_deg']:.4f}")
 
@@ -161,6 +296,7 @@ def main(argv):
     swapped = float(os.environ.get("SIGNOFF_SWAP", "0")) > 0.5
     benches = {
         "main": main_bench,
+        "main_powerup": main_powerup_bench,
         "trim": trim_bench,
         "phase_equal": lambda: phase_bench(0.1, 0.1),
         "phase_unequal": lambda: phase_bench(0.15, 0.04) if swapped else phase_bench(0.04, 0.15),
