@@ -2,7 +2,7 @@ BUILD := build
 PYTHON ?= python3
 CONFIG := signoff/turnphase.toml
 
-.PHONY: all setup rtl logic flow test main signoff circuits crossings layout plots breakdown spread records curves
+.PHONY: all setup rtl logic flow test main signoff circuits crossings layout plots breakdown spread records curves exit clock powerup
 
 all: rtl circuits layout
 
@@ -71,6 +71,24 @@ crossings: setup all
 	signoff sim signoff/tp_comparator.toml noise --corner slow_cold --at vdd=1.85 --out build/signoff/crossing_noise_slow_high
 
 JOBS ?= 3
+
+TIMING := benches/trim_timing.toml
+TIMING_OUT := build/signoff/trim_timing
+
+# the trim mode's exit with the tone off and on at the three corners, and its waveforms in build/exit
+exit: setup all
+	signoff sim $(TIMING) exit --corner tt,slow_cold,fast_hot -j $(JOBS) --out $(TIMING_OUT)/exit
+	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+	$(PYTHON) benches/exit.py plot build/exit/exit.png $(foreach corner,tt slow_cold fast_hot,$(TIMING_OUT)/exit/spec/exit/$(corner))
+
+# main at the least trim clock (1 MHz) and with the clock stopped once both searches have ended; main itself
+# runs at the most (10 MHz)
+clock: setup all
+	signoff sim $(TIMING) main_least_clock main_clock_stops --corner tt -j $(JOBS) --out $(TIMING_OUT)/clock
+
+# main from a power-up, start at the least delay the datasheet allows
+powerup: setup all
+	signoff sim $(TIMING) main_powerup --corner tt --out $(TIMING_OUT)/powerup
 CORNER ?= tt
 SAMPLE ?= 2
 SPREAD_OUT ?= build/signoff/spread
