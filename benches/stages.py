@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from turnphase.edges import rising_edges  # noqa: E402
+from turnphase.edges import first_rise_through_half, last_fall_through_half, rising_edges, time_window  # noqa: E402
 from turnphase.measure import TONE_HZ, phase_error, read_columns  # noqa: E402
 from turnphase.phase import tone_phase  # noqa: E402
 
@@ -130,7 +130,7 @@ def read_after_exit(circuit, parameters, period, start, stops, saved=""):
         sys.exit("error: a search had not ended when the transient reached its bound; see run.log")
     report_codes(run)
     columns = read_columns(Path(os.environ["SIGNOFF_DIR"]) / "main.dat")
-    exits = [last_high(columns["time"], columns[f"v(trim_{side})"]) for side in ("sensing", "reference")]
+    exits = [last_fall_through_half(columns["time"], columns[f"v(trim_{side})"]) for side in ("sensing", "reference")]
     opened = max(exits) + EXIT_WAIT_S
     print(f"* exits at {1e6 * exits[0]:.2f} and {1e6 * exits[1]:.2f} us, window from {1e6 * opened:.2f} us")
     print(f"search_us = {1e6 * (max(exits) - start):.2f}")
@@ -182,7 +182,7 @@ def main_powerup_bench():
     values = {}
     for name in ("steady", "probes"):
         columns = read_columns(Path(os.environ["SIGNOFF_DIR"]) / f"{name}.dat")
-        entered = first_high(columns["time"], columns["v(trim_sensing)"])
+        entered = first_rise_through_half(columns["time"], columns["v(trim_sensing)"])
         moment = entered + FIRST_READ_CLOCKS * period
         values[name] = {node: float(np.interp(moment, columns["time"], columns[node])) for node in nodes}
         print(f"* {'steady supplies' if name == 'steady' else 'powered up'}: trim rises at {1e6 * entered:.2f} us, "
@@ -193,36 +193,6 @@ def main_powerup_bench():
     shifts = [values[name][f"v(x{side}.f)"] - values[name][f"v(x{side}.reference)"]
               for side in ("sensing", "reference") for name in ("probes", "steady")]
     print(f"first_read_mv = {1e3 * max(abs(shifts[0] - shifts[1]), abs(shifts[2] - shifts[3])):.4f}")
-
-
-def first_high(time, trim):
-    """The moment a channel's trim pin first rises through half its swing."""
-    level = 0.5 * np.max(trim)
-    high = np.nonzero(trim > level)[0]
-    if high.size == 0 or high[0] == 0:
-        sys.exit("error: a channel's trim pin never rose within the run")
-    index = high[0]
-    return float(np.interp(level, [trim[index - 1], trim[index]], [time[index - 1], time[index]]))
-
-
-def last_high(time, trim):
-    """The moment a channel's trim pin last fell through half its swing."""
-    high = np.nonzero(trim > 0.5 * np.max(trim))[0]
-    if high.size == 0 or high[-1] == time.size - 1:
-        sys.exit("error: a channel's trim pin never fell within the run")
-    index = high[-1]
-    level = 0.5 * np.max(trim)
-    return float(np.interp(level, [trim[index + 1], trim[index]], [time[index + 1], time[index]]))
-
-
-def time_window(columns, start, stop):
-    """The columns between two moments, with samples interpolated at both ends."""
-    time = columns["time"]
-    if start < time[0] or stop > time[-1]:
-        sys.exit(f"error: the window {1e6 * start:.2f} to {1e6 * stop:.2f} us reaches outside the run")
-    inside = (time > start) & (time < stop)
-    moments = np.concatenate(([start], time[inside], [stop]))
-    return {name: np.interp(moments, time, values) if name != "time" else moments for name, values in columns.items()}
 
 
 def phase_bench(target_sensing, target_reference):

@@ -39,3 +39,35 @@ def rising_edges(time, value, threshold, period=None, start=None, stop=None):
         closest = np.min(np.diff(edges))
         raise EdgeError(f"edges {closest:.4g} s apart, under the period {period:.4g} s: the output chatters")
     return edges
+
+
+def first_rise_through_half(time, value):
+    """The moment value first rises through half its largest swing, as when a trim pin goes high."""
+    time, value = checked_waveform(time, value)
+    level = 0.5 * np.max(value)
+    high = np.nonzero(value > level)[0]
+    if high.size == 0 or high[0] == 0:
+        raise EdgeError("the waveform never rises through half its swing within the run")
+    index = high[0]
+    return float(np.interp(level, [value[index - 1], value[index]], [time[index - 1], time[index]]))
+
+
+def last_fall_through_half(time, value):
+    """The moment value last falls through half its largest swing, as when a trim pin goes low."""
+    time, value = checked_waveform(time, value)
+    level = 0.5 * np.max(value)
+    high = np.nonzero(value > level)[0]
+    if high.size == 0 or high[-1] == time.size - 1:
+        raise EdgeError("the waveform never falls through half its swing within the run")
+    index = high[-1]
+    return float(np.interp(level, [value[index + 1], value[index]], [time[index + 1], time[index]]))
+
+
+def time_window(columns, start, stop):
+    """The columns between two moments, with samples interpolated at both ends."""
+    time = np.asarray(columns["time"], dtype=float)
+    if start >= stop or start < time[0] or stop > time[-1]:
+        raise EdgeError(f"the window {start:.4g} to {stop:.4g} s reaches outside the run {time[0]:.4g} to {time[-1]:.4g} s")
+    inside = (time > start) & (time < stop)
+    moments = np.concatenate(([start], time[inside], [stop]))
+    return {name: np.interp(moments, time, values) if name != "time" else moments for name, values in columns.items()}
