@@ -2,7 +2,7 @@ BUILD := build
 PYTHON ?= python3
 CONFIG := signoff/turnphase.toml
 
-.PHONY: all setup rtl logic flow test main signoff circuits crossings layout plots breakdown spread records curves
+.PHONY: all setup rtl logic flow test main signoff circuits crossings layout plots breakdown spread records curves ripple ripple-lead placement
 
 all: rtl circuits layout
 
@@ -79,6 +79,16 @@ SPREAD_OUT ?= build/signoff/spread
 breakdown: setup all
 	signoff sim benches/spread.toml breakdown --schematic --corner $(CORNER) --samples $(if $(filter 1,$(SAMPLE)),2,$(SAMPLE)) -j $(JOBS) --out build/signoff/breakdown_$(CORNER)
 
+# phase_unequal's runs with 1 mV on vcm and 30 mV on vdd at 1 MHz, two ripple phases, tt and slow_cold; the
+# lead-in runs begin each step 50 us late, about 5 time constants of the filtered mid-rail, at about 4 times the cost
+RIPPLE_OUT ?= build/signoff/ripple
+
+ripple: setup all
+	signoff sim benches/ripple.toml ripple -j $(JOBS) --out $(RIPPLE_OUT)
+
+ripple-lead: setup all
+	signoff sim benches/ripple.toml ripple_lead -j $(JOBS) --out $(RIPPLE_OUT)_lead
+
 spread: setup all
 	signoff sim $(CONFIG) phase_equal --corner tt,slow_cold --samples 10 -j $(JOBS) --out $(SPREAD_OUT)
 	$(PYTHON) benches/spread.py $(SPREAD_OUT)
@@ -114,6 +124,10 @@ $(RECORDS_OUT)/spec/table.md:
 records: $(RECORDS_OUT)/spec/table.md build/curves/curves.json
 	$(PYTHON) benches/model.py record $(RECORDS_OUT)
 	$(PYTHON) benches/trim_yield.py build/curves/curves.json $(YIELD)
+
+# the pair's phase error per 0.1 % of RC and per kelvin between the two channels, on each model run's filters
+placement: $(RECORDS_OUT)/spec/table.md
+	$(PYTHON) benches/model.py placement $(RECORDS_OUT)
 
 $(YIELD): build/curves/curves.json benches/trim_yield.py
 	$(PYTHON) benches/trim_yield.py build/curves/curves.json $(YIELD)

@@ -7,13 +7,15 @@
 .param motion_sensing=0 drive_sensing=0 port_sensing=0 current_sensing=0 inductor_sensing=0
 .param motion_reference=0 drive_reference=0 port_reference=0 current_reference=0 inductor_reference=0
 .param start_at=0.5u vref_shift=0 mid_ohm=100
+* ripple at the tones' frequency, in volts peak, with its phase in degrees from the tones' time origin
+.param ripple_vcm=0 ripple_vdd=0 ripple_phase=0
 
 * supplies
-vsupply supply 0 {conditions > 0.5 ? vdd : 1.8}
+vsupply supply 0 dc {conditions > 0.5 ? vdd : 1.8} sin({conditions > 0.5 ? vdd : 1.8} {ripple_vdd} 1meg 0 0 {ripple_phase})
 rsupply supply vdd 10
 vtrimsupply trimsupply 0 {conditions > 0.5 ? vtrim : 3.3}
 rtrimsupply trimsupply vtrim 10
-vmid mid 0 {conditions > 0.5 ? vdd/2 : 0.9}
+vmid mid 0 dc {conditions > 0.5 ? vdd/2 : 0.9} sin({conditions > 0.5 ? vdd/2 : 0.9} {ripple_vcm} 1meg 0 0 {ripple_phase})
 rmid mid vcm {mid_ohm}
 * each vref is tied to its channel's filtered mid-rail, as in the application, and shifted from it
 vshift_sensing vref_sensing quiet_sensing {vref_shift}

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import resource
 import sys
 import time
@@ -14,7 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from stages import at_test, edited, report_codes, report_search, source, stage  # noqa: E402
 from turnphase.measure import phase_error, read_columns  # noqa: E402
 from turnphase.model import (SIDES, code_label, fit_filter, filter_response, noisy_record, pair_error,  # noqa: E402
-                             read_parameters, write_parameters)
+                             placement_sensitivity, read_parameters, temperature_coefficient, write_parameters)
 from turnphase.split import first_rise, signed_error  # noqa: E402
 
 TONE_HZ = 1e6
@@ -26,6 +27,7 @@ RECORD_LEVELS = (20, 40, 100, 150)
 RECORD_CYCLES = 100_000
 RECORD_AVERAGE = 1000
 RECORD_SEED = 20261
+KIT_MODELS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.tech/combined/continuous"
 
 # threshold ramps, as f - vref relative to the filter output's own level: a slow one for the trip, then two
 # through it at the slopes that 40 and 150 mVpk give at a gain of 3, each from where that tone's half
@@ -194,8 +196,78 @@ def record(folder):
                   f"rms of the averaged reading {np.std(readings):.5f} deg")
 
 
+def kit_block(path, cell):
+    """A subcircuit of the kit's model file, and the whole file."""
+    if not path.is_file():
+        sys.exit(f"error: {path} is missing; is PDK_ROOT set?")
+    text = path.read_text()
+    found = re.search(rf"(?ms)^\.subckt\s+{cell}\s.*?^\.ends\s+{cell}\b", text)
+    if not found:
+        sys.exit(f"error: {path} holds no subcircuit {cell}")
+    return found[0], text
+
+
+def kit_coefficients():
+    """res_high_po's body coefficients (tc1, tc2, tnom), and cap_mim_m3_1's, from the kit's model files.
+
+    The resistor's heads carry none, and take 0.5 to 0.8 % of each filter resistor, which this leaves out.
+    """
+    path = KIT_MODELS / "models_resistors.spice"
+    block, text = kit_block(path, "sky130_fd_pr__res_high_po")
+    body = re.search(r"(?s)\.model rbody_model r\b.*?tc1\s*=\s*\{(\w+)\}\s*tc2\s*=\s*\{(\w+)\}\s*tnom\s*=\s*([-+0-9.eE]+)", block)
+    if not body:
+        sys.exit(f"error: {path}: res_high_po's rbody_model no longer gives tc1, tc2 and tnom as read here")
+    values = []
+    for name in body.groups()[:2]:
+        value = re.search(rf"(?m)^\.param\s+{name}\s*=\s*([-+0-9.eE]+)\s*$", text)
+        if not value:
+            sys.exit(f"error: {path}: no .param {name}")
+        values.append(float(value[1]))
+    resistor = (*values, float(body[3]))
+    path = KIT_MODELS / "models_capacitors.spice"
+    block, _ = kit_block(path, "sky130_fd_pr__cap_mim_m3_1")
+    if re.search(r"(?i)\btc[12]\s*=", block) or not re.search(r"(?m)^c\w*\s+c0\s+c1\s+c\s*=\s*\{carea\}\s*$", block):
+        sys.exit(f"error: {path}: cap_mim_m3_1 is no longer one capacitor without temperature coefficients, as read here")
+    return resistor, (0.0, 0.0, resistor[2])
+
+
+def placement(folder):
+    """Each model bench run's filters: the pair's error per 0.1 % of RC between the two filters and per kelvin
+    between the channels, at the run's corner temperature."""
+    runs = sorted(Path(folder).glob("spec/model/*"))
+    if not runs:
+        sys.exit(f"error: {folder} holds no runs of the model bench")
+    resistor, capacitor = kit_coefficients()
+    print(f"* res_high_po body: tc1 {resistor[0]:.4g}/K, tc2 {resistor[1]:.4g}/K2 at tnom {resistor[2]:g} C "
+          f"({KIT_MODELS / 'models_resistors.spice'}); cap_mim_m3_1: none ({KIT_MODELS / 'models_capacitors.spice'})")
+    worst = {}
+    for run in runs:
+        parameters = read_parameters(run / "model_parameters.json")
+        header = (run / "header.spice").read_text() if (run / "header.spice").is_file() else ""
+        temperature = re.search(r"(?m)^\.temp\s+([-+0-9.eE]+)\s*$", header)
+        if not temperature:
+            sys.exit(f"error: {run}/header.spice gives no .temp")
+        temp_c = float(temperature[1])
+        per_kelvin = temperature_coefficient(*resistor, temp_c) + temperature_coefficient(*capacitor, temp_c)
+        corner = run.name.split("_sample")[0]
+        for side in SIDES:
+            filter_ = parameters["channels"][side]["filter"]
+            figures = placement_sensitivity(filter_, parameters["tone_hz"], per_kelvin)
+            print(f"{run.name} {side}: f0 {filter_['f0_hz'] / 1e3:.1f} kHz, Q {filter_['q']:.3f}, at {temp_c:g} C RC "
+                  f"{1e6 * per_kelvin:+.1f} ppm/K; {figures['per_rc_step_deg']:+.4f} deg per 0.1 % of RC, "
+                  f"{figures['per_kelvin_deg']:+.4f} deg per K")
+            held = worst.setdefault(corner, [0.0, 0.0])
+            held[0] = max(held[0], abs(figures["per_rc_step_deg"]))
+            held[1] = max(held[1], abs(figures["per_kelvin_deg"]))
+    print("* each figure is the sensing filter's RC 0.1 % above the reference one's, or the sensing channel 1 K warmer")
+    for corner, (rc, kelvin) in worst.items():
+        print(f"{corner}: at most {rc:.3f} deg per 0.1 % of RC, {kelvin:.3f} deg per K")
+
+
 if __name__ == "__main__":
     if sys.argv[1:2] == ["record"]:
         record(sys.argv[2])
+    elif sys.argv[1:2] == ["placement"]:
+        placement(sys.argv[2])
     else:
         main()

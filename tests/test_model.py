@@ -5,8 +5,9 @@ import math
 import numpy as np
 import pytest
 
-from turnphase.model import (ModelError, edge_jitter, fit_filter, filter_response, pair_error, read_parameters,
-                             search_pick, search_residual, write_parameters)
+from turnphase.model import (ModelError, edge_jitter, fit_filter, filter_response, pair_error, placement_sensitivity,
+                             rc_phase_error, read_parameters, search_pick, search_residual, temperature_coefficient,
+                             write_parameters)
 
 HELD = {"sensing": "b/12", "reference": "b/12"}
 
@@ -89,6 +90,62 @@ def test_filter_phase_difference():
     error = pair_error(pair(high, low), 0.1, 0.1, HELD)
     assert error == pytest.approx(math.degrees(math.atan(2 * (1.01 - 1 / 1.01))), abs=1e-9)
     assert error == pytest.approx(2.28, abs=0.02)
+
+
+def band_pass_phase(f0, q, frequency=1e6):
+    return math.degrees(-math.atan(q * (frequency / f0 - f0 / frequency)))
+
+
+def test_rc_difference_at_the_centre():
+    # 0.1 % more RC puts the tone 0.1 % above the sensing filter's centre: atan(2 Q (0.001)) lag, 0.229 deg at Q 2
+    centred = channel()["filter"]
+    error = rc_phase_error(centred, 1e6, 1e-3)
+    assert error == pytest.approx(band_pass_phase(1e6 / 1.001, 2.0), abs=1e-9)
+    assert error == pytest.approx(-0.2291, abs=2e-4)
+    assert rc_phase_error(centred, 1e6, -1e-3) == pytest.approx(0.2291, abs=2e-4)
+
+
+def test_rc_difference_off_the_centre():
+    # at f0 = 805 khz the slope against ln f0 is Q (x + 1/x) / (1 + Q^2 (x - 1/x)^2) rad with x = f / f0, 2.32 at Q 2
+    low = {"f0_hz": 805e3, "q": 2.0, "gain": 3.0, "excess_delay_s": 3e-9}
+    error = rc_phase_error(low, 1e6, 1e-3)
+    assert error == pytest.approx(band_pass_phase(805e3 / 1.001, 2.0) - band_pass_phase(805e3, 2.0), abs=1e-9)
+    assert error == pytest.approx(-math.degrees(2.3202 * math.log(1.001)), rel=5e-3)
+    # gain and excess delay are the same in both channels and drop out
+    assert rc_phase_error({**low, "gain": 2.0, "excess_delay_s": 0.0}, 1e6, 1e-3) == pytest.approx(error, abs=1e-12)
+
+
+def test_rc_difference_is_the_model_pair_error():
+    sensing, reference = channel(), channel()
+    sensing["filter"]["f0_hz"] = 1e6 / 1.001
+    assert pair_error(pair(sensing, reference), 0.1, 0.1, HELD) == pytest.approx(rc_phase_error(channel()["filter"], 1e6, 1e-3), abs=1e-12)
+
+
+def test_temperature_coefficient():
+    assert temperature_coefficient(0.514e-3, 1.22e-6, 30.0, 30.0) == pytest.approx(0.514e-3, rel=1e-12)
+    # at -20 c: (0.514e-3 - 2 x 1.22e-6 x 50) / (1 - 0.0257 + 0.00305)
+    assert temperature_coefficient(0.514e-3, 1.22e-6, 30.0, -20.0) == pytest.approx(0.392e-3 / 0.97735, rel=1e-9)
+    assert temperature_coefficient(-1e-3, 0.0, 25.0, 25.0) == pytest.approx(-1e-3)
+
+
+def test_placement_per_kelvin():
+    # 0.5e-3 of RC per kelvin is half the 0.1 % step to first order
+    figures = placement_sensitivity(channel()["filter"], 1e6, 0.5e-3)
+    assert figures["per_rc_step_deg"] == pytest.approx(-0.2291, abs=2e-4)
+    assert figures["per_kelvin_deg"] == pytest.approx(0.5 * figures["per_rc_step_deg"], rel=2e-3)
+
+
+@pytest.mark.parametrize("fraction", [-1.0, -2.0, float("nan"), float("inf")])
+def test_impossible_rc_difference_fails(fraction):
+    with pytest.raises(ModelError, match="RC difference"):
+        rc_phase_error(channel()["filter"], 1e6, fraction)
+
+
+def test_impossible_temperature_coefficient_fails():
+    with pytest.raises(ModelError, match="no temperature coefficient"):
+        temperature_coefficient(float("nan"), 0.0, 30.0, 27.0)
+    with pytest.raises(ModelError, match="no temperature coefficient"):
+        temperature_coefficient(-0.1, 0.0, 30.0, 40.0)
 
 
 def test_jitter_is_noise_over_slope():

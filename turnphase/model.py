@@ -157,6 +157,38 @@ def fit_filter(frequency, response, iterations=30):
     return figures(values)
 
 
+
+# placement
+
+def rc_phase_error(filter_, tone_hz, rc_fraction):
+    """The pair's signed error in degrees when the sensing filter's RC is rc_fraction above the reference one's.
+
+    Both filters are otherwise the one given. A common change of R or C scales f0 as 1/RC and leaves G and Q,
+    which are ratios, and the op-amp's excess delay alone; the sensing edge follows its filter's phase.
+    """
+    if not math.isfinite(rc_fraction) or rc_fraction <= -1:
+        raise ModelError(f"an RC difference must be a finite fraction above -1 ({rc_fraction!r})")
+    shifted = {**filter_, "f0_hz": filter_["f0_hz"] / (1 + rc_fraction)}
+    turn = np.angle(filter_response(shifted, tone_hz)) - np.angle(filter_response(filter_, tone_hz))
+    return float(wrap_degrees(math.degrees(turn)))
+
+
+def temperature_coefficient(tc1, tc2, tnom_c, temp_c):
+    """Fractional change per kelvin at temp_c of a value v0 (1 + tc1 dt + tc2 dt^2), dt = temp_c - tnom_c."""
+    dt = temp_c - tnom_c
+    scale = 1 + tc1 * dt + tc2 * dt * dt
+    if not all(map(math.isfinite, (tc1, tc2, tnom_c, temp_c))) or scale <= 0:
+        raise ModelError(f"no temperature coefficient from tc1 {tc1!r}, tc2 {tc2!r}, tnom {tnom_c!r} at {temp_c!r} C")
+    return (tc1 + 2 * tc2 * dt) / scale
+
+
+def placement_sensitivity(filter_, tone_hz, rc_per_kelvin, rc_step=1e-3):
+    """The pair's error in degrees per rc_step of RC difference between the two filters, and per kelvin between
+    the two channels, whose RC moves by rc_per_kelvin (the resistor's and the capacitor's coefficients summed)."""
+    return {"per_rc_step_deg": rc_phase_error(filter_, tone_hz, rc_step),
+            "per_kelvin_deg": rc_phase_error(filter_, tone_hz, rc_per_kelvin)}
+
+
 # one channel's edge
 
 def channel_code(channel, label, where="channel"):
