@@ -151,9 +151,11 @@ POWER_RAMP_S = 1e-6
 FIRST_READ_CLOCKS = 80
 PROBES = ("f", "reference", "x", "xfilter.xnetwork.a", "wella", "wellb", "vbn")
 POWER_UP = {
-    "vsupply supply 0 {conditions > 0.5 ? vdd : 1.8}": "vsupply supply 0 pwl(0 0 {power_at} 0 {powered} {vdd})",
+    "vsupply supply 0 dc {conditions > 0.5 ? vdd : 1.8} sin({conditions > 0.5 ? vdd : 1.8} {ripple_vdd} 1meg 0 0 {ripple_phase})":
+        "vsupply supply 0 pwl(0 0 {power_at} 0 {powered} {vdd})",
     "vtrimsupply trimsupply 0 {conditions > 0.5 ? vtrim : 3.3}": "vtrimsupply trimsupply 0 pwl(0 0 {power_at} 0 {powered} {vtrim})",
-    "vmid mid 0 {conditions > 0.5 ? vdd/2 : 0.9}": "vmid mid 0 pwl(0 0 {power_at} 0 {powered} {vdd/2})",
+    "vmid mid 0 dc {conditions > 0.5 ? vdd/2 : 0.9} sin({conditions > 0.5 ? vdd/2 : 0.9} {ripple_vcm} 1meg 0 0 {ripple_phase})":
+        "vmid mid 0 pwl(0 0 {power_at} 0 {powered} {vdd/2})",
     "vreset reset 0 pwl(0 0 {2*clock_period} 0 {2*clock_period+1n} {conditions > 0.5 ? vdd : 1.8})":
         "vreset reset 0 pwl(0 0 {powered+2*clock_period} 0 {powered+2*clock_period+1n} {vdd})",
 }
