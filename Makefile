@@ -2,7 +2,7 @@ BUILD := build
 PYTHON ?= python3
 CONFIG := signoff/turnphase.toml
 
-.PHONY: all setup rtl logic flow test main signoff circuits crossings layout plots breakdown spread records curves exit clock powerup ripple ripple-lead placement
+.PHONY: all setup rtl logic flow test main signoff circuits crossings layout plots breakdown spread records curves exit clock powerup ripple ripple-lead rejection-breakdown placement
 
 all: rtl circuits layout
 
@@ -106,6 +106,9 @@ ripple: setup all
 
 ripple-lead: setup all
 	signoff sim benches/ripple.toml ripple_lead -j $(JOBS) --out $(RIPPLE_OUT)_lead
+
+rejection-breakdown: setup all
+	signoff sim benches/ripple.toml rejection_breakdown -j $(JOBS) --out build/signoff/rejection_breakdown
 
 spread: setup all
 	signoff sim $(CONFIG) phase_equal --corner tt,slow_cold --samples 10 -j $(JOBS) --out $(SPREAD_OUT)

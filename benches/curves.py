@@ -337,6 +337,7 @@ def main():
         fine = np.concatenate([step[:FINE_CODES] for (where, _), step in steps.items() if where == place])
         print(f"step_fine_max_{place}_cmv = {fine.max():.4f}")
         print(f"step_fine_min_{place}_cmv = {fine.min():.4f}")
+        print(f"step_fine_max_{place}_mv = {fine.max() / result[f'gain_{place}']:.4f}")
     largest = max(float((step / result[f'gain_{place}']).max()) for (place, _), step in steps.items())
     print(f"step_max_mv = {largest:.4f}")
     print(f"nonmonotonic_steps = {int(sum((step <= 0).sum() for step in steps.values()))}")

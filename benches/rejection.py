@@ -20,7 +20,8 @@ PROBES = {"pre": "v(xchannel.xcomparator.pre_p) - v(xchannel.xcomparator.pre_n)"
           "decision": "v(xchannel.xcomparator.dec_a) - v(xchannel.xcomparator.dec_b)"}
 # a split of tp_channel's supplies by block cuts mirrors in two (the op-amp's tail reference sits on vbp, the
 # comparator's boosted loads on the tree's ties), so each group keeps both ends of such a pair
-GROUPS = {"xfilter": "filter_and_bias", "xbias": "filter_and_bias", "xcomparator": "comparator_and_wells",
+GROUPS = {"xfilter": "filter_and_bias", "xbias": "filter_and_bias", "xfollower": "filter_and_bias",
+          "xsnubber": "filter_and_bias", "xcomparator": "comparator_and_wells",
           "xtree": "comparator_and_wells", "xwellcap": "comparator_and_wells", "xdac": "dac",
           "xswitch": "input_switch", "xshift": "shifters", "xhold": "hold"}
 

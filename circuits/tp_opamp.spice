@@ -18,7 +18,7 @@ xload1 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=1 ad=9.28 as=9.
 xload2 stage1 mirror vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ mirror load, 64 um2, dominated the offset at 8 um2
 
 * output stage
-xdrive out stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=104 l=1 nf=1 ad=30.16 as=30.16 pd=208.58 ps=208.58 $ 200 ua, w/l 6.5 loads for five times a load's 40 ua; wider than 80 it gives 1.9 db more of vdd rejection
+xdrive out stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=104 l=1 nf=1 ad=30.16 as=30.16 pd=208.58 ps=208.58 $ wider than the 80 that balances the sink's 200 ua, for 1.9 db more of vdd rejection; costs 0.22 mv of systematic offset at tt, common to both channels
 xsink out vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ twenty units, 200 ua drives the 4 kohm filter load
 
 * compensation into the split

@@ -178,6 +178,24 @@ Channels stepping each other through the shared mid-rail
    channel stopped at B/20 against about B/6 and the main bench read 1.79 deg at tt. R2 now returns to
    vss through a switch that opens in trim mode, so no current flows from vcm once node a has charged.
 
+Coarse codes where a systematic offset lands
+   The fine steps reached only about 3.5 mV at the input at tt, and the five coarse codes above took the
+   remaining 6 mV in steps of about 1.2 mV. A die with a systematic offset between 3.5 and 6 mV, from
+   package stress or an offset between vref and vcm, would have trimmed to 1 to 2 mV with sat clear, and
+   the trim row's 60 dies lay near zero, where no coarse code is used. The taps are now graded for even
+   steps of about 0.36 mV at the channel input at the test condition, out to 6.5 mV on the flattest die
+   (typical), and the coarse codes lie beyond 6 mV on every die. The string's total length is unchanged, so
+   the top tap stays where it was.
+
+Short reads at the graded codes
+   The graded string's fine steps are larger, and on the slow die a fine step's trip came within 0.05 mV
+   (at the comparator) of its end 450 ns after the code changed, a coarse step's after 575 ns. A read before
+   that misses a small overdrive and stops a code late. Fine reads now wait 7 clocks and coarse ones 8. Well
+   B's jumps move the well by a quarter to three quarters of the full boost, and a bridge eight or more codes
+   from its target swings the well for a clock first, so the reads after them wait as long as the code-0
+   read, 12 clocks. The logic bench sweeps every code with slow reads and a settling well. A search up well
+   A to sat now ends near 39 us after start, and the phase benches' search stage runs to 48 us.
+
 Phase search read before it had ended
    The longer reads made a search that runs up well A end after the 27 us transient of the phase bench's
    search stage, which read the codes at its last point. That stage now stops once both channels have left
@@ -288,8 +306,18 @@ VDD's ripple reached the input at 27 to 33 dB
    conductance (28 to 29 dB at tt). An NMOS cascode with the Miller current fed into its source worked at
    tt (50 dB) but left the cascode in triode at fast_hot, where the first stage's output sits at 0.57 V
    under pfet_01v8 loads whose threshold is near 1 V. Each input device is now split along its length and
-   the Miller current enters at the split, which needs no headroom. The op-amp alone gives 44 to 51 dB at
-   code 0, and the channel 41.7 to 59.9 dB over codes 0, A/31 and B/31 at the three corners.
+   the Miller current enters at the split, which needs no headroom.
+
+Little margin on VDD's rejection
+   With the split op-amp the channel read 41.7 to 59.9 dB over codes 0, A/31 and B/31 at the three corners,
+   close to the 40 dB row at its worst. The output
+   device is now 104 um wide against the 80 um that balances the sink's 200 uA, which gave 1.9 dB more and
+   costs 0.22 mV of systematic offset at tt, common to both channels and trimmed with the rest. The Miller
+   capacitor went with it from 1.15 to 1.35 pF. `make rejection-breakdown` (schematic, the
+   rejection deck with each group of blocks on supply nets of its own) then gave 52.4 to 53.3 dB for the
+   op-amps and the bias together at code 0. At A/31 and B/31 the largest paths are the comparator with its
+   wells (40.4 to 42.6 dB) and the DAC's string, whose boosted tap follows VDD (42.3 to 47.9 dB), and the two
+   partly cancel. The channel reads 43.3 to 52.6 dB over the codes and corners.
 
 A split of the supplies by block cut mirrors in two
    With the op-amp's tail reference on vbp in one group and the bias in another, each read 18 dB alone and
