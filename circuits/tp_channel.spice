@@ -11,7 +11,7 @@ xcomparator vdd vss f reference wella wellb vbn out tp_comparator
 * whose offset the trim takes with the comparator's.
 xfollower vdd vss vref reference reference vbn vbp tp_opamp
 * with only a gate on its output the op-amp's inner miller loop rings at unity gain; a damping load holds it
-* at 60 to 67 deg of margin and draws no dc current
+* at 52 to 58 deg of margin over the corners and draws no dc current
 xsnubber_r reference snubber vss sky130_fd_pr__res_high_po w=1.41 l=17 $ about 4 kohm
 xsnubber_c snubber vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 2.9 pf
 xbias vdd vss vbn vbp bias_ok tp_bias

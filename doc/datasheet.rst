@@ -34,15 +34,21 @@ tp_channel:
    * - vtrim
      - supply
      -
-     - trim rail, 3.2 to 3.4 V, feeds the DAC and the well switches only
+     - trim rail, 3.2 to 3.4 V, a permanent supply for the DAC, the well switches, the level shifters and
+       their clamp
    * - vcm
      - input
      - analog
      - mid-rail reference, shared by both channels
+   * - vcm_quiet
+     - output
+     - analog
+     - the channel's filtered mid-rail, vcm through about 1.07 MOhm and 10 pF, tied to vcm in trim mode
    * - vref
      - input
      - analog
-     - comparator threshold, tied to vcm in the application and brought out for the trip check at test
+     - comparator threshold through a follower, tied to vcm_quiet at the macro in the application and
+       brought out for the trip check at test
    * - in
      - input
      - analog
@@ -54,7 +60,8 @@ tp_channel:
    * - trim
      - input
      - VDD
-     - high in trim mode, which opens the input, shorts the filter's input to vcm and opens R2's return
+     - high in trim mode, which opens the input, shorts the filter's input to vcm, ties vcm_quiet to vcm
+       and opens R2's return
    * - sel
      - input
      - VDD
@@ -75,7 +82,7 @@ trim_search, one per channel, in the chip's standard-cell area:
      - Function
    * - clk
      - input
-     - 10 MHz test clock
+     - test clock, 1 to 10 MHz
    * - rst_n
      - input
      - asynchronous reset, active low, holds sel and the code at 0
@@ -139,10 +146,34 @@ Operating conditions
      - 150
      - mVpk
    * - Trim clock
-     -
+     - 1
      - 10
-     -
+     - 10
      - MHz
+   * - Ripple near 1 MHz on vcm, against vss
+     -
+     -
+     - 3.8
+     - mVpk
+   * - Ripple near 1 MHz on vdd, vcm quiet
+     -
+     -
+     - 25
+     - mVpk
+   * - Ripple near 1 MHz on vdd, vcm divided from vdd
+     -
+     -
+     - 6.4
+     - mVpk
+   * - Ripple near 1 MHz on vtrim
+     -
+     -
+     - 34
+     - mVpk
+
+The ripple limits are those that move one channel's edge by at most 0.25 deg at 40 mVpk, which is 0.175 mVpk
+at the input in quadrature with the tone, through the worst rejection over the corners (see Supply and
+mid-rail ripple). vtrim must stay within its range whenever the channel reads a phase.
 
 The sensor is a flexural-plate-wave device with a series resonance at 1 MHz (Butterworth-Van Dyke model
 with 1 kOhm, 7.96 mH and 3.18 pF in its motional branch and 20 pF on each port). Its motional branch
@@ -153,8 +184,13 @@ Normal operation
 
 With trim low, the series switch passes the tone at in to the filter at its 0 V level. The filter (R1
 10.41 kOhm, R2 6.23 kOhm, R3 62.25 kOhm, C1 = C2 = 10 pF around a two-stage Miller op-amp) is centred at
-1 MHz with a Q of 2 and a gain of 3 at typical, and its output f swings about vcm. The comparator's rising
-trip on f against vref, held at the fused code, makes out rise once a cycle. The rising edge follows the
+1 MHz with a Q of 2 and a gain of 3 at typical, and its output f swings about the channel's filtered
+mid-rail, vcm_quiet. R1 and R2 return to ground, so ripple on the op-amp's reference input would reach f
+with the filter's noise gain, near 9 at 1 MHz, against the tone's 3. That input therefore sits on
+vcm_quiet, vcm through a 16 kHz low-pass that draws no DC current, and vref, tied to vcm_quiet, sets the
+comparator's threshold through a follower that holds it against the charge that the comparator's input pair
+moves at each decision. The comparator's rising trip on f against that threshold, held at the fused code,
+makes out rise once a cycle. The rising edge follows the
 tone's rising crossing of the channel's offset by the filter's phase and the comparator's delay, both
 common to the two channels of a chip. The timer reads the phase difference of the two channels' rising
 edges. The comparator has hysteresis at its input, so the falling edge carries no phase.
@@ -166,11 +202,13 @@ The filter's centre moves with the resistors and capacitors of the process corne
 Electrical characteristics
 --------------------------
 
-Figures are from `signoff run signoff/turnphase.toml -j 8` on the design of this release, which ended
+Figures are from `signoff run signoff/turnphase.toml -j 6` on the design of this release, which ended
 SIGNOFF PASS, unless the source names another run. Extracted means the comparator's extracted layout with
-the other blocks as schematics, which is how every channel bench runs. Limits are the specification's.
-Phase and trim figures are the worst over the typical, slow_cold (ss, -20 C, 1.75 V) and fast_hot (ff,
-85 C, 1.85 V) corners with 2 fixed mismatch samples a corner for phase and 20 for trim.
+the other blocks as schematics, which is how every channel bench runs, and schematic means a deck of
+schematics alone. Limits are the specification's, except the rejection, follower and systematic-offset
+rows, which are the design's own. Phase and trim figures are the worst over the typical, slow_cold (ss,
+-20 C, 1.75 V) and fast_hot (ff, 85 C, 1.85 V) corners with 2 fixed mismatch samples a corner for phase and
+20 for trim.
 
 .. list-table::
    :header-rows: 1
@@ -182,67 +220,97 @@ Phase and trim figures are the worst over the typical, slow_cold (ss, -20 C, 1.7
      - Unit
      - Source
    * - Phase-difference error, -90 to 90 deg in 45 deg steps, both inputs 100 mVpk, trimmed
-     - 0.437
+     - 0.515
      - 2.0
      - deg
      - extracted, slow_cold
    * - The same at typical
-     - 0.279
+     - 0.204
      - 1.0 (stretch)
      - deg
      - extracted
    * - Phase-difference error, 40 mVpk against 150 mVpk in both orders
-     - 0.696
+     - 0.828
      - 3.5
      - deg
-     - extracted, fast_hot
-   * - Whole circuit, trim logic live, +45 deg at 40 and 150 mVpk
-     - 1.844
+     - extracted, slow_cold
+   * - Whole circuit, trim logic live, +45 deg at 40 and 150 mVpk, read 20 us after trim
+     - 0.975
      - 3.5
      - deg
-     - extracted, fast_hot
-   * - The same with a 1 kOhm mid-rail source, typical
-     - 0.996
+     - extracted, slow_cold
+   * - The same with a 1 kOhm mid-rail source
+     - 0.975
      - 3.5
      - deg
-     - extracted
+     - extracted, slow_cold
    * - Edge jitter at 20 mVpk (estimate from .noise at the trip point)
-     - 0.265
+     - 0.252
      - 0.5
      - deg rms
      - extracted, fast_hot
    * - Residual rising-trip offset at the input after trim, at 1.8 V and 27 C
-     - 0.188
-     - 0.5
+     - 0.317
+     - 0.5 (0.25 stretch, missed)
      - mV
      - extracted, fast_hot die
+   * - Residual with a systematic offset of 1 to 5.8 mV of either sign during the search
+     - 0.321
+     - 0.5
+     - mV
+     - extracted, slow_cold die
    * - Residual offset with the code held at the corner
-     - 0.422
+     - 0.599
      - 1.2
      - mV
      - extracted, fast_hot
    * - Trim range at the input, smaller well
-     - 9.30
+     - 8.94
      - at least 6
      - mV
      - extracted, tt
    * - Untrimmed offset at the input, one sigma at 1.8 V and 27 C
-     - 0.56 to 0.89
+     - CURVES_SIGMA
      -
      - mV
      - extracted, curves run, 20 samples a corner
+   * - Rejection of vcm ripple at 1 MHz, referred to the input
+     - 26.8
+     - at least 20
+     - dB
+     - extracted, fast_hot
+   * - Rejection of vdd ripple at 1 MHz, vcm quiet
+     - 43.3
+     - at least 40
+     - dB
+     - extracted, slow_cold, A/31
+   * - Rejection of vtrim ripple at 1 MHz, vcm quiet
+     - 45.8
+     - at least 40
+     - dB
+     - extracted, fast_hot, B/31
    * - Peak voltage across any pfet_01v8's oxide or junctions, power-up and trim
-     - 1.877
+     - 1.876
      - 1.95
      - V
      - extracted, fast_hot
-   * - Power per channel from both rails, 100 mVpk (0.883 mW core, 0.041 mW trim rail)
-     - 0.924
+   * - Power per channel from both rails, 100 mVpk (1.422 mW core, 0.041 mW trim rail)
+     - 1.463
      - 1.6
      - mW
      - extracted, tt
+   * - Trim rail current per channel, normal mode
+     - 12.3
+     -
+     - uA
+     - extracted, tt, power bench
    * - Op-amp phase margin inside the filter
-     - 58.8
+     - 58.1
+     - at least 45
+     - deg
+     - schematic, fast_hot
+   * - Reference follower's phase margin
+     - 51.8
      - at least 45
      - deg
      - schematic, fast_hot
@@ -252,32 +320,42 @@ Phase and trim figures are the worst over the typical, slow_cold (ss, -20 C, 1.7
      - us
      - schematic, slow_cold
    * - Filter gain at 1 MHz (tt, slow_cold, fast_hot)
-     - 3.01, 2.26, 2.10
+     - CURVES_GAIN
      -
      -
      - extracted, curves run
    * - Comparator delay at 0.6 and 2.5 V/us, code 0 (tt, slow_cold, fast_hot means)
-     - 14.4 and 12.0, 19.4 and 15.8, 10.5 and 9.2
+     - CURVES_DELAY
      -
      - ns
      - extracted, curves run
    * - Comparator input noise to pi/2 times the preamp bandwidth
-     - 145 to 196
+     - 143 to 187
      -
      - uV rms
      - extracted, model bench
    * - Model against transistors, phase error at 100 mVpk
-     - 0.084
+     - 0.095
      - 0.3
      - deg
      - model and extracted
+   * - Pair error per 0.1 % of RC difference between the two filters
+     - 0.12 to 0.24
+     -
+     - deg
+     - model, make placement
+   * - Pair error per kelvin between the two channels
+     - 0.05 to 0.12
+     -
+     - deg
+     - model, make placement
    * - trim_search worst setup slack, ss and ff Liberty, 100 ns clock, 5 % derate
-     - 56.67
+     - 57.59
      - at least 0
      - ns
      - routed layout
    * - trim_search worst hold slack
-     - 0.169
+     - 0.172
      - at least 0
      - ns
      - routed layout
@@ -294,8 +372,8 @@ Phase and trim figures are the worst over the typical, slow_cold (ss, -20 C, 1.7
 
 .. image:: tp_phase_error.png
 
-The phase error of each trimmed pair is the same at every step within about 0.15 deg, and the model's
-prediction from the same run's block figures lies within 0.084 deg of it.
+The phase error of each trimmed pair is the same at every step within 0.12 deg, and the model's
+prediction from the same run's block figures lies within 0.095 deg of it.
 
 Noise
 ~~~~~
@@ -350,25 +428,28 @@ of a chip can trim at the same time on one mid-rail source. The tone may stay on
 the series switch at in.
 
 1. Power vdd and vtrim in either order. The bias settles within 0.3 us of vdd reaching 1.6 V, and until
-   bias_ok rises the level shifters hold both wells at VDD.
-2. Run clk at 10 MHz, hold rst_n low for at least one clock, then release it. sel and the code read 0.
-3. Raise start for at least three clocks. The search begins on the synchronised rising edge and raises
-   busy and trim.
+   bias_ok rises the level shifters hold both wells at VDD. In trim mode vcm_quiet is tied to vcm, so the
+   search needs no wait for the filtered mid-rail to charge.
+2. Run clk at 1 to 10 MHz, hold rst_n low for at least one clock, then release it. sel and the code read 0.
+3. Raise start for at least three clocks, and no sooner than three clocks after both supplies are in range.
+   The search begins on the synchronised rising edge and raises busy and trim.
 4. The search enters at B/31, waits 84 clocks for the filter's ring to decay, and reads code 0 after
    12 clocks. A low output there sends it up well A from code 1 until the output rises. A high output
    sends it to well B, which it reads at B/26 and B/13 and steps down from wherever the output stayed low,
    so that it stops at the first code whose output is high. Each step passes through a bridge code, and
-   a high counts only when a second read six clocks later agrees. Its longest path, well A
-   stepped up to code 31, takes about 290 clocks. In the sign-off run's 60 trim benches the search
-   ended 12 to 21 us after start.
+   a high counts only when a second read six clocks later agrees. Its longest path, well A stepped up to
+   sat, ends about 390 clocks after start. In the sign-off run's 60 trim benches at 10 MHz the search ended
+   12.2 to 26.2 us after start.
 5. done then rises for seven clocks. sdo carries the frame one bit a clock, changing after a rising edge
    of clk, so the tester samples it on the following rising edges while done is high.
-6. trim and busy fall with done, and from then on sel and the code follow fuse_sel and fuse_code.
+6. trim and busy fall with done, and from then on sel and the code follow fuse_sel and fuse_code. The clock
+   may stop once done has fallen, since the logic then only passes the fuse pins.
 7. Program the fuses with sel and the code from the frame. A frame with sat set means the offset lies
    beyond the trim range, and the die fails.
-8. Wait at least 80 us, five time constants of the sensor's motional branch, before reading a phase. Leaving
-   trim mode steps the filter's input node and rings the sensor, and its tone is still settling for
-   tens of microseconds after the exit.
+8. Wait at least 20 us after trim falls before reading a phase. The series switch closes 3.6 to 6.3 us after
+   trim falls, once the filter's input node has discharged, and a dummy load holds the sensor near its
+   loaded state while the switch is open, so the exit leaves the tone within 0.05 deg of its settled phase
+   after 14.5 to 20 us.
 
 The frame:
 
@@ -449,20 +530,109 @@ Application notes
 Mid-rail source
 ~~~~~~~~~~~~~~~
 
-vcm sets the filter's output level and, through the comparator's threshold, the point at which the
-squared tone rises. In normal mode R2 returns to vss, so vcm carries no signal current, and one source can
-serve both channels. In trim mode each channel's input node charges to vcm and then draws no current,
-because R2's return is open. The locked rows are met with a 100 Ohm source, and the main function holds
-with 1 kOhm (0.996 deg at tt against the limit of 3.5 deg), so a buffered divider or a reference of up to
-1 kOhm output resistance will serve. Decouple vcm at the macros.
+vcm sets the filter's output level and, through vcm_quiet and the follower, the comparator's threshold. In
+normal mode R2 returns to vss, so vcm carries no signal current, and one source can serve both channels. In
+trim mode each channel's input node charges to vcm and then draws no current, because R2's return is open.
+The locked rows are met with a 100 Ohm source, and the main function holds with 1 kOhm at every corner
+(0.975 deg at slow_cold against the limit of 3.5 deg), so a buffered divider or a reference of up to 1 kOhm
+output resistance will serve. Decouple vcm at the macros. A mid-rail divided from vdd passes half of vdd's
+ripple onto vcm, where it reaches the input at about 27 dB, so such a divider needs a supply with at most
+6.4 mVpk of ripple near 1 MHz (see Supply and mid-rail ripple).
 
-vref
-~~~~
+vref and vcm_quiet
+~~~~~~~~~~~~~~~~~~
 
-Tie vref to vcm at each macro in the application, with its own trace from the mid-rail source so that no
-other current flows in it. Bring it to a test pad or a test multiplexer if the trimmed trip is to be
-checked at test. An offset between vref and vcm adds directly to the channel's offset at the comparator:
+Tie vref to vcm_quiet at each macro in the application. vcm_quiet is the channel's own filtered mid-rail,
+vcm through about 1.07 MOhm and 10 pF, so load it with nothing else and keep its trace short and away from
+switching nets. Bring vref to a test pad or a test multiplexer if the trimmed trip is to be checked at test.
+vref drives the comparator's threshold through a follower and passes no low-pass, so a ramp on vref reads
+the true trip. An offset between vref and vcm_quiet adds directly to the channel's offset at the comparator:
 1 mV there is about 0.33 mV at the input, or 0.19 deg at 100 mVpk.
+
+Trim rail
+~~~~~~~~~
+
+vtrim is a permanent supply, 3.2 to 3.4 V, and must stay up whenever the channel reads a phase. It feeds
+the DAC's string, the switch tree, the six level shifters and their clamp. Each channel draws about 12 uA
+from it in normal operation (the power bench at tt), most of it through the string. Without vtrim every
+tree and tie switch conducts, both wells sit at VDD and the fused code does nothing, so the channel keeps
+its untrimmed offset (one sigma CURVES_SIGMA mV at the input), and vdd feeds the vtrim pin through the
+string (22 to 42 uA for two channels in the stress bench with vdd first). Either rail may come up first.
+
+Trim clock
+~~~~~~~~~~
+
+Every wait of the search is counted in clocks and was set for 10 MHz, the most the clock may run at, since a
+faster clock would read before the filter and the wells settle. A slower clock only lengthens the search,
+and 1 MHz is the least shown. The clock may stop once done has fallen. The main bench at typical gave these
+errors, each with both channels trimming on the clock named and read 20 us after the later exit
+(schematic with the comparator extracted, `make clock` and `make powerup` beside the sign-off run):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Run
+     - Error, deg
+     - Limit, deg
+   * - 10 MHz clock (the sign-off run's main)
+     - 0.547
+     - 3.5
+   * - 1 MHz clock
+     - 0.540
+     - 3.5
+   * - 10 MHz clock, stopped after both searches
+     - 0.547
+     - 3.5
+   * - 10 MHz clock, start three clocks after the supplies are in range
+     - 0.550
+     - 3.5
+
+Supply and mid-rail ripple
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Ripple at the tone's frequency adds to the tone and moves its edge, and one at 1 MHz from a sensor driver
+does not average out. The rejection is the ripple's transfer to the comparator's decision stage, 4 mV below
+the rising trip, over the transfer from the channel input, at codes 0, A/31 and B/31 (the boosted well's tap
+follows vdd and vtrim through the string and the tree). vdd and vtrim are taken with a quiet mid-rail. The
+least over the three codes, from the sign-off run's rejection bench (comparator extracted, other blocks
+schematic), with the last row's combination worked from the two above it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Ripple at 1 MHz on
+     - tt, dB
+     - slow_cold, dB
+     - fast_hot, dB
+     - Limit, dB
+   * - vcm, against vss
+     - 29.1
+     - 30.8
+     - 26.8
+     - at least 20
+   * - vdd
+     - 44.7
+     - 43.3
+     - 47.4
+     - at least 40
+   * - vtrim
+     - 50.6
+     - 49.8
+     - 45.8
+     - at least 40
+   * - vdd with vcm divided from vdd
+     - 32.6
+     - 33.4
+     - 31.4
+     -
+
+A ripple of amplitude a at the input in quadrature with a tone of amplitude A moves its edge by a / A rad,
+so 0.25 deg at 40 mVpk is 0.175 mVpk at the input. Through the least rejection above that allows 3.8 mVpk on
+vcm, 25 mVpk on vdd with a quiet mid-rail, 6.4 mVpk on vdd with a divided mid-rail, and 34 mVpk on vtrim,
+near 1 MHz. The phase runs of `make ripple` (README, Ripple at the tone's frequency) show the error that
+1 mVpk on vcm and 30 mVpk on vdd give on phase_error_unequal.
 
 Two channels
 ~~~~~~~~~~~~
@@ -470,6 +640,11 @@ Two channels
 The sensing and the reference channel are identical macros on the same supplies and vcm. Their phase
 difference is read by the timer from the rising edges of the two outputs, so errors common to both
 channels (the filter's phase at 1 MHz, the comparator's delay) cancel, and what remains is their mismatch.
-Place the two macros side by side in the same orientation, and route in, out and vref of the two with equal
-lengths. Each channel needs its own trim_search and its own fuses. Trim both at the same test step, and
-wait 80 us after both have left trim mode before the first phase reading.
+The filters' R and C track only as well as the two macros' placement lets them. From the model on the
+sign-off run's filters (`make placement`), an RC product 0.1 % higher in one filter than in the other moves
+the pair's error by up to 0.24 deg at tt (0.13 at slow_cold and 0.12 at fast_hot), and 1 K between the two
+channels moves it by up to 0.12 deg at tt, from res_high_po's temperature coefficient (about 510 ppm/K at
+27 C, 400 at -20 C and 630 at 85 C; the kit's MIM model has none). Therefore place the two macros side by side and adjacent, in the same
+orientation, away from heat sources such as drivers and regulators, and route in, out and vref of the two
+with equal lengths. Each channel needs its own trim_search and its own fuses. Trim both at the same test
+step, and wait 20 us after both have left trim mode before the first phase reading.

@@ -105,9 +105,19 @@ Residual read without the op-amp's offset
    by the input.
 
 Sensor ringing after trim mode
-   Leaving trim mode steps the switched node from vcm back to 0 V, which rings the sensor's motional branch
+   Leaving trim mode stepped the switched node from vcm back to 0 V, which rang the sensor's motional branch
    at 1 MHz for tens of us. The residual at the test condition is therefore measured in a later process with
    the held code on the fuse pins, not right after the search.
+
+The trim exit rang the sensor for tens of us
+   Closing the series switch onto node a, charged to vcm in trim mode, kicked the sensor's motional branch,
+   and while the switch was open the unloaded sensor had settled to another amplitude and phase. main's
+   window at tt saw the sensing tone grow from 31 to 43 mVpk, and the tester was asked to wait 80 us. The
+   series switch now closes 3.6 to 6.3 us after trim falls, once node a has discharged through R2, a dummy
+   load of 12 kOhm and 6.5 pF holds the sensor near its loaded state while the switch is open, and the shunt
+   to vcm closes only once the series switch has opened. `make exit` reads a ring of 0.036 to 0.083 mV at in
+   with the tone off, and one channel's phase within 0.05 deg of its settled value 14.5 to 20 us after trim
+   falls, so main reads 20 us after the later exit and the datasheet asks for 20 us.
 
 Two Icarus simulations in one ngspice process
    ivlng loads one Icarus runtime a process, so a second d_cosim instance aborts. Both channels' searches
@@ -327,8 +337,8 @@ A split of the supplies by block cut mirrors in two
 The op-amp rang as a unity follower
    With only the comparator's gate on its output, its inner Miller loop left 4 deg of margin at tt and none
    at slow_cold, and a larger Miller capacitor made it worse. A damping load of about 4 kOhm and 2.9 pF on
-   the follower's output gives 48 to 55 deg and draws no DC current. The Miller capacitor is 1.15 pF,
-   which keeps 54 to 58 deg in the filter.
+   the follower's output gives 51.8 to 57.8 deg over the corners with the 1.35 pF Miller capacitor, which
+   keeps 58.1 to 61.9 deg in the filter (sign-off run), and draws no DC current.
 
 The input's shunt coupled VDD into vcm_quiet
    With the shunt moved to vcm_quiet, VDD reached the input at 51 dB through it alone, since its PMOS sits

@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before design work began, and a second set of cases was raised against the plan
 later. The table keeps each case that held, the fix that the design carries, and the bench or test that
-covers it. Figures are from the sign-off run named in the README's results, on the schematic, unless a cell
-names another run.
+covers it. The first two tables' figures come from schematic runs of the design as it stood when each case
+was closed, and each later section names the run that its figures come from.
 
 Review of the plan
 ------------------
@@ -112,8 +112,9 @@ Review of the first landing
 ---------------------------
 
 The whole channel on schematics was read again once every row was met, and its weakest places were raised
-as cases with their fixes. Figures in the last column are from the sign-off run in the README's results
-(comparator extracted, other blocks schematic) unless the cell names another run.
+as cases with their fixes. Figures in the last column are from the sign-off run on commit 949599c
+(comparator extracted, other blocks schematic) unless the cell names another run. Cases L4, L5 and L8 were
+taken up again by L17, L13 and L22 below.
 
 .. list-table::
    :header-rows: 1
@@ -154,7 +155,8 @@ as cases with their fixes. Figures in the last column are from the sign-off run 
      - Costs accuracy only after a trim
      - The tester waits five sensor time constants after trim mode before it reads a phase. With R2 open
        in trim mode the filter's input node now sits at mid-rail, so the kick at exit is larger.
-     - main bench window; the datasheet's trim procedure (step 8) asks for an 80 us wait.
+     - main bench window; the datasheet's trim procedure (step 8) asked for an 80 us wait, which L17
+       replaced with 20 us.
    * - L5
      - The read at code 0 missed a near-zero offset on ss dies, which took the wrong well.
      - Breaks residual_offset_test on ss dies
@@ -199,3 +201,116 @@ as cases with their fixes. Figures in the last column are from the sign-off run 
      - R2's return opens in trim mode, so the shorted input draws no current from vcm, and the search
        confirms a high before it stops.
      - row main_shared_mid_rail: 0.984 deg at tt with the source at 1 kOhm.
+
+Review of the rejection, trim range and datasheet
+-------------------------------------------------
+
+A reading of the signed-off channel against a real chip's supplies, mid-rail and tester raised cases L11 to
+L17, and the plan for their fixes raised L18 to L22. Figures are from the sign-off run named in the README's
+results (comparator extracted, other blocks schematic) unless the cell names a make target, whose run the
+README records.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L11
+     - Ripple between vcm and vss reached the decision with the filter's noise gain, near 9 at 1 MHz, against
+       the tone's 3, because R1 and R2 return to ground while the op-amp's input and vref sat on vcm. The
+       rejection read -8.3 to -8.8 dB, and 1 mVpk at 1 MHz on vcm gave 4.44 deg on phase_unequal at tt.
+     - Breaks the phase rows with a realistic mid-rail
+     - The op-amp's input sits on vcm_quiet, vcm through about 1.07 MOhm and 10 pF, and vref is tied to
+       vcm_quiet and drives the comparator's threshold through a follower. The datasheet gives the rejection
+       and a limit on vcm ripple.
+     - row rejection_vcm: 26.8 dB worst (fast_hot). ``make ripple``: RIPPLE_VCM. Fault raw_mid_rail fails the
+       row at -9.9 dB.
+   * - L12
+     - 30 mVpk at 1 MHz on VDD raised phase_unequal from 0.70 to 2.47 deg at slow_cold, about 27 dB of
+       rejection, most of it through the op-amp, whose output followed VDD above its dominant pole.
+     - Costs most of the margin on phase_error_unequal
+     - Each input device of the op-amp is split along its length and the Miller current enters at the split; a
+       104 um output device and 1.35 pF. ``make rejection-breakdown`` splits the rest by block.
+     - row rejection_vdd: 43.3 dB worst (slow_cold, A/31); rejection_vtrim 45.8 dB worst. ``make ripple``:
+       RIPPLE_VDD.
+   * - L13
+     - Codes 1 to 26 stepped 0.1 to 0.17 mV at the input, about 3.5 mV in all, and five coarse codes of about
+       1.2 mV took the rest, so a systematic offset of 3.5 to 6 mV trimmed to 1 to 2 mV with sat clear.
+     - The trim range was usable only to about 3.5 mV
+     - Taps graded for even steps of about 0.36 mV at the input out to 6.5 mV on every process die, five coarse
+       codes beyond 6 mV. Reads wait 7 clocks at the fine codes, 8 at the coarse and 12 after well B's jumps
+       and long bridges.
+     - row residual_offset_range (1, 3, 5 and 5.8 mV of either sign on vref during the search, one die a
+       corner): 0.321 mV worst. The stretch row on the residual at test is missed at 0.317 mV
+       (signoff/pending).
+   * - L14
+     - The two filters' R and C track only as well as the two macros' placement lets them, which no mismatch
+       draw shows.
+     - An error no bench shows
+     - The datasheet gives the model's sensitivity and the placement rules: adjacent, same orientation, away
+       from heat.
+     - ``make placement`` on the sign-off run's model runs: up to 0.24 deg per 0.1 % of RC and 0.12 deg per K,
+       at tt.
+   * - L15
+     - VTRIM was described as a trim rail only, though the level shifters and their clamp live on it and
+       without it the fused code does nothing.
+     - Ships untrimmed parts
+     - The datasheet names VTRIM a permanent supply with its tolerance, current and what happens without it.
+     - datasheet, Trim rail: about 12 uA a channel (power bench), 22 to 42 uA back-fed for two channels with
+       vdd first (stress bench).
+   * - L16
+     - The trim clock had no range, and main's window was fixed in time.
+     - A tester's clock other than 10 MHz is untested
+     - main's reset, start, window and bound follow the clock period; the clock may stop after both searches.
+     - ``make clock``: main at 1 MHz 0.540 deg, with the clock stopped 0.547 deg, against 0.547 deg at 10 MHz (tt).
+   * - L17
+     - main read its window while the sensing tone still settled from the trim exit (31 to 43 mVpk across the
+       window), the datasheet asked for 80 us, and the 1 kOhm mid-rail ran at tt only.
+     - main's figure was neither settled nor at the datasheet's condition
+     - The series switch closes 3.6 to 6.3 us after trim falls, once node a has discharged, with a dummy load
+       on the sensor while it is open. main reads ten cycles 20 us after the later exit, the datasheet's wait.
+       main_shared_mid_rail runs at every corner.
+     - main: 0.975 deg worst, tones 39.4 to 40.3 and 150.0 to 150.7 mVpk across the window;
+       main_shared_mid_rail 0.975 deg worst; ``make exit``: within 0.05 deg after 14.5 to 20 us, ring with the
+       tone off 0.036 to 0.083 mV.
+   * - L18
+     - A low-pass on the comparator's reference would lag every vref ramp, so the trips, the tester's check and
+       an offset added for a bench read wrong.
+     - Rows would read wrong
+     - vref passes no low-pass (the follower is on vref itself), and the systematic offset is applied from the
+       operating point on.
+     - trim bench and residual_offset_range at every corner; the datasheet's trip check on vref.
+   * - L19
+     - With a filtered node on the op-amp's input and the reference, vcm's ripple would pass the trim-mode
+       filter, and at power-up the node would still be settling at the first read.
+     - Breaks residual_offset_test with a rippling or just-powered mid-rail
+     - A 40/0.15 NMOS ties vcm_quiet to vcm while trim is high, so the shorted input, the op-amp's input and
+       the reference are one node in trim mode.
+     - ``make powerup``: start three clocks after the supplies, every probed node within 0.0051 mV of a run on
+       steady supplies at the first read, main 0.550 deg.
+   * - L20
+     - The comparator's input pair moves 25 to 40 fC at each decision, a millivolt on a bare RC node; the phase
+       steps start from a DC point and cannot see a node that builds over microseconds.
+     - A hidden phase error
+     - The follower keeps the threshold low-impedance, and the op-amp and the comparator do not share the
+       high-impedance node. The ripple runs begin the steps after a 50 us lead-in, from the periodic state.
+     - ``make ripple-lead``: RIPPLE_LEAD.
+   * - L21
+     - A rejection at the decision nodes of a latched comparator is meaningless, one at the preamp at code 0
+       misses the boosted well, and one ripple phase can read near zero.
+     - The rows could pass a channel that fails
+     - The rejection bench reads the decision stage's differential output 4 mV below the rising trip, fails if
+       that stage has latched, and runs codes 0, A/31 and B/31; VDD and VTRIM with a quiet mid-rail; the ripple
+       runs take two ripple phases 90 deg apart.
+     - rejection bench at every corner (decision stage gain 3.4 to 11.7 over the preamp's); ``make ripple``.
+   * - L22
+     - main read after an 80 us wait, the systematic-offset row on 20 dies and the extracted blocks would pass
+       the 11,000 CPU-second budget.
+     - CI past its budget on 2 cores
+     - The trim exit no longer rings the sensor, so main waits 20 us; the systematic-offset row runs one die a
+       corner; each new run was priced before it was added.
+     - README, Run time: CI_CPU CPU-seconds for the whole of .ci/run on a clean clone.

@@ -14,19 +14,21 @@ every corner.
 ## Block diagram
 
 ```
-                 VDD 1.75 to 1.85 V                                VTRIM 3.2 to 3.4 V
- in --[nfet series]--x--[ MFB band-pass, two-stage op-amp ]--f--[ comparator, drawn ]-- out --> timer, trim logic
-                     |   R2 returns to vss through a switch     |  preamp, resistor loads
- vcm --[TG shunt]----+   that opens in trim mode                |  decision stage, L = 0.15 um PMOS
-       (trim mode)          ^ vbn vbp                           |  loads, side A in well A, B in well B
-                     [ beta multiplier, start-up, bias_ok ]     |  buffer to CMOS
- vref ----------------------------------------------------------(-)
-                                                            wella  wellb (4 pF each)
- VTRIM --[Rs]--+ t31, 0.597 V above VDD                       ^      ^
+                 VDD 1.75 to 1.85 V                                      VTRIM 3.2 to 3.4 V
+ in --[nfet series, closes late]--x--[ MFB band-pass, two-stage op-amp ]--f--[ comparator, drawn ]-- out --> timer, trim logic
+      [dummy load while open]     |   R2 returns to vss through a switch   |  preamp, resistor loads
+ vcm --[TG shunt, trim mode]------+   that opens in trim mode              |  decision stage, L = 0.15 um PMOS
+  |                                   op-amp input on vcm_quiet            |  loads, side A in well A, B in well B
+  +--[ 1.07 MOhm ]--+-- vcm_quiet, 10 pF, tied to vcm in trim mode         |  buffer to CMOS
+                    |                                                      |
+ vref (tied to vcm_quiet) --[ follower, second op-amp, damped ]------------(-)
+                        ^ vbn vbp                                  wella  wellb (4 pF each)
+                  [ beta multiplier, start-up, bias_ok ]             ^      ^
+ VTRIM --[Rs]--+ t31, 0.597 V above VDD                              |      |
                [ 31 graded res_high_po segments ] -----> [ g5v0d10v5 PMOS tree, well demux, VDD ties ]
- VDD ----------+ t0                                           ^ q, qb on VTRIM   n-well = max(VDD, VTRIM)
+ VDD ----------+ t0                                                  ^ q, qb on VTRIM   n-well = max(VDD, VTRIM)
                           [ 6 level shifters, clamped to code 0 by hold until VDD and bias are up ]
-                                                              ^ sel, b4..b0, trim
+                                                                     ^ sel, b4..b0, trim
  clk rst_n start fuse_sel fuse_code[4:0] --> [ trim_search ] --> sdo done busy
                                   cmp <-- out
 ```
@@ -36,14 +38,14 @@ every corner.
 | block | file | design |
 |---|---|---|
 | tp_bias | circuits/tp_bias.spice | beta multiplier with k = 16 on 8/8 and 128/8 NMOS and 48/4 PMOS units, about 0.19 V on its res_high_po, vbn from a unit diode fed by a PMOS unit, start-up branch, bias_ok from a supply sense and the running bias |
-| tp_opamp | circuits/tp_opamp.spice | two-stage Miller op-amp, NMOS pair 48/2, tail of about 75 uA from a local diode fed from vbp by two PMOS units, 200 uA output stage, 0.8 pF Miller capacitor, GBW 84 to 122 MHz over the corners |
-| tp_bpf | circuits/tp_bpf.spice | multiple-feedback band-pass, C1 = C2 = 10 pF MIM, R1 10.41 kOhm, R2 6.23 kOhm to vss through a 32/0.15 return switch that opens in trim mode, R3 62.25 kOhm |
-| tp_inputsw | circuits/tp_inputsw.spice | 14/0.15 nfet series switch, shunt to vcm in trim mode |
+| tp_opamp | circuits/tp_opamp.spice | two-stage Miller op-amp, NMOS pair 48/2 with each device split 1.5 to 0.5 along its length and the Miller current entering at the split, tail of about 80 uA from a local diode fed from vbp by two PMOS units, 200 uA output stage on a 104/1 PMOS, 1.35 pF Miller capacitor |
+| tp_bpf | circuits/tp_bpf.spice | multiple-feedback band-pass, C1 = C2 = 10 pF MIM, R1 10.41 kOhm, R2 6.23 kOhm to vss through a 32/0.15 return switch that opens in trim mode, R3 62.25 kOhm; the op-amp's input sits on vcm_quiet, vcm through about 1.07 MOhm and 10 pF, which a 40/0.15 NMOS ties to vcm in trim mode |
+| tp_inputsw | circuits/tp_inputsw.spice | 14/0.15 nfet series switch that closes 3.6 to 6.3 us after trim falls, once the filter's input node has discharged; a 12 kOhm and 6.5 pF dummy load on the sensor while it is open; shunt to vcm in trim mode, closed only once the series switch is open |
 | tp_comparator | circuits/tp_comparator.spice, layout/tp_comparator.tcl | resistor-loaded NMOS preamp, decision stage with loads in wells A and B, output-steered hysteresis current, buffer; drawn in Magic |
-| tp_trimdac | circuits/tp_trimdac.spice | series resistor and 31-segment res_high_po string hanging from VDD, top 0.398 of the way to VTRIM, graded so that codes 1 to 26 step the trip by 0.30 to 0.50 mV at the comparator and the last five codes take the rest of the range |
+| tp_trimdac | circuits/tp_trimdac.spice | series resistor and 31-segment res_high_po string hanging from VDD, top 0.398 of the way to VTRIM, graded for even steps of about 0.36 mV at the channel input at the test condition out to 6.5 mV on every process die, with five coarse codes above |
 | tp_switchtree | circuits/tp_switchtree.spice | five-level g5v0d10v5 PMOS tree, well demux, VDD ties, n-well on the higher rail (written by circuits/switchtree.py) |
 | tp_levelshift | circuits/tp_levelshift.spice | cross-coupled g5v0d10v5 shifter with a code-0 clamp on the trim rail |
-| tp_channel | circuits/tp_channel.spice | the macro, with 2.9 pF MIM on each well beside the switch tree's own load |
+| tp_channel | circuits/tp_channel.spice | the macro: the reference follower, a second tp_opamp with a 4 kOhm and 2.9 pF damping load, drives the comparator's threshold from vref, and 2.9 pF MIM on each well add to the switch tree's own load |
 | trim_search | rtl/trim_search.sv | the search, fuse pass-through, sdo frame |
 
 Ports of tp_channel:
@@ -51,12 +53,13 @@ Ports of tp_channel:
 | port | direction | domain | meaning |
 |---|---|---|---|
 | vdd, vss | supply | | core supply 1.75 to 1.85 V |
-| vtrim | supply | | trim rail 3.2 to 3.4 V |
+| vtrim | supply | | trim rail 3.2 to 3.4 V, kept up in normal operation |
 | vcm | input | analog | mid-rail reference, shared by both channels |
-| vref | input | analog | comparator threshold, tied to vcm in the application |
+| vcm_quiet | output | analog | the channel's filtered mid-rail, for vref |
+| vref | input | analog | comparator threshold through the follower, tied to vcm_quiet in the application |
 | in | input | analog | sensor output, 0 V DC |
 | out | output | VDD | squared tone, phase on the rising edge |
-| trim | input | VDD | high in trim mode: input opened and shorted to vcm |
+| trim | input | VDD | high in trim mode: input opened and shorted to vcm, vcm_quiet tied to vcm |
 | sel, b4..b0 | input | VDD | well (1 selects B, which raises the rising trip) and code |
 
 ## Trim search
@@ -70,26 +73,35 @@ otherwise up well A.
 Well A is stepped up from code 1 until the output rises. Well B is read at B/26, the top fine code, and then
 at B/13, and stepped down from wherever the output stayed low, so that it stops at the first high below.
 A high at B/13 is first cleared at B/31, which lifts the trip clear of the hysteresis. Reads at the fine
-codes (26 and below) wait 5 clocks and the others 4. A high counts only if a second read 6 clocks later
-agrees, so that a ring that has gone again does not stop the search. Each step goes through a bridge code
-that only adds or only clears bits, because the level shifters rise more slowly than they fall and a direct
-step can pass through a code that latches the comparator high.
+codes (26 and below) wait 7 clocks and the others 8. The reads after well B's jumps, and after a bridge eight
+or more codes from its target, wait 12 clocks as the code-0 read does, because the well then swings by a
+large part of the boost. A high counts only if a second read 6 clocks later agrees, so that a ring that has
+gone again does not stop the search. Each step goes through a bridge code that only adds or only clears
+bits, because the level shifters rise more slowly than they fall and a direct step can pass through a code
+that latches the comparator high. The longest search, up well A to sat, ends near 39 us after start.
 
 The search shifts sel, the code (MSB first) and sat out on sdo, one bit a clock while done is high, then
 leaves trim mode and passes the fuse pins to the DAC. In trim mode the input is opened and shorted to vcm,
-and R2's return to vss is opened, so that the shorted input draws no current from the shared mid-rail once
-the filter's input node has charged. Two channels can therefore trim together on one mid-rail source.
+vcm_quiet is tied to vcm so that both of the comparator's inputs see the same mid-rail, and R2's return to
+vss is opened, so that the shorted input draws no current from the shared mid-rail once the filter's input
+node has charged. Two channels can therefore trim together on one mid-rail source. On leaving trim mode the
+series switch closes only once the filter's input node has discharged through R2, 3.6 to 6.3 us later,
+which keeps the exit from ringing the sensor.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine. It has two configurations.
 `signoff run signoff/turnphase.toml` runs every channel bench at the typical, slow_cold and fast_hot
 corners, with fixed-seed mismatch where a row asks for samples, and judges each figure against the locked
-rows. Every channel bench simulates the comparator's extracted layout and the schematics of the other blocks.
-It also runs the model bench, takes the trim logic through the stock OpenROAD flow and plants the channel's
+rows and the project's own rows (rejection of ripple at 1 MHz from vcm, VDD and VTRIM, the follower's phase
+margin, main on a 1 kOhm mid-rail source, and the residual with a systematic offset across the trim range).
+Every channel bench simulates the comparator's extracted layout and the schematics of the other blocks. It
+also runs the model bench, takes the trim logic through the stock OpenROAD flow and plants the channel's
 faults. `signoff run signoff/tp_comparator.toml` checks the drawn comparator alone: DRC, LVS, extraction and
-its own noise row. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN would mean that every
-failure stands in signoff/pending, which lists the rows not met yet and the parts not built yet.
+its own noise row. The locked limits of the op-amp, the filter's network and the bias (signoff/tp_*.limits.toml)
+wait for their layouts, and signoff/pending lists them. Only a last line of SIGNOFF PASS is signed off.
+SIGNOFF OPEN would mean that every failure stands in signoff/pending, which lists the rows not met yet and
+the parts not built yet.
 
 The datasheet (doc/datasheet.rst) gives the pins, operating conditions, electrical characteristics, the
 trim procedure at test and the application notes.
@@ -111,6 +123,13 @@ On a fresh machine with the kit, ngspice, Icarus, Magic and OpenROAD-flow-script
 | `make breakdown CORNER=tt SAMPLE=2` | splits each pair's phase error into its shares, for samples 1 to SAMPLE, on the schematic comparator, whose devices its bias probes name |
 | `make spread` | ten-sample phase_equal runs at tt and slow_cold and the spread of the pair error |
 | `make crossings` | the channel benches at the corner crossings that the locked corners leave out |
+| `make ripple` | phase_unequal's runs with 1 mVpk at 1 MHz on the mid-rail source and with 30 mVpk on the core supply, at two ripple phases, tt and slow_cold, two samples (benches/ripple.toml) |
+| `make ripple-lead` | the same with each phase step begun after a 50 us lead-in, from the periodic state of the filtered mid-rail |
+| `make rejection-breakdown` | the rejection deck with each group of blocks on supply nets of its own, at the three corners |
+| `make exit` | the trim mode's exit with the tone off and on at the three corners, and its waveforms in build/exit |
+| `make clock` | main at the least trim clock (1 MHz) and with the clock stopped after both searches, at tt |
+| `make powerup` | main from a power-up, with start at the least delay the datasheet allows, at tt |
+| `make placement RECORDS_OUT=...` | the model's phase error per 0.1 % of RC and per kelvin between the two channels, on a model run's filters |
 | `bash .ci/run` | CI: tests, then the whole sign-off of both configurations and the pending list |
 
 `make records` and `make plots` take their model runs from RECORDS_OUT and their phase runs from PHASE_OUT.
@@ -121,19 +140,23 @@ they simulate nothing beyond the curves.
 
 | bench | kind | what it measures |
 |---|---|---|
-| main | staged command | both channels trim themselves with the tone on and the thresholds 9 mV either side of vcm, then read +45 deg at 40 and 150 mVpk; the shared mid-rail source is 100 Ohm, and 1 kOhm for the row main_shared_mid_rail |
+| main | staged command | both channels trim themselves on a 10 MHz clock with the tone on and the thresholds 9 mV either side of vcm, then read +45 deg at 40 and 150 mVpk over ten cycles from 20 us after the later exit, the datasheet's wait; the shared mid-rail source is 100 Ohm, and 1 kOhm for the row main_shared_mid_rail |
 | phase_equal, phase_unequal | staged command | both channels trimmed at the test condition, then every 45 deg step from -90 to 90 deg at the corner |
 | trim | staged command | search at the test condition, then trips at code 0, A/31, B/31 and the held code at the test condition and at the corner; also wrong-well picks |
 | model | staged command | search at the test condition, then op-amp offsets, each filter's .ac, each comparator's trip at its held code and at code 0, its delay on ramps at 0.75 and 2.8 V/us and its noise; the model predicts -45 and +45 deg at 100 mVpk on the held codes, and at code 0 with the thresholds 3 mV either side of vcm, against a transistor run of the same pair |
+| trim_offset | staged command | the trim bench on one die a corner with vref shifted from the operating point on, for totals of 1, 3, 5 and 5.8 mV of either sign at the channel input, and the residual read against that offset |
+| rejection | staged command | .ac at 1 MHz 4 mV below the rising trip, at codes 0, A/31 and B/31: the transfers from vcm, VDD and VTRIM to the decision stage's differential output over that from the channel input, with a quiet mid-rail for VDD and VTRIM |
 | stress | command | every pfet_01v8 found in the netlist, on six power-up sequences with code 31 on each well and during a search; also the boosted loads' own peak, picked by their body nets |
 | jitter | deck | .noise at the preamp outputs, referred to the comparator input and integrated to pi/2 times the preamp's bandwidth |
 | power | deck | both rails, 100 mVpk, normal mode, transient average per channel |
-| stability | deck | Tian's probe at the op-amp output inside the filter |
+| stability | deck | Tian's probe at the op-amp output inside the filter, and at the follower's output with its damping load |
 | startup | deck | bias current within 10% on 1 us and 100 us VDD ramps |
 | logic | command | the trim search's Icarus bench, failures |
 | flow | command | the trim search through the stock flow at the slow and fast Liberty corners: worst setup and hold slack and routing violations |
 | noise (tp_comparator) | deck | the drawn comparator alone on its extracted netlist, biased by tp_bias, .noise at the preamp outputs as degrees at 20 mVpk through a gain of 2 |
 | breakdown | staged command | filter phase at 1 MHz, op-amp offset, comparator delay and residual trip of each channel at 40, 100 and 150 mVpk, beside the pair's signed error (benches/spread.toml) |
+| ripple, ripple_lead | staged command | phase_unequal's search and steps with ripple at 1 MHz on the mid-rail or core supply source, optionally after a lead-in (benches/ripple.toml, whose rows print figures and gate nothing) |
+| exit, main_least_clock, main_clock_stops, main_powerup | staged command | the trim mode's exit, the trim clock's range, a clock that stops after trim and a start right after power-up (benches/trim_timing.toml, rows that gate nothing) |
 | curves | staged command | one channel's offset, trip shift against code on each well, comparator delay against slope and filter response (benches/curves.toml, whose rows print figures and gate nothing) |
 
 Icarus runs one analysis in an ngspice process, and one design a process. The staged benches
@@ -144,50 +167,58 @@ sourced script. The model bench's pair is the phase benches' pair, sample for sa
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/turnphase.toml -j 8` on commit 949599c, which ended
-SIGNOFF PASS, with the comparator's extracted layout in every channel bench and the schematics of the other
-blocks. signoff words every status as "on the schematic" because the other blocks are schematics. The
-mismatch rows use 20 fixed seeds for trim and 2 for the phase and model rows at each corner. The flow rows
-come from the routed layout of the trim logic. The last row is a row of the project's own.
+The table is spec/table.md of `signoff run signoff/turnphase.toml -j 6` on the design of commit 075ab83,
+which ended SIGNOFF PASS, with the comparator's extracted layout in every channel bench and the schematics
+of the other blocks. signoff words every status as "on the schematic" because the other blocks are
+schematics. The mismatch rows use 20 fixed seeds for trim and 2 for the phase and model rows at each corner.
+The flow rows come from the routed layout of the trim logic. The two stretch rows follow the flow rows, and
+the last seven rows are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase-difference error, -90 to 90 deg in 45 deg steps, both inputs 100 mVpk, both channels trimmed; comparator extracted | at most 2 | 0.4365 | deg | slow_cold sample 1 | 0.0061 | 0.4365 | met on the schematic |
-| Phase-difference error, -90 to 90 deg in 45 deg steps, sensing 40 mVpk and reference 150 mVpk (swap 0) and the reverse (swap 1) | at most 3.5 | 0.6956 | deg | fast_hot swap=0 sample 1 | 0.0086 | 0.6956 | met on the schematic |
-| Residual rising-trip offset after trim, with the code the search picks, at 1.8 V and 27 C on each process corner's die | at most 0.5 | 0.1882 | mV | fast_hot sample 15 | 0.0014 | 0.1882 | met on the schematic |
-| Residual rising-trip offset with the code found at 1.8 V and 27 C held at the corner's supplies and temperature | at most 1.2 | 0.4221 | mV | fast_hot sample 17 | 0.0014 | 0.4221 | met on the schematic |
-| Trim range before trim: rising-trip shift at full code on each well, the smaller of the two | at least 6 | 9.3021 | mV | tt sample 13 | 9.3021 | 14.493 | met on the schematic |
-| Peak voltage across any pfet_01v8's gate oxide or junctions, boosted wells included, at power-up and in trim mode | at most 1.95 | 1.8766 | V | fast_hot | 1.7729 | 1.8766 | met on the schematic |
-| Edge jitter at 20 mVpk, estimated from .noise at the trip point; comparator extracted | at most 0.5 | 0.26544 | deg | fast_hot | 0.1598 | 0.26544 | met on the schematic |
-| Power per channel from both rails, 100 mVpk tone, normal mode | at most 1.6 | 0.92384 | mW | tt | 0.92384 | 0.92384 | met on the schematic |
-| The model against the transistors on phase error at 100 mVpk, the same channel pair | at most 0.3 | 0.0842 | deg | fast_hot sample 1 | 0.0392 | 0.0842 | met on the schematic |
-| Whole circuit with the trim logic live: both channels trim themselves, then read +45 deg at 40 and 150 mVpk | at most 3.5 | 1.4293 | deg | tt | 1.4293 | 1.4293 | met on the schematic |
-| The same whole-circuit run at every corner | at most 3.5 | 1.844 | deg | fast_hot | 0.9317 | 1.844 | met on the schematic |
-| Phase margin of the op-amp's loop inside the band-pass filter | at least 45 | 58.758 | deg | fast_hot | 58.758 | 66.709 | met on the schematic |
+| Phase-difference error, -90 to 90 deg in 45 deg steps, both inputs 100 mVpk, both channels trimmed; comparator extracted | at most 2 | 0.5152 | deg | slow_cold sample 1 | 0.0014 | 0.5152 | met on the schematic |
+| Phase-difference error, -90 to 90 deg in 45 deg steps, sensing 40 mVpk and reference 150 mVpk (swap 0) and the reverse (swap 1) | at most 3.5 | 0.8283 | deg | slow_cold swap=0 sample 1 | 0.0369 | 0.8283 | met on the schematic |
+| Residual rising-trip offset after trim, with the code the search picks, at 1.8 V and 27 C on each process corner's die | at most 0.5 | 0.3169 | mV | fast_hot sample 8 | 0.0039 | 0.3169 | met on the schematic |
+| Residual rising-trip offset with the code found at 1.8 V and 27 C held at the corner's supplies and temperature | at most 1.2 | 0.599 | mV | fast_hot sample 15 | 0.014 | 0.599 | met on the schematic |
+| Trim range before trim: rising-trip shift at full code on each well, the smaller of the two | at least 6 | 8.9391 | mV | tt sample 15 | 8.9391 | 14.706 | met on the schematic |
+| Peak voltage across any pfet_01v8's gate oxide or junctions, boosted wells included, at power-up and in trim mode | at most 1.95 | 1.8761 | V | fast_hot | 1.7858 | 1.8761 | met on the schematic |
+| Edge jitter at 20 mVpk, estimated from .noise at the trip point; comparator extracted | at most 0.5 | 0.2522 | deg | fast_hot | 0.15387 | 0.2522 | met on the schematic |
+| Power per channel from both rails, 100 mVpk tone, normal mode | at most 1.6 | 1.4628 | mW | tt | 1.4628 | 1.4628 | met on the schematic |
+| The model against the transistors on phase error at 100 mVpk, the same channel pair | at most 0.3 | 0.0954 | deg | slow_cold sample 2 | 0.0678 | 0.0954 | met on the schematic |
+| Whole circuit with the trim logic live: both channels trim themselves, then read +45 deg at 40 and 150 mVpk | at most 3.5 | 0.5469 | deg | tt | 0.5469 | 0.5469 | met on the schematic |
+| The same whole-circuit run at every corner | at most 3.5 | 0.9751 | deg | slow_cold | 0.2268 | 0.9751 | met on the schematic |
+| Phase margin of the op-amp's loop inside the band-pass filter | at least 45 | 58.128 | deg | fast_hot | 58.128 | 61.94 | met on the schematic |
 | Beta-multiplier start-up: time from the core supply reaching 1.6 V to the bias current within 10% of its final value, slow and fast ramps | at most 10 | 0.3 | us | slow_cold | 0 | 0.3 | met on the schematic |
 | Failed checks of the self-checking trim-search bench and its reset test in Icarus (any unknown output fails) | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack of the routed trim-search logic at the slow and fast Liberty corners, 5% derate | at least 0 | 56.671 | ns | tt | 56.671 | 56.671 | met |
-| Worst hold slack of the routed trim-search logic at the slow and fast Liberty corners, 5% derate | at least 0 | 0.1692 | ns | tt | 0.1692 | 0.1692 | met |
+| Worst setup slack of the routed trim-search logic at the slow and fast Liberty corners, 5% derate | at least 0 | 57.585 | ns | tt | 57.585 | 57.585 | met |
+| Worst hold slack of the routed trim-search logic at the slow and fast Liberty corners, 5% derate | at least 0 | 0.1722 | ns | tt | 0.1722 | 0.1722 | met |
 | Routing and DRC violations of the routed trim-search logic | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Phase-difference error at 100 mVpk, typical | at most 1 | 0.2786 | deg | tt sample 1 | 0.0605 | 0.2786 | met on the schematic (stretch) |
-| Residual rising-trip offset after trim at 1.8 V and 27 C on each process corner's die | at most 0.25 | 0.1882 | mV | fast_hot sample 15 | 0.0014 | 0.1882 | met on the schematic (stretch) |
-| Whole circuit with the trim logic live and the shared mid-rail source at 1 kOhm: both channels trim themselves, then read +45 deg at 40 and 150 mVpk | at most 3.5 | 0.9962 | deg | tt mid_ohm=1000 | 0.9962 | 0.9962 | met on the schematic |
+| Phase-difference error at 100 mVpk, typical | at most 1 | 0.2041 | deg | tt sample 1 | 0.0014 | 0.2041 | met on the schematic (stretch) |
+| Residual rising-trip offset after trim at 1.8 V and 27 C on each process corner's die | at most 0.25 | 0.3169 | mV | fast_hot sample 8 | 0.0039 | 0.3169 | missed on the schematic (stretch) |
+| Rejection of ripple at 1 MHz between vcm and vss, referred to the channel input, codes 0, A/31 and B/31 | at least 20 | 26.83 | dB | fast_hot | 26.83 | 30.78 | met on the schematic |
+| Rejection of ripple at 1 MHz on VDD with a quiet mid-rail, referred to the channel input, codes 0, A/31 and B/31 | at least 40 | 43.31 | dB | slow_cold | 43.31 | 52.55 | met on the schematic |
+| Rejection of ripple at 1 MHz on VTRIM with a quiet mid-rail, referred to the channel input, codes 0, A/31 and B/31 | at least 40 | 45.79 | dB | fast_hot | 45.79 | 82.05 | met on the schematic |
+| Phase margin of the reference follower's loop, with its damping load and the comparator's threshold input | at least 45 | 51.774 | deg | fast_hot | 51.774 | 57.805 | met on the schematic |
+| Whole circuit with the trim logic live and the shared mid-rail source at 1 kOhm: both channels trim themselves, then read +45 deg at 40 and 150 mVpk | at most 3.5 | 0.975 | deg | slow_cold mid_ohm=1000 | 0.2263 | 0.975 | met on the schematic |
+| Residual rising-trip offset after trim with a systematic offset on vref during the search, totals of 1, 3, 5 and 5.8 mV at the channel input of either sign, at 1.8 V and 27 C on each process corner's die | at most 0.5 | 0.321 | mV | slow_cold | 0.0057 | 0.321 | met on the schematic |
 
-In the same run the stress bench's boosted loads (picked by their body nets) peaked at 1.752 V, source to
-body with VTRIM first on the 100 us ramp at slow_cold (1.403 V at tt, 1.591 V at fast_hot). The trim bench
-marked three of its 60 runs as wrong-well picks: dies whose trip at code 0 was 0.004 to 0.022 mV above zero,
-which ended at B/0 with residuals under 0.022 mV, where the well does not matter. Offsets before trim,
-referred to the channel input at the test condition, ran from -1.01 to 2.75 mV over the three corners'
-dies (tt -0.67 to 1.37 mV), and the codes found from A/16 to B/6.
+The stretch row on the residual at test is missed at 0.317 mV against 0.25 mV and stands in signoff/pending.
+The taps are graded for even steps of about 0.36 mV at the input out to 6.5 mV on every die, so that a
+systematic offset anywhere in the range trims within 0.5 mV (0.321 mV worst on the systematic-offset row),
+and the search stops at the first code past zero, so a residual can reach one step. Before the grading the
+fine steps were 0.09 to 0.18 mV at the input up to about 3.5 mV, and the same row read 0.188 mV.
 
-These trim figures are from benches that run the test condition at 27 C. Before that fix the searches at
-slow_cold and fast_hot ran at the corner's temperature (see doc/design_notes.rst), and the same rows read
-0.172 mV at test, 0.305 mV held and 0.906 deg on phase_unequal.
+In the same run the stress bench's boosted loads (picked by their body nets) peaked at 1.730 V, source to
+body with VTRIM first on the 100 us ramp at slow_cold (1.403 V at tt, 1.592 V at fast_hot), and with VDD
+first the trim pin drew 22.4 to 42.2 uA for the two channels' strings. The trim bench marked none of its 60
+runs as a wrong-well pick. Offsets before trim, referred to the channel input at the test condition, ran
+from -1.04 to 3.77 mV over the three corners' dies (tt -0.61 to 2.15 mV), and the codes found from A/11 to
+B/3.
 
-The main bench sets the two thresholds 9 mV either side of vcm at the comparator, which with the die's own
-offset lies beyond the fine steps (10.4 mV at the comparator), so its codes fall among the five coarse taps
-(A/24 to A/28 and B/19). Its error is therefore larger than the phase rows', where the codes lie among the
-fine taps.
+The main bench sets the two thresholds 9 mV either side of vcm at the comparator, 3 to 4 mV at the input
+over the corners' gains, so its codes fall among the fine taps (A/13 to A/19 and B/10). It reads ten cycles
+from 20 us after the later channel leaves trim mode, the datasheet's wait, and the tones across that window
+were 39.4 to 40.3 mVpk and 150.0 to 150.7 mVpk at the three corners.
 
 `signoff run signoff/tp_comparator.toml` ended SIGNOFF PASS: DRC clean in the kit's KLayout deck and in
 Magic, LVS matched, and the noise row met at 0.094, 0.084 and 0.105 deg (tt, slow_cold, fast_hot, extracted). The drawn
@@ -201,15 +232,62 @@ Planted faults, each a patch in tests/faults/ that signoff applies to a copy:
 | fault | slip | caught by |
 |---|---|---|
 | startup_never_fires | the start-up device's gate tied to vss | startup row (turnphase) |
-| narrow_input_resistor | the filter's R1 drawn on the 1.41 um res_high_po instead of the 5.73 um one, which moves the model's filter gain G | jitter row (turnphase): 0.70, 0.88 and 0.75 deg at tt, slow_cold and fast_hot against 0.5 |
+| narrow_input_resistor | the filter's R1 drawn on the 1.41 um res_high_po instead of the 5.73 um one, which moves the model's filter gain G | jitter row (turnphase): 0.68 to 0.88 deg against 0.5 |
 | direct_steps | the search steps codes without bridge codes | logic bench (turnphase) |
+| raw_mid_rail | the filter's op-amp takes its non-inverting input from vcm instead of the filtered mid-rail | rejection_vcm row (turnphase): -9.36 to -9.93 dB against 20 |
 | one_nwell | wells A and B drawn as one n-well | LVS (tp_comparator) |
+
+## Ripple at the tone's frequency
+
+Ripple at 1 MHz on the mid-rail or a supply adds to the tone and moves its edge. The rejection bench reads
+each source's transfer to the comparator's decision stage, 4 mV below the rising trip with its output low,
+over the transfer from the channel input, at codes 0, A/31 and B/31. The sign-off run above gave, as the
+least over the three codes (comparator extracted, other blocks schematic):
+
+| source | tt, dB | slow_cold, dB | fast_hot, dB | row |
+|---|---|---|---|---|
+| vcm, against vss | 29.06 | 30.77 | 26.83 | at least 20 |
+| VDD, quiet mid-rail | 44.73 | 43.31 | 47.36 | at least 40 |
+| VTRIM, quiet mid-rail | 50.57 | 49.82 | 45.79 | at least 40 |
+
+Before the quiet mid-rail and the split op-amp (commit f64d996) the same deck read -8.3 to -8.8 dB from vcm
+and 28.8 to 34.9 dB from VDD. `make rejection-breakdown` puts each group of blocks on supply nets of its own.
+At code 0 the op-amps and the bias together give 52.4 to 53.3 dB from VDD. At A/31 and B/31 the comparator
+with its wells (40.4 to 42.6 dB) and the DAC's string, whose boosted tap follows VDD (42.3 to 47.9 dB), are
+the largest paths, and they partly cancel.
+
+`make ripple` runs phase_unequal's search and steps with ripple on the pair deck's mid-rail source (1 mVpk)
+or core supply source (30 mVpk) at 1 MHz, at ripple phases of 0 and 90 deg against the tones, since a ripple
+in step with a tone moves its amplitude and not its phase. It runs tt and slow_cold with two samples and
+both swaps, and the search runs quiet, as at the tester. `make ripple-lead` begins each step after a 50 us
+lead-in, five time constants of the filtered mid-rail, so that the slow nodes reach their periodic state
+before the window. Worst error over the samples, swaps and steps (deg, comparator extracted, other blocks
+schematic):
+
+RIPPLE_TABLE
+
+## Trim exit, clock and power-up
+
+`make exit` leaves trim mode with the tone off and on at the three corners. The series switch closed 4.81,
+6.32 and 3.61 us after trim fell (tt, slow_cold, fast_hot), the ring at in with the tone off stayed within
+0.037, 0.083 and 0.036 mV 1 to 11 us after it closed, and one channel's phase at 40 mVpk came within 0.05
+deg of its settled value 18, 14.5 and 20 us after trim fell. main therefore reads its ten cycles 20 us after
+the later exit, the wait that the datasheet asks for, and the sign-off run's tones across that window were
+39.4 to 40.3 mVpk and 150.0 to 150.7 mVpk. Before the late-closing switch the sensing tone grew from 31 to 43
+mVpk across main's window at tt, and the datasheet asked for 80 us.
+
+`make clock` runs main at tt with a 1 MHz trim clock, 0.540 deg, and with the 10 MHz clock stopped once
+both searches have ended, 0.547 deg, against 0.547 deg in the sign-off run. Both channels found the same
+codes (A/15 and B/10) in all three. `make powerup` ramps both supplies in 1 us and raises start three clocks
+after they are in range. At the search's first read every probed node (each filter's output, the
+comparator's reference, the wells, the bias and both filtered mid-rails) lay within 0.0051 mV of a run on
+steady supplies, and main read 0.550 deg with the same codes.
 
 ## Model
 
 turnphase/model.py predicts a pair's phase error from block figures of the same sample and corner. Each
 channel's filter is H(s) = -G (s w0/Q) / (s^2 + s w0/Q + w0^2) exp(-s tau), fitted to that channel's .ac from
-0.5 to 2 MHz, where tau is the op-amp's excess delay (2.1 to 3.6 ns). The filter output's tone G A sin(w t +
+0.5 to 2 MHz, where tau is the op-amp's excess delay (2.3 to 3.6 ns). The filter output's tone G A sin(w t +
 phase + arg H), on the op-amp's output offset, rises through the comparator's rising trip at the angle psi
 where sin psi = (trip - offset + (vref - vcm)) / (|H| A). The edge follows by the delay t_d = t0 + k / S,
 fitted on ramps at two slopes, with S = |H| A w cos psi the slope there. The pair's signed error is the
@@ -222,20 +300,19 @@ sign-off run above (signed errors in deg, model / transistors):
 
 | run | codes | held -45 | held +45 | known -45 | known +45 | agree_deg |
 |---|---|---|---|---|---|---|
-| tt 1 | A/5, A/11 | +0.237 / +0.206 | +0.237 / +0.297 | -0.486 / -0.528 | -0.490 / -0.445 | 0.060 |
-| tt 2 | A/2, A/3 | -0.076 / -0.131 | -0.077 / -0.043 | -1.171 / -1.230 | -1.175 / -1.148 | 0.059 |
-| slow_cold 1 | A/4, A/11 | +0.375 / +0.397 | +0.374 / +0.447 | -0.400 / -0.415 | -0.407 / -0.364 | 0.073 |
-| slow_cold 2 | A/1, A/2 | -0.028 / -0.057 | -0.030 / +0.002 | -1.465 / -1.504 | -1.472 / -1.456 | 0.039 |
-| fast_hot 1 | A/7, A/13 | +0.013 / +0.027 | +0.013 / -0.059 | -0.995 / -0.993 | -0.994 / -1.078 | 0.084 |
-| fast_hot 2 | A/5, A/5 | -0.052 / -0.030 | -0.051 / -0.117 | -1.674 / -1.649 | -1.673 / -1.733 | 0.065 |
+| tt 1 | 0, B/3 | -0.173 / -0.224 | -0.173 / -0.119 | -1.670 / -1.751 | -1.673 / -1.638 | 0.082 |
+| tt 2 | A/7, A/2 | +0.030 / -0.061 | +0.029 / +0.047 | -1.776 / -1.862 | -1.784 / -1.766 | 0.091 |
+| slow_cold 1 | B/1, B/3 | -0.449 / -0.522 | -0.450 / -0.428 | -2.312 / -2.372 | -2.317 / -2.281 | 0.073 |
+| slow_cold 2 | A/6, A/1 | +0.164 / +0.069 | +0.162 / +0.170 | -2.342 / -2.421 | -2.355 / -2.321 | 0.095 |
+| fast_hot 1 | A/1, B/2 | +0.159 / +0.206 | +0.159 / +0.096 | -1.927 / -1.883 | -1.926 / -1.994 | 0.068 |
+| fast_hot 2 | A/9, A/4 | -0.177 / -0.146 | -0.177 / -0.261 | -2.604 / -2.572 | -2.602 / -2.682 | 0.084 |
 
-The known case holds both channels at code 0 with the thresholds 3 mV either side of vcm. Fed with the
-same run's parameter files, a model with the same fixed delay in both channels missed the transistors by up
-to 0.579 deg (slow_cold sample 1, and 0.305 deg at tt sample 1), and one whose filters have unit gain and no
-phase by 0.85 to 2.21 deg on every run, so neither would meet the row. One filter for both channels, the
-pair's average, still agreed within 0.128 deg, because the two filters now match closely. Most of what
-remains is the transistors' error moving by 0.05 to 0.09 deg between the two steps, which a later window
-shrinks (doc/design_notes.rst).
+The known case holds both channels at code 0 with the thresholds 3 mV either side of vcm. In the run on
+commit 949599c, before the quiet mid-rail and the follower, a model fed with that run's parameter files but
+with the same fixed delay in both channels missed the transistors by up to 0.579 deg, and one whose filters
+have unit gain and no phase by 0.85 to 2.21 deg on every run, so neither would have met the row. Most of
+what remains is the transistors' error moving by 0.09 to 0.12 deg between the two steps, which the model
+has no term for (doc/design_notes.rst).
 
 ![phase error against angle](doc/tp_phase_error.png)
 
@@ -250,11 +327,11 @@ DRC and antenna count. The sign-off run above gave these figures on the routed l
 
 | figure | value | limit |
 |---|---|---|
-| worst setup slack, slow and fast | 56.67 ns | at least 0 |
-| worst hold slack, slow and fast | 0.169 ns | at least 0 |
+| worst setup slack, slow and fast | 57.59 ns | at least 0 |
+| worst hold slack, slow and fast | 0.172 ns | at least 0 |
 | routing, DRC and antenna violations | 0 | at most 0 |
-| cells (taps included, fill aside) | 493, 39 of them flip-flops | |
-| cell area, core area, utilisation | 3638.5 um2, 7767.5 um2, 46.8 % | |
+| cells (taps included, fill aside) | 511, 39 of them flip-flops | |
+| cell area, core area, utilisation | 3676.0 um2, 7847.5 um2, 46.8 % | |
 
 The worst setup paths run from rst_n and the fuse pins straight through to the code outputs. The worst hold
 path is the comparator's synchroniser at the fast corner, and the flow added no hold buffers. cmp reaches
@@ -361,36 +438,37 @@ At fast_hot and 1.75 V, phase_equal read 0.255 deg worst and phase_unequal 0.468
 and both samples. The comparator's own noise bench read 0.106 deg at fast_hot and 1.75 V and 0.083 deg at
 slow_cold and 1.85 V. These runs used the first drawing of the comparator, before its preamp capacitor was split into two mirrored halves. They also
 predate the fix that runs the test condition at 27 C, so their searches and residuals at test were run at
-the crossing's own temperature.
+the crossing's own temperature, and the quiet mid-rail, the follower, the split op-amp, the graded taps and
+the late-closing input switch. `make crossings` was not rerun on the present design.
 
 ## Run time
 
-Time of each bench in the sign-off run above (8 cores, eight runs at once, one ngspice thread a run),
-summed from each run's own time. The staged benches print their wall time, which on a loaded core equals
-the CPU time to within 2 % (the model bench prints both), and the decks print ngspice's elapsed time. The
-flow's time is its own wall time on two cores, and its CPU time was 264 to 278 s when measured alone.
+Time of each bench in the sign-off run above (8 cores, six runs at once beside two runs of `make ripple`,
+one ngspice thread a run), summed from each run's own time. The staged benches print their wall time, which
+on a loaded core equals the CPU time to within 2 % (the model bench prints both), and the decks print
+ngspice's elapsed time. The flow's CPU time was 264 to 278 s when measured alone on an earlier design.
 
 | bench | runs | mean, s | most, s | CPU-seconds |
 |---|---|---|---|---|
-| phase_unequal | 12 | 143.4 | 174.1 | 1721 |
-| trim | 60 | 25.4 | 31.7 | 1525 |
-| phase_equal | 6 | 170.8 | 187.2 | 1025 |
-| model | 6 | 139.5 | 157.8 | 837 |
-| main | 4 | 175.2 | 179.3 | 701 |
-| stress | 3 | 125.2 | 134.6 | 376 |
-| flow | 1 | 192 | 192 | about 280 |
-| power | 1 | 20.3 | 20.3 | 20 |
-| jitter | 3 | 2.2 | 2.5 | 7 |
-| startup | 3 | 1.1 | 1.2 | 3 |
-| stability | 3 | 0.3 | 0.3 | 1 |
+| trim | 60 | 32.4 | 60.2 | 1944 |
+| phase_unequal | 12 | 153.7 | 180.5 | 1844 |
+| main | 6 | 199.4 | 228.4 | 1196 |
+| phase_equal | 6 | 167.4 | 180.6 | 1005 |
+| model | 6 | 150.9 | 166.2 | 906 |
+| trim_offset | 3 | 200.7 | 204.3 | 602 |
+| stress | 3 | 113.7 | 117.9 | 341 |
+| flow | 1 | | | about 280 |
+| rejection | 3 | 10.1 | 11.9 | 30 |
+| power | 1 | 26.7 | 26.7 | 27 |
+| jitter | 3 | 2.6 | 3.1 | 8 |
+| startup | 3 | 1.3 | 1.3 | 4 |
+| stability | 3 | 1.0 | 1.0 | 3 |
 | logic | 1 | 0.0 | 0.0 | 0 |
-| all | 103 | | | about 6,500 |
+| all | 111 | | | about 8,190 |
 
-The planted faults rerun the start-up and jitter rows at three corners and the logic bench (6 s in all),
-and the comparator's configuration (DRC, LVS, extraction, three noise runs and its fault) takes under a
-minute. The whole of `.ci/run` on a clean clone with an empty HOME (commit 580bfa7, 8 cores) took
-1218 s and 8,642 CPU-seconds of user and system time by /usr/bin/time, the Python tests, the builds and the
-flow included, inside the 11,000 budget that lets CI finish on two cores. An earlier clean-clone run of
-9583682 took 1072 s and 7,679 CPU-seconds. It ended SIGNOFF PASS for both
-configurations with nothing open. The make targets outside CI cost more: `make curves` about 3,900 CPU-seconds (60
-runs of 56 to 77 s), `make spread` 20 phase_equal runs of about 170 s.
+The planted faults rerun the start-up, jitter and vcm rejection rows at three corners and the logic bench
+(49 s in all), and the comparator's configuration (DRC, LVS, extraction, three noise runs and its fault)
+took 12 s of CPU time. CI_RUN_TEXT
+
+The make targets outside CI cost more: `make curves` CURVES_COST, `make spread` 20 phase_equal runs of
+SPREAD_COST, `make ripple` RIPPLE_COST and `make ripple-lead` RIPPLE_LEAD_COST.
