@@ -28,12 +28,14 @@ circuits: circuits/tp_switchtree.spice
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: $(BUILD)/layout/tp_comparator.gds
+LAYOUT_CELLS := tp_comparator
 
-$(BUILD)/layout/tp_comparator.gds: layout/tp_comparator.tcl
+layout: $(foreach cell,$(LAYOUT_CELLS),$(BUILD)/layout/$(cell).gds)
+
+$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p $(@D)
 	rm -f $@
-	cd $(@D) && $(MAGIC) $(CURDIR)/$< . > magic.log 2>&1
+	cd $(@D) && $(MAGIC) $(CURDIR)/$< . > $*.log 2>&1
 	test -s $@
 
 doc/tp_comparator_layout.png: doc/plot_layout.py $(BUILD)/layout/tp_comparator.gds
