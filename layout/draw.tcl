@@ -104,3 +104,10 @@ proc single {name type w l x y {gatey 0}} {
     rect metal1 [expr {$x - 0.145}] [expr {$bottom - 0.2}] [expr {$x + 0.145}] [expr {$bottom + 0.1}]
     return [list [expr {$x - 1.3}] $y [expr {$x + 1.3}] $y $x $gatey]
 }
+
+# dummy gate to its outer strip
+proc tie {x y type w l nf j k side} {
+    set xs [strip $x $l $nf $j]; set xg [gate $x $l $nf $k]
+    set bar [expr {$w / 2.0 + ($type eq "pfet" ? 0.32 : 0.275)}]
+    rect metal1 [expr {$xs - 0.115 * ($xg > $xs ? 1 : -1)}] [expr {$y + $side * ($w / 2.0 - 0.3)}] $xg [expr {$y + $side * ($bar + 0.115)}]
+}
