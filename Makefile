@@ -28,7 +28,7 @@ circuits: circuits/tp_switchtree.spice
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-LAYOUT_CELLS := tp_comparator
+LAYOUT_CELLS := tp_comparator tp_opamp
 
 layout: $(foreach cell,$(LAYOUT_CELLS),$(BUILD)/layout/$(cell).gds)
 
