@@ -23,10 +23,6 @@ xsink out vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=1 ad=11.6 as=11.6 pd=8
 
 * compensation into the split
 xrz split1 zero vss sky130_fd_pr__res_high_po w=1.41 l=2 $ small series resistor; a larger one leaves the loop unstable
-xcc zero out sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ 1.35 pf, 58 deg margin in the filter and 52 deg as the follower at fast_hot
-
-* wire estimates
-cwire_stage1 stage1 vss 5f
-cwire_out out vss 10f
+xcc zero out sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ 1.35 pf, 58 deg margin in the filter and 50 deg as the follower at fast_hot, as drawn
 
 .ends tp_opamp
