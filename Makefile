@@ -28,7 +28,7 @@ circuits: circuits/tp_switchtree.spice
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-LAYOUT_CELLS := tp_comparator
+LAYOUT_CELLS := tp_comparator tp_bias
 
 layout: $(foreach cell,$(LAYOUT_CELLS),$(BUILD)/layout/$(cell).gds)
 
@@ -39,6 +39,9 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 	test -s $@
 
 doc/tp_comparator_layout.png: doc/plot_layout.py $(BUILD)/layout/tp_comparator.gds
+	$(PYTHON_EXE) $^ $@
+
+doc/tp_bias_layout.png: doc/plot_layout.py $(BUILD)/layout/tp_bias.gds
 	$(PYTHON_EXE) $^ $@
 
 circuits/tp_switchtree.spice: circuits/switchtree.py

@@ -23,22 +23,26 @@ xms3 vbp sense vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4
 
 * supply sense
 xmv1 level vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long pmos, conducts above |vtp|
-xrv1 level level_1 vss sky130_fd_pr__res_high_po w=0.35 l=36.6 $ about 560 kohm, trips near 1.45 v at tt, sixteen segments shortened for their heads to equal one of l = 600
-xrv2 level_1 level_2 vss sky130_fd_pr__res_high_po w=0.35 l=36.6 $ segment of xrv1
-xrv3 level_2 level_3 vss sky130_fd_pr__res_high_po w=0.35 l=36.6 $ segment of xrv1
-xrv4 level_3 level_4 vss sky130_fd_pr__res_high_po w=0.35 l=36.6 $ segment of xrv1
-xrv5 level_4 level_5 vss sky130_fd_pr__res_high_po w=0.35 l=36.6 $ segment of xrv1
-xrv6 level_5 level_6 vss sky130_fd_pr__res_high_po w=0.35 l=36.6 $ segment of xrv1
-xrv7 level_6 level_7 vss sky130_fd_pr__res_high_po w=0.35 l=36.6 $ segment of xrv1
-xrv8 level_7 level_8 vss sky130_fd_pr__res_high_po w=0.35 l=36.6 $ segment of xrv1
-xrv9 level_8 level_9 vss sky130_fd_pr__res_high_po w=0.35 l=36.6 $ segment of xrv1
-xrv10 level_9 level_10 vss sky130_fd_pr__res_high_po w=0.35 l=36.6 $ segment of xrv1
-xrv11 level_10 level_11 vss sky130_fd_pr__res_high_po w=0.35 l=36.6 $ segment of xrv1
-xrv12 level_11 level_12 vss sky130_fd_pr__res_high_po w=0.35 l=36.6 $ segment of xrv1
-xrv13 level_12 level_13 vss sky130_fd_pr__res_high_po w=0.35 l=36.6 $ segment of xrv1
-xrv14 level_13 level_14 vss sky130_fd_pr__res_high_po w=0.35 l=36.6 $ segment of xrv1
-xrv15 level_14 level_15 vss sky130_fd_pr__res_high_po w=0.35 l=36.6 $ segment of xrv1
-xrv16 level_15 vss vss sky130_fd_pr__res_high_po w=0.35 l=36.6 $ segment of xrv1
+xrv1 level level_1 vss sky130_fd_pr__res_high_po w=0.35 l=29.08 $ about 560 kohm, trips near 1.45 v at tt, twenty segments shortened for their heads to equal one of l = 600
+xrv2 level_1 level_2 vss sky130_fd_pr__res_high_po w=0.35 l=29.08 $ segment of xrv1
+xrv3 level_2 level_3 vss sky130_fd_pr__res_high_po w=0.35 l=29.08 $ segment of xrv1
+xrv4 level_3 level_4 vss sky130_fd_pr__res_high_po w=0.35 l=29.08 $ segment of xrv1
+xrv5 level_4 level_5 vss sky130_fd_pr__res_high_po w=0.35 l=29.08 $ segment of xrv1
+xrv6 level_5 level_6 vss sky130_fd_pr__res_high_po w=0.35 l=29.08 $ segment of xrv1
+xrv7 level_6 level_7 vss sky130_fd_pr__res_high_po w=0.35 l=29.08 $ segment of xrv1
+xrv8 level_7 level_8 vss sky130_fd_pr__res_high_po w=0.35 l=29.08 $ segment of xrv1
+xrv9 level_8 level_9 vss sky130_fd_pr__res_high_po w=0.35 l=29.08 $ segment of xrv1
+xrv10 level_9 level_10 vss sky130_fd_pr__res_high_po w=0.35 l=29.08 $ segment of xrv1
+xrv11 level_10 level_11 vss sky130_fd_pr__res_high_po w=0.35 l=29.08 $ segment of xrv1
+xrv12 level_11 level_12 vss sky130_fd_pr__res_high_po w=0.35 l=29.08 $ segment of xrv1
+xrv13 level_12 level_13 vss sky130_fd_pr__res_high_po w=0.35 l=29.08 $ segment of xrv1
+xrv14 level_13 level_14 vss sky130_fd_pr__res_high_po w=0.35 l=29.08 $ segment of xrv1
+xrv15 level_14 level_15 vss sky130_fd_pr__res_high_po w=0.35 l=29.08 $ segment of xrv1
+xrv16 level_15 level_16 vss sky130_fd_pr__res_high_po w=0.35 l=29.08 $ segment of xrv1
+xrv17 level_16 level_17 vss sky130_fd_pr__res_high_po w=0.35 l=29.08 $ segment of xrv1
+xrv18 level_17 level_18 vss sky130_fd_pr__res_high_po w=0.35 l=29.08 $ segment of xrv1
+xrv19 level_18 level_19 vss sky130_fd_pr__res_high_po w=0.35 l=29.08 $ segment of xrv1
+xrv20 level_19 vss vss sky130_fd_pr__res_high_po w=0.35 l=29.08 $ segment of xrv1
 
 * bias_ok = level and bias running
 xmx1 ready vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, about 0.3 ua

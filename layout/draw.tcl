@@ -104,3 +104,6 @@ proc single {name type w l x y {gatey 0}} {
     rect metal1 [expr {$x - 0.145}] [expr {$bottom - 0.2}] [expr {$x + 0.145}] [expr {$bottom + 0.1}]
     return [list [expr {$x - 1.3}] $y [expr {$x + 1.3}] $y $x $gatey]
 }
+
+# strip centre of a kit resistor
+proc rstrip {x w nx i} { return [expr {$x + ($i - ($nx - 1) / 2.0) * ($w + 0.48)}] }
