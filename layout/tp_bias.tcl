@@ -10,7 +10,6 @@ source [file join [file dirname [info script]] draw.tcl]
 # core pair: xm1's unit in the middle row between two of xm2's, seven more of xm2 in the rows above and
 # below, so that both share one centroid; every row ends in dummies tied to the strip beside them
 set l 8.0
-set yrow {a 26.0 b 13.0 c 0.0}
 place xcore_a sky130_fd_pr__nfet_01v8 0 26.0 {w 8 l 8 nf 9 guard 0}
 place xcore_c sky130_fd_pr__nfet_01v8 0 0 {w 8 l 8 nf 9 guard 0}
 foreach {name x} {xcore_bl -26.0 xcore_bm 0 xcore_br 26.0} {
@@ -86,7 +85,8 @@ tapring n -33.2 35.2 33.2 53.4
 hwire metal2 39.5 -32.995 44.2
 via1 -32.995 39.5; via1 32.995 39.5
 
-# xrs in six segments in series between a dummy at each end, tied to vss
+# xrs in six segments in series, with a dummy either side tied to vss so that the outer segments etch as
+# the inner ones; the generator centres each head contact 0.9975 past the end of the body
 set lr 27.285
 set yr -27.0
 set top [expr {$yr + $lr / 2.0 + 0.9975}]
