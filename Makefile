@@ -158,6 +158,6 @@ placement: $(RECORDS_OUT)/spec/table.md
 $(YIELD): build/curves/curves.json benches/trim_yield.py
 	$(PYTHON) benches/trim_yield.py build/curves/curves.json $(YIELD)
 
-plots: doc/tp_comparator_layout.png build/curves/curves.json $(PHASE_OUT)/spec/table.md $(RECORDS_OUT)/spec/table.md $(YIELD)
+plots: doc/tp_comparator_layout.png doc/tp_bias_layout.png build/curves/curves.json $(PHASE_OUT)/spec/table.md $(RECORDS_OUT)/spec/table.md $(YIELD)
 	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
 	$(PYTHON) doc/plots.py build/curves/curves.json $(PHASE_OUT) "$(PHASE_RUN)" $(RECORDS_OUT) $(YIELD) doc
