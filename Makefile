@@ -28,7 +28,7 @@ circuits: circuits/tp_switchtree.spice
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-LAYOUT_CELLS := tp_comparator tp_opamp
+LAYOUT_CELLS := tp_comparator tp_opamp tp_bias
 
 layout: $(foreach cell,$(LAYOUT_CELLS),$(BUILD)/layout/$(cell).gds)
 
@@ -38,10 +38,9 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 	cd $(@D) && $(MAGIC) $(CURDIR)/$< . > $*.log 2>&1
 	test -s $@
 
-doc/tp_comparator_layout.png: doc/plot_layout.py $(BUILD)/layout/tp_comparator.gds
-	$(PYTHON_EXE) $^ $@
+LAYOUT_PICTURES := $(foreach cell,$(LAYOUT_CELLS),doc/$(cell)_layout.png)
 
-doc/tp_opamp_layout.png: doc/plot_layout.py $(BUILD)/layout/tp_opamp.gds
+doc/%_layout.png: doc/plot_layout.py $(BUILD)/layout/%.gds
 	$(PYTHON_EXE) $^ $@
 
 circuits/tp_switchtree.spice: circuits/switchtree.py
@@ -158,6 +157,6 @@ placement: $(RECORDS_OUT)/spec/table.md
 $(YIELD): build/curves/curves.json benches/trim_yield.py
 	$(PYTHON) benches/trim_yield.py build/curves/curves.json $(YIELD)
 
-plots: doc/tp_comparator_layout.png doc/tp_opamp_layout.png build/curves/curves.json $(PHASE_OUT)/spec/table.md $(RECORDS_OUT)/spec/table.md $(YIELD)
+plots: $(LAYOUT_PICTURES) build/curves/curves.json $(PHASE_OUT)/spec/table.md $(RECORDS_OUT)/spec/table.md $(YIELD)
 	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
 	$(PYTHON) doc/plots.py build/curves/curves.json $(PHASE_OUT) "$(PHASE_RUN)" $(RECORDS_OUT) $(YIELD) doc

@@ -111,3 +111,6 @@ proc tie {x y type w l nf j k side} {
     set bar [expr {$w / 2.0 + ($type eq "pfet" ? 0.32 : 0.275)}]
     rect metal1 [expr {$xs - 0.115 * ($xg > $xs ? 1 : -1)}] [expr {$y + $side * ($w / 2.0 - 0.3)}] $xg [expr {$y + $side * ($bar + 0.115)}]
 }
+
+# strip centre of a kit resistor
+proc rstrip {x w nx i} { return [expr {$x + ($i - ($nx - 1) / 2.0) * ($w + 0.48)}] }
