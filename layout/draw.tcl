@@ -104,3 +104,6 @@ proc single {name type w l x y {gatey 0}} {
     rect metal1 [expr {$x - 0.145}] [expr {$bottom - 0.2}] [expr {$x + 0.145}] [expr {$bottom + 0.1}]
     return [list [expr {$x - 1.3}] $y [expr {$x + 1.3}] $y $x $gatey]
 }
+
+# metal4 to metal5
+proc via4 {x y} { square metal4 $x $y 0.6; square metal5 $x $y 0.8; square via4 $x $y 0.6 }
