@@ -28,7 +28,7 @@ circuits: circuits/tp_switchtree.spice
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-LAYOUT_CELLS := tp_comparator
+LAYOUT_CELLS := tp_comparator tp_bpf_network
 
 layout: $(foreach cell,$(LAYOUT_CELLS),$(BUILD)/layout/$(cell).gds)
 
@@ -39,6 +39,9 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 	test -s $@
 
 doc/tp_comparator_layout.png: doc/plot_layout.py $(BUILD)/layout/tp_comparator.gds
+	$(PYTHON_EXE) $^ $@
+
+doc/tp_bpf_network_layout.png: doc/plot_layout.py $(BUILD)/layout/tp_bpf_network.gds
 	$(PYTHON_EXE) $^ $@
 
 circuits/tp_switchtree.spice: circuits/switchtree.py
@@ -155,6 +158,6 @@ placement: $(RECORDS_OUT)/spec/table.md
 $(YIELD): build/curves/curves.json benches/trim_yield.py
 	$(PYTHON) benches/trim_yield.py build/curves/curves.json $(YIELD)
 
-plots: doc/tp_comparator_layout.png build/curves/curves.json $(PHASE_OUT)/spec/table.md $(RECORDS_OUT)/spec/table.md $(YIELD)
+plots: doc/tp_comparator_layout.png doc/tp_bpf_network_layout.png build/curves/curves.json $(PHASE_OUT)/spec/table.md $(RECORDS_OUT)/spec/table.md $(YIELD)
 	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
 	$(PYTHON) doc/plots.py build/curves/curves.json $(PHASE_OUT) "$(PHASE_RUN)" $(RECORDS_OUT) $(YIELD) doc
