@@ -114,3 +114,6 @@ proc tie {x y type w l nf j k side} {
 
 # strip centre of a kit resistor
 proc rstrip {x w nx i} { return [expr {$x + ($i - ($nx - 1) / 2.0) * ($w + 0.48)}] }
+
+# metal4 to metal5
+proc via4 {x y} { square metal4 $x $y 0.6; square metal5 $x $y 0.8; square via4 $x $y 0.6 }
