@@ -2,7 +2,7 @@ tp_opamp loop gain inside the band-pass filter and as the reference follower, ti
 
 .include ../circuits/tp_bias.spice
 .include ../circuits/tp_inputsw.spice
-.include ../circuits/tp_bpf.spice
+.include ../circuits/tp_bpf_network.spice
 .include ../circuits/tp_comparator.spice
 
 * supplies
