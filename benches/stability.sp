@@ -1,10 +1,5 @@
 tp_opamp loop gain inside the band-pass filter and as the reference follower, tian probe at each output
 
-.include ../circuits/tp_bias.spice
-.include ../circuits/tp_opamp.spice
-.include ../circuits/tp_inputsw.spice
-.include ../circuits/tp_bpf.spice
-
 * supplies
 vsupply supply 0 {vdd}
 rsupply supply vdd 10

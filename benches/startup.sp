@@ -1,7 +1,5 @@
 tp_bias start-up on 1 us and 100 us supply ramps
 
-.include ../circuits/tp_bias.spice
-
 * fast ramp
 vfast supply_fast 0 pwl(0 0 1u {vdd})
 rfast supply_fast vdd_fast 10
