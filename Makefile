@@ -2,9 +2,9 @@ BUILD := build
 PYTHON ?= python3
 CONFIG := signoff/turnphase.toml
 
-.PHONY: all setup rtl logic flow test main signoff circuits crossings layout plots breakdown spread records curves exit clock powerup ripple ripple-lead rejection-breakdown placement
+.PHONY: all setup rtl logic flow test main signoff circuits crossings layout merged plots breakdown spread records curves exit clock powerup ripple ripple-lead rejection-breakdown placement
 
-all: rtl circuits layout
+all: rtl circuits layout merged
 
 rtl: $(BUILD)/rtl/trim_search.vvp $(BUILD)/rtl/trim_logic.vvp $(BUILD)/rtl/trim_pair.vvp $(BUILD)/rtl/trim_search_tb.vvp
 
@@ -37,6 +37,17 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 	rm -f $@
 	cd $(@D) && $(MAGIC) $(CURDIR)/$< . > $*.log 2>&1
 	test -s $@
+
+# the channel's benches simulate each drawn block's extraction with the parallel fingers of a transistor as
+# one device, which holds the same widths, junctions and capacitors in a third of the devices
+MERGED := $(foreach cell,$(LAYOUT_CELLS),$(BUILD)/merged/$(cell).spice)
+
+merged: $(MERGED)
+
+$(BUILD)/merged/%.spice: $(BUILD)/layout/%.gds circuits/%.spice layout/merge.py
+	signoff extract signoff/$*.toml $*
+	mkdir -p $(@D)
+	$(PYTHON) layout/merge.py $(BUILD)/extracted/$*.spice $@
 
 LAYOUT_PICTURES := $(foreach cell,$(LAYOUT_CELLS),doc/$(cell)_layout.png)
 
