@@ -195,8 +195,9 @@ tone's rising crossing of the channel's offset by the filter's phase and the com
 common to the two channels of a chip. The timer reads the phase difference of the two channels' rising
 edges. The comparator has hysteresis at its input, so the falling edge carries no phase.
 
-The filter's centre moves with the resistors and capacitors of the process corner (805 kHz at slow_cold and
-1275 kHz at fast_hot in the curves run), so its gain at 1 MHz falls to 2.26 and 2.10 there and its phase at
+The filter's centre moves with the resistors and capacitors of the process corner (997 kHz at tt, 804 kHz
+at slow_cold and 1270 kHz at fast_hot in the curves run), so its gain at 1 MHz falls from 3.01 to 2.25
+and 2.12 there and its phase at
 1 MHz moves by about 45 deg. The phase rows hold because the two channels move together.
 
 Electrical characteristics
@@ -270,10 +271,10 @@ rows, which are the design's own. Phase and trim figures are the worst over the 
      - mV
      - extracted, tt
    * - Untrimmed offset at the input, one sigma at 1.8 V and 27 C
-     - CURVES_SIGMA
+     - 0.74, 1.03, 1.16
      -
      - mV
-     - extracted, curves run, 20 samples a corner
+     - extracted, curves run, 20 samples a corner (tt, slow_cold, fast_hot)
    * - Rejection of vcm ripple at 1 MHz, referred to the input
      - 26.8
      - at least 20
@@ -320,12 +321,12 @@ rows, which are the design's own. Phase and trim figures are the worst over the 
      - us
      - schematic, slow_cold
    * - Filter gain at 1 MHz (tt, slow_cold, fast_hot)
-     - CURVES_GAIN
+     - 3.01, 2.25, 2.12
      -
      -
      - extracted, curves run
    * - Comparator delay at 0.6 and 2.5 V/us, code 0 (tt, slow_cold, fast_hot means)
-     - CURVES_DELAY
+     - 14.7, 20.0, 10.6 and 12.4, 16.4, 9.3
      -
      - ns
      - extracted, curves run
@@ -481,10 +482,12 @@ vref is tied back to vcm afterwards.
 
 .. image:: tp_trim_shift.png
 
-The trip shift is graded so that codes 1 to 26 move the trip by 0.27 to 0.55 mV at the comparator (0.09 to
-0.18 mV at the input), and the five codes above take the rest of the range. In the curves run 27 of the 60
-dies had a fine step above the 0.5 mV that the grading aims at, the largest 0.549 mV at 1.8 V and 27 C and
-0.586 mV at slow_cold. The residual rows hold with these steps.
+The trip shift is graded at the comparator so that codes 1 to 26 move the trip in even steps, and the five
+codes above take the rest of the range. Referred to the input the steps follow the filter's gain at 1 MHz
+at the test condition: in the curves run they stayed under 0.39 mV on the tt dies, and reached 0.574 mV on
+the slow_cold dies and 0.549 mV on the fast_hot dies, whose gain at 1 MHz at 27 C is 2.15 and 1.97. The
+residual stayed within 0.32 mV in every transistor run, with and without a systematic offset of up to
+5.8 mV, and within 0.38 mV over the model's 10,000 dies a corner.
 
 Trim yield
 ~~~~~~~~~~
@@ -505,22 +508,22 @@ samples, and the search's pick read for read as trim_search makes it. No die sat
      - Held, sigma, mV
    * - tt
      - 100 %
-     - 0.566
-     - 0.141
-     - 0.142
-     - 0.032
+     - 0.751
+     - 0.258
+     - 0.257
+     - 0.069
    * - slow_cold
      - 100 %
-     - 0.752
-     - 0.197
-     - 0.485
-     - 0.073
+     - 1.020
+     - 0.371
+     - 0.725
+     - 0.122
    * - fast_hot
      - 100 %
-     - 0.887
-     - 0.224
-     - 0.649
-     - 0.080
+     - 1.155
+     - 0.378
+     - 0.873
+     - 0.136
 
 .. image:: tp_trim_yield.png
 
@@ -556,7 +559,7 @@ vtrim is a permanent supply, 3.2 to 3.4 V, and must stay up whenever the channel
 the DAC's string, the switch tree, the six level shifters and their clamp. Each channel draws about 12 uA
 from it in normal operation (the power bench at tt), most of it through the string. Without vtrim every
 tree and tie switch conducts, both wells sit at VDD and the fused code does nothing, so the channel keeps
-its untrimmed offset (one sigma CURVES_SIGMA mV at the input), and vdd feeds the vtrim pin through the
+its untrimmed offset (one sigma 0.74 to 1.16 mV at the input over the corners), and vdd feeds the vtrim pin through the
 string (22 to 42 uA for two channels in the stress bench with vdd first). Either rail may come up first.
 
 Trim clock

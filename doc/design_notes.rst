@@ -192,10 +192,19 @@ Coarse codes where a systematic offset lands
    The fine steps reached only about 3.5 mV at the input at tt, and the five coarse codes above took the
    remaining 6 mV in steps of about 1.2 mV. A die with a systematic offset between 3.5 and 6 mV, from
    package stress or an offset between vref and vcm, would have trimmed to 1 to 2 mV with sat clear, and
-   the trim row's 60 dies lay near zero, where no coarse code is used. The taps are now graded for even
-   steps of about 0.36 mV at the channel input at the test condition, out to 6.5 mV on the flattest die
-   (typical), and the coarse codes lie beyond 6 mV on every die. The string's total length is unchanged, so
+   the trim row's 60 dies lay near zero, where no coarse code is used. The taps are now graded for fine
+   steps out to 6.5 mV at the channel input at the test condition on the flattest die (typical), and the
+   coarse codes lie beyond 6 mV on every die. The string's total length is unchanged, so
    the top tap stays where it was.
+
+Fine steps above 0.5 mV on the slow and fast dies
+   The curves run on the graded taps found fine steps of at most 0.387 mV at the input on the tt dies but up
+   to 0.574 mV on the slow_cold dies and 0.549 mV on the fast_hot dies at 1.8 V and 27 C. The taps set even
+   steps at the comparator, and those dies' filters, centred at 804 and 1270 kHz, have a gain of only 2.15
+   and 1.97 at 1 MHz at 27 C against 3.01 at tt, so the same step is larger at the input. The residual rows
+   hold (0.317 mV on the mismatch dies, 0.321 mV with the systematic offsets), but a residual can reach one
+   step, so the curves' step rows stand in signoff/pending. The steps also vary along the string (0.21 to
+   0.39 mV at the input on the tt dies). The string has not been regraded for the lower gain.
 
 Short reads at the graded codes
    The graded string's fine steps are larger, and on the slow die a fine step's trip came within 0.05 mV

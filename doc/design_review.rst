@@ -227,7 +227,7 @@ README records.
      - The op-amp's input sits on vcm_quiet, vcm through about 1.07 MOhm and 10 pF, and vref is tied to
        vcm_quiet and drives the comparator's threshold through a follower. The datasheet gives the rejection
        and a limit on vcm ripple.
-     - row rejection_vcm: 26.8 dB worst (fast_hot). ``make ripple``: RIPPLE_VCM. Fault raw_mid_rail fails the
+     - row rejection_vcm: 26.8 dB worst (fast_hot). ``make ripple``: worst 0.432 deg at tt and 0.888 deg at slow_cold with 1 mVpk on vcm, against 0.372 and 0.828 deg without. Fault raw_mid_rail fails the
        row at -9.9 dB.
    * - L12
      - 30 mVpk at 1 MHz on VDD raised phase_unequal from 0.70 to 2.47 deg at slow_cold, about 27 dB of
@@ -236,13 +236,13 @@ README records.
      - Each input device of the op-amp is split along its length and the Miller current enters at the split; a
        104 um output device and 1.35 pF. ``make rejection-breakdown`` splits the rest by block.
      - row rejection_vdd: 43.3 dB worst (slow_cold, A/31); rejection_vtrim 45.8 dB worst. ``make ripple``:
-       RIPPLE_VDD.
+       worst 0.482 deg at tt and 0.906 deg at slow_cold with 30 mVpk on VDD.
    * - L13
      - Codes 1 to 26 stepped 0.1 to 0.17 mV at the input, about 3.5 mV in all, and five coarse codes of about
        1.2 mV took the rest, so a systematic offset of 3.5 to 6 mV trimmed to 1 to 2 mV with sat clear.
      - The trim range was usable only to about 3.5 mV
-     - Taps graded for even steps of about 0.36 mV at the input out to 6.5 mV on every process die, five coarse
-       codes beyond 6 mV. Reads wait 7 clocks at the fine codes, 8 at the coarse and 12 after well B's jumps
+     - Taps graded for fine steps out to 6.5 mV at the input on every process die, five coarse codes beyond
+       6 mV. The steps reach 0.57 mV at the input on the slow_cold and fast_hot dies (signoff/pending). Reads wait 7 clocks at the fine codes, 8 at the coarse and 12 after well B's jumps
        and long bridges.
      - row residual_offset_range (1, 3, 5 and 5.8 mV of either sign on vref during the search, one die a
        corner): 0.321 mV worst. The stretch row on the residual at test is missed at 0.317 mV
@@ -298,7 +298,7 @@ README records.
      - A hidden phase error
      - The follower keeps the threshold low-impedance, and the op-amp and the comparator do not share the
        high-impedance node. The ripple runs begin the steps after a 50 us lead-in, from the periodic state.
-     - ``make ripple-lead``: RIPPLE_LEAD.
+     - ``make ripple-lead``: worst 0.444 deg at tt and 0.854 deg at slow_cold with ripple, against 0.339 and 0.780 deg without, the same rise as from the DC point.
    * - L21
      - A rejection at the decision nodes of a latched comparator is meaningless, one at the preamp at code 0
        misses the boosted well, and one ripple phase can read near zero.
@@ -313,4 +313,4 @@ README records.
      - CI past its budget on 2 cores
      - The trim exit no longer rings the sensor, so main waits 20 us; the systematic-offset row runs one die a
        corner; each new run was priced before it was added.
-     - README, Run time: CI_CPU CPU-seconds for the whole of .ci/run on a clean clone.
+     - README, Run time: about 8,190 CPU-seconds summed over the sign-off run's benches, eight runs on eight threads. A clean-clone .ci/run on a machine loaded twice over used 12,979.

@@ -42,7 +42,7 @@ every corner.
 | tp_bpf | circuits/tp_bpf.spice | multiple-feedback band-pass, C1 = C2 = 10 pF MIM, R1 10.41 kOhm, R2 6.23 kOhm to vss through a 32/0.15 return switch that opens in trim mode, R3 62.25 kOhm; the op-amp's input sits on vcm_quiet, vcm through about 1.07 MOhm and 10 pF, which a 40/0.15 NMOS ties to vcm in trim mode |
 | tp_inputsw | circuits/tp_inputsw.spice | 14/0.15 nfet series switch that closes 3.6 to 6.3 us after trim falls, once the filter's input node has discharged; a 12 kOhm and 6.5 pF dummy load on the sensor while it is open; shunt to vcm in trim mode, closed only once the series switch is open |
 | tp_comparator | circuits/tp_comparator.spice, layout/tp_comparator.tcl | resistor-loaded NMOS preamp, decision stage with loads in wells A and B, output-steered hysteresis current, buffer; drawn in Magic |
-| tp_trimdac | circuits/tp_trimdac.spice | series resistor and 31-segment res_high_po string hanging from VDD, top 0.398 of the way to VTRIM, graded for even steps of about 0.36 mV at the channel input at the test condition out to 6.5 mV on every process die, with five coarse codes above |
+| tp_trimdac | circuits/tp_trimdac.spice | series resistor and 31-segment res_high_po string hanging from VDD, top 0.398 of the way to VTRIM, graded for fine steps out to 6.5 mV at the channel input at the test condition on every process die, 0.39 mV at most on the tt dies and up to 0.57 mV on the slow_cold and fast_hot dies, with five coarse codes above |
 | tp_switchtree | circuits/tp_switchtree.spice | five-level g5v0d10v5 PMOS tree, well demux, VDD ties, n-well on the higher rail (written by circuits/switchtree.py) |
 | tp_levelshift | circuits/tp_levelshift.spice | cross-coupled g5v0d10v5 shifter with a code-0 clamp on the trim rail |
 | tp_channel | circuits/tp_channel.spice | the macro: the reference follower, a second tp_opamp with a 4 kOhm and 2.9 pF damping load, drives the comparator's threshold from vref, and 2.9 pF MIM on each well add to the switch tree's own load |
@@ -203,9 +203,10 @@ the last seven rows are the project's own.
 | Residual rising-trip offset after trim with a systematic offset on vref during the search, totals of 1, 3, 5 and 5.8 mV at the channel input of either sign, at 1.8 V and 27 C on each process corner's die | at most 0.5 | 0.321 | mV | slow_cold | 0.0057 | 0.321 | met on the schematic |
 
 The stretch row on the residual at test is missed at 0.317 mV against 0.25 mV and stands in signoff/pending.
-The taps are graded for even steps of about 0.36 mV at the input out to 6.5 mV on every die, so that a
-systematic offset anywhere in the range trims within 0.5 mV (0.321 mV worst on the systematic-offset row),
-and the search stops at the first code past zero, so a residual can reach one step. Before the grading the
+The taps are graded for fine steps out to 6.5 mV at the input on every die, so that a systematic offset
+anywhere in the range trims within 0.5 mV (0.321 mV worst on the systematic-offset row), and the search stops
+at the first code past zero, so a residual can reach one step. The steps are 0.39 mV at most on the tt dies
+but up to 0.57 mV on the slow_cold and fast_hot dies (Characterisation curves). Before the grading the
 fine steps were 0.09 to 0.18 mV at the input up to about 3.5 mV, and the same row read 0.188 mV.
 
 In the same run the stress bench's boosted loads (picked by their body nets) peaked at 1.730 V, source to
@@ -264,7 +265,29 @@ lead-in, five time constants of the filtered mid-rail, so that the slow nodes re
 before the window. Worst error over the samples, swaps and steps (deg, comparator extracted, other blocks
 schematic):
 
-RIPPLE_TABLE
+| ripple | tt | slow_cold |
+|---|---|---|
+| none | 0.372 | 0.828 |
+| 1 mVpk on vcm, phase 0 deg | 0.385 | 0.839 |
+| 1 mVpk on vcm, phase 90 deg | 0.432 | 0.888 |
+| 30 mVpk on VDD, phase 0 deg | 0.482 | 0.906 |
+| 30 mVpk on VDD, phase 90 deg | 0.418 | 0.840 |
+
+Before the fix the same runs read 4.44 deg with 1 mVpk on vcm at tt and 2.47 deg with 30 mVpk on VDD at
+slow_cold. 1 mVpk on vcm now adds at most 0.06 deg to the worst error and 30 mVpk on VDD at most 0.11 deg.
+
+The lead-in runs take swap 0 only, each step begun 50 us late (worst error over the samples and steps, deg):
+
+| ripple | tt | slow_cold |
+|---|---|---|
+| none | 0.339 | 0.780 |
+| 1 mVpk on vcm, phase 0 deg | 0.348 | 0.790 |
+| 1 mVpk on vcm, phase 90 deg | 0.385 | 0.822 |
+| 30 mVpk on VDD, phase 0 deg | 0.444 | 0.854 |
+| 30 mVpk on VDD, phase 90 deg | 0.386 | 0.839 |
+
+From the periodic state the ripple adds as much as from the DC point, at most 0.05 deg from vcm and 0.11 deg
+from VDD, so no slow node builds an error over the lead-in.
 
 ## Trim exit, clock and power-up
 
@@ -343,24 +366,30 @@ that synchroniser asynchronously, and the flow times it as a tester input.
 extracted comparator, other blocks schematic): the offset at code 0, the trip shift against code on each
 well at the test condition and at the corner, the comparator's delay against input slope at code 0 and the
 filter's response. Trips are ramped at eight codes a well and at code 0, and the rest are interpolated
-against the well's voltage from operating points. Direct ramps at codes 3, 14 and 24 agreed with the
-interpolation within 0.023 mV at the comparator. The figures below are from the run on commit 949599c
-(offsets and shifts referred to the input, delays at code 0 at the corner).
+against the well's voltage from operating points. The figures below are from the run on commit 0af596b
+(offsets, shifts and steps referred to the input, delays at code 0 at the corner).
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| offset sigma at test and at the corner, mV | 0.559, 0.559 | 0.761, 0.758 | 0.888, 0.772 |
-| offset range at test, mV | -0.67 to 1.37 | -1.01 to 1.64 | -0.72 to 2.75 |
-| shift at A/31 and B/31 at the corner, least magnitude, mV | 9.41, 9.30 | 12.69, 13.08 | 11.89, 11.68 |
-| fine step at the comparator, codes 1 to 26, least to most, mV | 0.270 to 0.530 | 0.271 to 0.586 | 0.229 to 0.507 |
-| delay at 0.3, 0.6, 1.2, 2.5 and 5 V/us, mean, ns | 15.2, 14.4, 13.4, 12.0, 10.5 | 20.6, 19.4, 17.9, 15.8, 13.8 | 10.8, 10.5, 10.0, 9.2, 8.1 |
-| filter centre and gain there, gain at 1 MHz | 1000 kHz, 3.01, 3.01 | 805 kHz, 3.00, 2.26 | 1275 kHz, 3.00, 2.10 |
+| offset sigma at test and at the corner, mV | 0.742, 0.742 | 1.032, 1.025 | 1.155, 1.037 |
+| offset range at test, mV | -0.61 to 2.15 | -1.04 to 2.83 | -0.60 to 3.77 |
+| shift at A/31 and B/31 at the corner, least magnitude, mV | 8.99, 8.98 | 12.35, 12.47 | 10.52, 10.43 |
+| fine step, codes 1 to 26, at test, largest over the dies, mV | 0.387 | 0.574 | 0.549 |
+| fine step at the corner, largest over the dies, mV | 0.387 | 0.559 | 0.514 |
+| delay at 0.3, 0.6, 1.2, 2.5 and 5 V/us, mean, ns | 15.5, 14.7, 13.8, 12.4, 10.9 | 21.2, 20.0, 18.5, 16.4, 14.3 | 10.9, 10.6, 10.2, 9.3, 8.3 |
+| filter centre and gain there, gain at 1 MHz | 997 kHz, 3.01, 3.01 | 804 kHz, 3.00, 2.25 | 1270 kHz, 3.00, 2.12 |
 
-Every code moved the trip its well's way in every sample, and every delay fell with slope. The fine steps
-miss the grading's aim of 0.5 mV at the comparator on 27 of the 60 dies at the test condition (0.549 mV
-worst) and 28 at the corner (0.586 mV at slow_cold, codes 18 to 25): the top fine segments of the string
-are graded slightly too coarse at ss. The residual rows hold with them. The curves' own rows in
-benches/curves.toml print these as stretch rows and gate nothing.
+Every code moved the trip its well's way in every sample, and every delay fell with slope. The taps are
+graded at the comparator, so a step referred to the input follows the filter's gain at 1 MHz at the test
+condition, 3.01 on the tt die but 2.15 and 1.97 on the slow_cold and fast_hot dies, whose filters are
+centred off 1 MHz at 27 C as well. The fine steps therefore stay under 0.39 mV at the input on the tt dies
+but reach 0.574 mV on the slow_cold dies and 0.549 mV on the fast_hot ones, where 19 of 20 dies have a step
+above 0.5 mV. The residual rows hold with them (0.317 mV worst on the 60 mismatch dies and 0.321 mV with the
+systematic offsets), but a step above 0.5 mV leaves room for a residual above it, so the curves' stretch rows
+on the step stand in signoff/pending. So do two more: the offset sigma at fast_hot, 1.155 mV against the
+1.1 mV that keeps three sigma within the fine codes, and one interpolated trip at tt, 0.065 mV from its
+direct ramp against 0.05 mV (the other 59 agree within 0.016 mV). The curves' own rows in
+benches/curves.toml gate nothing in CI.
 
 ![trip shift against code](doc/tp_trim_shift.png)
 
@@ -370,13 +399,14 @@ benches/curves.toml print these as stretch rows and gate nothing.
 mVpk on both inputs, for each model bench run, with each edge jittered by the noise that run measured
 (fixed seed). The yield record draws 10,000 dies a corner: offsets at the test condition and at the corner
 from the joint spread of the curves run's samples, each die on one sample's code curves, and the code that
-trim_search would pick. The figures below come from the sign-off run's model runs and the curves run above.
+trim_search would pick. The figures below come from the model runs of the CI run on commit 0af596b (the same figures as the
+sign-off run above) and the curves run above.
 
 | corner | rms per cycle at 20, 40, 100, 150 mVpk, deg | 1,000-cycle reading at 20 mVpk, deg | trim yield | residual at test, worst, mV | held, worst, mV |
 |---|---|---|---|---|---|
-| tt | 0.226, 0.113, 0.045, 0.030 | 0.0073 | 100 % | 0.141 | 0.142 |
-| slow_cold | 0.260, 0.130, 0.052, 0.035 | 0.0084 | 100 % | 0.197 | 0.485 |
-| fast_hot | 0.376, 0.188, 0.075, 0.050 | 0.0121 | 100 % | 0.224 | 0.649 |
+| tt | 0.217, 0.108, 0.043, 0.029 | 0.0070 | 100 % | 0.258 | 0.257 |
+| slow_cold | 0.257, 0.128, 0.051, 0.034 | 0.0083 | 100 % | 0.371 | 0.725 |
+| fast_hot | 0.355, 0.178, 0.071, 0.047 | 0.0114 | 100 % | 0.378 | 0.873 |
 
 The noise leaves each pair's mean error where the model puts it without noise. The reading's averaging
 length of 1,000 cycles is a choice of the record, since the timer's own is set elsewhere.
@@ -395,11 +425,12 @@ the op-amp's GBW. The bias and op-amp were then changed as in the block table.
 |---|---|---|---|---|---|---|
 | before, schematic comparator, first landing's bias | -0.680 +0.880 +0.870 -0.400 -0.148 +0.919 -0.814 +0.755 +0.424 -0.437 | 0.702 | 0.931 | -0.725 +1.005 +0.584 -0.625 -0.329 +0.811 -0.750 +0.889 +0.383 -0.541 | 0.728 | 1.017 |
 | after, schematic comparator, new bias and op-amp, first landing's trim | +0.352 +0.041 -0.188 +0.108 +0.194 +0.139 -0.166 -0.132 +0.174 -0.175 | 0.190 | 0.366 | +0.494 -0.068 -0.003 +0.440 +0.077 +0.227 +0.030 -0.185 +0.448 -0.174 | 0.258 | 0.510 |
-| after, extracted comparator, graded trim and R2 switch (the sign-off design) | +0.252 -0.087 +0.018 -0.065 -0.190 +0.107 -0.248 +0.189 +0.342 +0.253 | 0.202 | 0.368 | +0.434 -0.022 +0.191 -0.051 -0.256 +0.237 -0.408 +0.304 +0.622 +0.419 | 0.326 | 0.643 |
+| after, extracted comparator, graded trim and R2 switch (commit f64d996) | +0.252 -0.087 +0.018 -0.065 -0.190 +0.107 -0.248 +0.189 +0.342 +0.253 | 0.202 | 0.368 | +0.434 -0.022 +0.191 -0.051 -0.256 +0.237 -0.408 +0.304 +0.622 +0.419 | 0.326 | 0.643 |
+| quiet mid-rail, follower and the taps graded for the range (commit 0af596b, this release) | -0.172 -0.006 -0.252 +0.071 +0.151 -0.111 +0.288 -0.004 -0.021 -0.189 | 0.166 | 0.326 | -0.471 +0.121 -0.128 +0.260 +0.183 +0.011 +0.347 +0.033 -0.244 -0.023 | 0.244 | 0.515 |
 
 The first drawing of the comparator, before its preamp capacitor was split into mirrored halves, gave
-0.172 deg at tt and 0.285 deg at slow_cold in the same run. The slow_cold spread of the sign-off design
-sits at the aim of 0.33 deg.
+0.172 deg at tt and 0.285 deg at slow_cold in the same run. The row of f64d996 sat at the aim of 0.33 deg at slow_cold, and this
+release, at 0.166 deg at tt and 0.244 deg at slow_cold, sits inside it.
 
 Sample numbers name seeds, and each change of the device list draws different dies from the same seed,
 so a sample of one row is not the same die as in another.
@@ -468,7 +499,14 @@ ngspice's elapsed time. The flow's CPU time was 264 to 278 s when measured alone
 
 The planted faults rerun the start-up, jitter and vcm rejection rows at three corners and the logic bench
 (49 s in all), and the comparator's configuration (DRC, LVS, extraction, three noise runs and its fault)
-took 12 s of CPU time. CI_RUN_TEXT
+took 12 s of CPU time. `.ci/run` on a clean clone of commit 0af596b with an empty HOME passed in 62
+minutes and used 12,979 CPU-seconds (user and system, by /usr/bin/time). Three other simulations loaded the
+machine's 8 threads about twice over during that run, which raises the CPU time of each run on a machine
+whose cores share their threads, so that figure is not the one the budget is judged on. The benches' own times in
+the sign-off run, eight runs on the eight threads and about 8,190 seconds with the flow, are the figure to
+judge it by.
 
-The make targets outside CI cost more: `make curves` CURVES_COST, `make spread` 20 phase_equal runs of
-SPREAD_COST, `make ripple` RIPPLE_COST and `make ripple-lead` RIPPLE_LEAD_COST.
+The make targets outside CI cost more: `make curves` 60 runs and 7,450 CPU-seconds. `make spread`
+(20 phase_equal runs), `make ripple` (40 runs) and `make ripple-lead` (20 runs) took 9,970, 8,140 and 20,450
+seconds of run time, summed over their runs, on a machine loaded about twice over, where a phase_equal run
+took about 2.8 times as long as its 167 s of CPU time in the sign-off run.
