@@ -27,8 +27,8 @@ vfollower_probe follower_out reference dc 0 ac 0
 ifollower_probe 0 follower_out dc 0 ac 0
 vabove above quiet dc 3m
 xcomparator vdd 0 above reference vdd vdd vbn decision tp_comparator
-xsnubber_r reference snubber 0 sky130_fd_pr__res_high_po w=1.41 l=17
-xsnubber_c snubber 0 sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+xsnubber_r reference snubber 0 sky130_fd_pr__res_high_po w=1.41 l=8
+xsnubber_c snubber 0 sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 cwire_reference reference 0 10f
 
 .control

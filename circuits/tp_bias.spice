@@ -5,6 +5,8 @@
 * current follows their mismatch little. vbn comes from a unit diode fed by a pmos unit.
 xm1 core core vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long diode, 64 um2 for matching
 xm2 vbp core source vss sky130_fd_pr__nfet_01v8 w=128 l=8 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22 $ sixteen units round xm1's, k = 16 for the resistor voltage
+xm2_dummies vbp vss vbp vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ the array's four end dummies beside vbp, gates on vss so that vbp carries only their junctions
+xm2_dummies_source source vss source vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ the four beside source, gates on vss so that the resistor's node carries only their junctions
 xm3 core vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=4 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ pmos unit in four fingers, l = 4 in strong inversion for matching, wide for headroom at ss
 xm4 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=4 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ pmos unit, 10 ua sets vbp, four fingers
 xrs1 source source_1 vss sky130_fd_pr__res_high_po w=2.85 l=27.285 $ sets 10 ua with k = 16, six segments shortened for their heads to equal one of l = 170

@@ -11,9 +11,10 @@ xcomparator vdd vss f reference wella wellb vbn out tp_comparator
 * whose offset the trim takes with the comparator's.
 xfollower vdd vss vref reference reference vbn vbp tp_opamp
 * with only a gate on its output the op-amp's inner miller loop rings at unity gain; a damping load holds it
-* at 52 to 58 deg of margin over the corners and draws no dc current
-xsnubber_r reference snubber vss sky130_fd_pr__res_high_po w=1.41 l=17 $ about 4 kohm
-xsnubber_c snubber vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 2.9 pf
+* at 52 to 57 deg of margin over the corners, 48 deg at ss with low resistors and capacitors, and draws no
+* dc current
+xsnubber_r reference snubber vss sky130_fd_pr__res_high_po w=1.41 l=8 $ about 2 kohm; 4 kohm and 2.9 pf left 44 deg at ss with low passives on the drawn op-amp
+xsnubber_c snubber vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.2 pf
 xbias vdd vss vbn vbp bias_ok tp_bias
 
 * trim dac and well switches

@@ -391,3 +391,69 @@ Channel runs slower by a half
    same runs, with trims within 0.0001 mV and phase errors within 0.004 deg of the sparse solver's. KLU
    breaks .noise even where the deck sets klu=0 in its control block, so the model's noise stage and the
    jitter and noise decks run on the sparse solver.
+
+Drawn op-amp, network and bias
+------------------------------
+
+Metal1 spacing at the op-amp's input gate bars
+   The metal1 pieces that join the input pair's gate bars to their gate lines first came 0.125 um from the
+   drain strips they face, under the 0.14 um rule, in seven places. They now start at the gate bars' centre
+   line.
+
+Bias taps too far from the core array
+   The via pad of xm1's vss riser overhung the tap ring's metal1 and came 0.12 um from the supply sense
+   resistor's vss strap, and the core array's middle row lay more than 15 um from a p-tap with only the ring
+   around the array (rule LU.2). The riser moved out by 1.2 um, and tap strips now run between the rows.
+
+Bias current 0.7 % lower with xm2 drawn
+   The schematic's xm2 was one 128 um finger, which the kit's models, binned by the width of a finger,
+   treated with other parameters than xm1's 8 um unit. Drawn as sixteen 8 um fingers it gives 0.7 % less
+   current at tt (10.18 to 10.10 uA), 1.0 % less at slow_cold and 0.4 % less at fast_hot. The schematic now
+   has the drawn fingers. LVS passed while the schematic still had sixteen supply-sense segments against
+   twenty drawn, so the segments were matched to the drawing by hand.
+
+Network switches four times too wide
+   The transistor generator takes w per finger, so the network's switches first extracted at four times
+   their width. The script passes the total over the finger count.
+
+Magic's via4, labels and grid in the network
+   Magic drew no via4 until it was 1.18 um wide with its enclosure, a label on a tap strip moved to the
+   contact layer under it, unit centres off the 5 nm grid left metal5 lines 1.595 um wide, and a via4 near a
+   plate's edge cut into the MIM's contact array. via4 is now 1.2 um, vss is labelled on plain metal1, the
+   MIM unit is 28.7 um on grid pitches, and the vias sit 6 um from each unit's centre.
+
+Coupling across R3
+   Metal5 lines over the other capacitor's plates first put 80 fF between out and inn, across R3. Running
+   them in the gaps between the rows left 39 fF.
+
+Q of 2.23 with R3 on wide units
+   R1, R2 and R3 became 5, 3 and 30 units of one 5.73 um wide res_high_po unit, so that the centre follows
+   the sheet resistance and not its gradient. R3's units hold four times the earlier R3's area, and their
+   capacitance to the substrate raised the filter's Q from 2.06 to 2.23 and its centre from 1002.7 to
+   1012.3 kHz at tt on the schematic. Units 2.85 um wide would keep the earlier response with about 2.5
+   times the centre's mismatch, so the wide units stay.
+
+MIM capacitors counted twice in the extraction
+   Magic's extraction adds the metal4 over metal3 overlap across each MIM's whole area between its two
+   plates, about 4.7 % of the MIM, though the top plate lies between the two metals there (485 fF from a to
+   inn beside C2's 10 pF). The network's extracted centre therefore reads 963.2 kHz at tt against 1012.3 kHz
+   on the schematic, and the op-amp's Miller capacitor and the comparator's preamp capacitor carry about 4 %
+   more than drawn. The channel benches simulate the extraction as Magic gives it, so they see the larger
+   capacitors, and nothing was tuned to it.
+
+Channel runs 2.7 times slower on the drawn blocks
+   Extracted finger by finger, the op-amp had 83 transistors against 11 in its schematic and the bias 51
+   against 15, and with four op-amps in a pair a phase run took about 2.7 times as long. layout/merge.py
+   now merges each transistor's parallel fingers into one device with their total width, finger count and
+   junction areas, and drops dummies whose every terminal lies on one net. The kit's mismatch scales with
+   the total width, so a merged device draws the same spread. The channel runs on the merged netlists, which
+   signoff matches against the schematics; a phase and a trim run at tt took 241 CPU-seconds against 216 on
+   the schematic blocks.
+
+Channel faults on schematics that no longer reach the benches
+   The start-up and input-resistor faults patched the schematics of the bias and the network, which the
+   channel benches no longer simulate once the layouts replace them, and a layout patch alone fails LVS
+   before any row can see it. The start-up fault now ties the start-up device's gate to vss in the bias's
+   schematic and layout alike. The input-resistor fault could not be drawn in the shared resistor array, so
+   short_resistor_units draws every unit at half its length in both, which moves the centre near 2 MHz and
+   fails the jitter row at 0.77 deg.

@@ -176,8 +176,9 @@ taken up again by L17, L13 and L22 below.
      - model bench: agree_deg 0.039 to 0.084 deg over the six runs of the sign-off run named in the README,
        with the known case at -0.36 to -1.73 deg. Fed the same parameter files, a model without its delay
        terms missed by 0.579 deg and one without its filter by up to 2.21 deg. The fault
-       narrow_input_resistor (R1 on the narrow resistor, filter gain about fourfold low) fails the jitter
-       row at 0.70 to 0.88 deg.
+       short_resistor_units (every filter resistor at half length in the drawn network's schematic and
+       layout) fails the jitter row at 0.77 deg. Its forerunner, narrow_input_resistor, patched the network's
+       schematic, which the drawn network replaced.
    * - L8
      - CI time with the drawn comparator, the model and the new faults passes the 30 minute aim and may
        run on 2 cores.

@@ -36,11 +36,22 @@ hwire metal2 10.0 [strip -26.0 $l 3 0] [strip 26.0 $l 3 3]
 hwire metal2 16.0 [strip -26.0 $l 3 2] [strip 26.0 $l 3 1]
 hwire metal2 12.0 [strip 0 $l 3 0] [strip 0 $l 3 1]
 hwire metal2 14.0 0 [strip 0 $l 3 3]
-# dummy gates tied at their lower contact to the outer strip
+# dummy gates tied at their lower contact to the outer strip where that strip is vss or core, and dropped
+# to the substrate tap below them where it is vbp or source. a dummy with its gate on vbp put about 2 pf
+# from vbp to vss, so that vbp no longer followed vdd at 1 mhz and the bias currents carried vdd's ripple;
+# those on source loaded the resistor's node alike.
+set tapped_dummies {0 26.0 8 19.5 0 0.0 0 -6.995 -26.0 13.0 2 6.5 26.0 13.0 0 6.5
+                 0 26.0 0 19.5 0 0.0 8 -6.995 -26.0 13.0 0 6.5 26.0 13.0 2 6.5}
 foreach {x y nf} {0 26.0 9 0 0.0 9 -26.0 13.0 3 0 13.0 3 26.0 13.0 3} {
     foreach {j k} [list 0 0 $nf [expr {$nf - 1}]] {
         set xs [strip $x $l $nf $j]; set xg [gate $x $l $nf $k]
-        rect metal1 [expr {$xs - 0.115 * ($xg > $xs ? 1 : -1)}] [expr {$y - 4.42}] [expr {($xs + $xg) / 2.0}] [expr {$y - 3.7}]
+        set tap ""
+        foreach {dx dy dk ty} $tapped_dummies { if {$dx == $x && $dy == $y && $dk == $k} { set tap $ty } }
+        if {$tap eq ""} {
+            rect metal1 [expr {$xs - 0.115 * ($xg > $xs ? 1 : -1)}] [expr {$y - 4.42}] [expr {($xs + $xg) / 2.0}] [expr {$y - 3.7}]
+        } else {
+            vwire metal1 $xg [expr {$y - 4.06}] $tap 0.3
+        }
     }
 }
 # gates on core: a bar along each long row, the middle row joined on metal2

@@ -15,15 +15,15 @@ every corner.
 
 ```
                  VDD 1.75 to 1.85 V                                      VTRIM 3.2 to 3.4 V
- in --[nfet series, closes late]--x--[ MFB band-pass, two-stage op-amp ]--f--[ comparator, drawn ]-- out --> timer, trim logic
+ in --[nfet series, closes late]--x--[ MFB band-pass, drawn op-amp and network ]--f--[ comparator, drawn ]-- out --> timer, trim logic
       [dummy load while open]     |   R2 returns to vss through a switch   |  preamp, resistor loads
  vcm --[TG shunt, trim mode]------+   that opens in trim mode              |  decision stage, L = 0.15 um PMOS
   |                                   op-amp input on vcm_quiet            |  loads, side A in well A, B in well B
-  +--[ 1.07 MOhm ]--+-- vcm_quiet, 10 pF, tied to vcm in trim mode         |  buffer to CMOS
+  +--[ 1.14 MOhm ]--+-- vcm_quiet, 10 pF, tied to vcm in trim mode         |  buffer to CMOS
                     |                                                      |
  vref (tied to vcm_quiet) --[ follower, second op-amp, damped ]------------(-)
                         ^ vbn vbp                                  wella  wellb (4 pF each)
-                  [ beta multiplier, start-up, bias_ok ]             ^      ^
+                  [ beta multiplier, drawn, bias_ok ]                ^      ^
  VTRIM --[Rs]--+ t31, 0.597 V above VDD                              |      |
                [ 31 graded res_high_po segments ] -----> [ g5v0d10v5 PMOS tree, well demux, VDD ties ]
  VDD ----------+ t0                                                  ^ q, qb on VTRIM   n-well = max(VDD, VTRIM)
@@ -37,9 +37,10 @@ every corner.
 
 | block | file | design |
 |---|---|---|
-| tp_bias | circuits/tp_bias.spice | beta multiplier with k = 16 on 8/8 and 128/8 NMOS and 48/4 PMOS units, about 0.19 V on its res_high_po, vbn from a unit diode fed by a PMOS unit, start-up branch, bias_ok from a supply sense and the running bias |
-| tp_opamp | circuits/tp_opamp.spice | two-stage Miller op-amp, NMOS pair 48/2 with each device split 1.5 to 0.5 along its length and the Miller current entering at the split, tail of about 80 uA from a local diode fed from vbp by two PMOS units, 200 uA output stage on a 104/1 PMOS, 1.35 pF Miller capacitor |
-| tp_bpf | circuits/tp_bpf.spice | multiple-feedback band-pass, C1 = C2 = 10 pF MIM, R1 10.41 kOhm, R2 6.23 kOhm to vss through a 32/0.15 return switch that opens in trim mode, R3 62.25 kOhm; the op-amp's input sits on vcm_quiet, vcm through about 1.07 MOhm and 10 pF, which a 40/0.15 NMOS ties to vcm in trim mode |
+| tp_bias | circuits/tp_bias.spice, layout/tp_bias.tcl | beta multiplier with k = 16 on sixteen 8/8 NMOS units around a unit diode and three 48/4 PMOS units common-centroid, about 0.19 V on its res_high_po with a dummy either side, vbn from a unit diode fed by a PMOS unit, start-up branch, bias_ok from a supply sense and the running bias; drawn in Magic |
+| tp_opamp | circuits/tp_opamp.spice | two-stage Miller op-amp, NMOS pair 48/2 with each device split 1.5 to 0.5 along its length and the Miller current entering at the split, tail of about 80 uA from a local diode fed from vbp by two PMOS units, 200 uA output stage on a 104/1 PMOS, 1.35 pF Miller capacitor; input pair and mirror common-centroid with dummies, tail and its diode from one 4/2 unit; drawn in Magic |
+| tp_bpf_network | circuits/tp_bpf_network.spice, layout/tp_bpf_network.tcl | the filter's network: R1 10.35 kOhm, R2 6.21 kOhm and R3 62.10 kOhm as 5, 3 and 30 equal res_high_po units of 5.73 by 35.255 um with a common centre and end dummies, R2 to vss through a 32/0.15 return switch that opens in trim mode, C1 = C2 = 10 pF as six MIM units each interleaved on one bottom plate, and the quiet mid-rail, vcm through about 1.14 MOhm and 10 pF, which a 40/0.15 NMOS ties to vcm in trim mode; drawn in Magic |
+| tp_bpf | circuits/tp_bpf.spice | the multiple-feedback band-pass, the network around the op-amp, whose input sits on vcm_quiet, and the return switch's inverter |
 | tp_inputsw | circuits/tp_inputsw.spice | 14/0.15 nfet series switch that closes 3.6 to 6.3 us after trim falls, once the filter's input node has discharged; a 12 kOhm and 6.5 pF dummy load on the sensor while it is open; shunt to vcm in trim mode, closed only once the series switch is open |
 | tp_comparator | circuits/tp_comparator.spice, layout/tp_comparator.tcl | resistor-loaded NMOS preamp, decision stage with loads in wells A and B, output-steered hysteresis current, buffer; drawn in Magic |
 | tp_trimdac | circuits/tp_trimdac.spice | series resistor and 31-segment res_high_po string hanging from VDD, top 0.398 of the way to VTRIM, graded for fine steps out to 6.5 mV at the channel input at the test condition on every process die, 0.39 mV at most on the tt dies and up to 0.57 mV on the slow_cold and fast_hot dies, with five coarse codes above |
@@ -95,11 +96,14 @@ The project needs `signoff`, the sign-off command installed on the machine. It h
 corners, with fixed-seed mismatch where a row asks for samples, and judges each figure against the locked
 rows and the project's own rows (rejection of ripple at 1 MHz from vcm, VDD and VTRIM, the follower's phase
 margin, main on a 1 kOhm mid-rail source, and the residual with a systematic offset across the trim range).
-Every channel bench simulates the comparator's extracted layout and the schematics of the other blocks. It
+Every channel bench simulates the extracted layouts of the comparator, the op-amp, the filter's network and
+the bias, and the schematics of the trim path and the input switch. Each extraction reaches the benches with
+the parallel fingers of a transistor merged into one device by layout/merge.py (`make merged`), which keeps
+every width, junction area and capacitor, and signoff checks the merged netlist against the schematic. It
 also runs the model bench, takes the trim logic through the stock OpenROAD flow and plants the channel's
-faults. `signoff run signoff/tp_comparator.toml` checks the drawn comparator alone: DRC, LVS, extraction and
-its own noise row. The locked limits of the op-amp, the filter's network and the bias (signoff/tp_*.limits.toml)
-wait for their layouts, and signoff/pending lists them. Only a last line of SIGNOFF PASS is signed off.
+faults. `signoff run signoff/tp_comparator.toml`, `signoff/tp_opamp.toml`, `signoff/tp_bpf_network.toml` and
+`signoff/tp_bias.toml` check each drawn block alone: DRC, LVS, extraction, its locked row and a planted
+layout fault. Only a last line of SIGNOFF PASS is signed off.
 SIGNOFF OPEN would mean that every failure stands in signoff/pending, which lists the rows not met yet and
 the parts not built yet.
 
@@ -115,7 +119,8 @@ On a fresh machine with the kit, ngspice, Icarus, Magic and OpenROAD-flow-script
 | `make main` | installs the Python packages, builds the logic and the layout and runs the main bench at tt |
 | `make test` | installs the Python packages, builds the logic and the layout and runs the tests of the extraction code, the model and the yield record |
 | `make logic` | the trim search's self-checking bench in Icarus |
-| `make layout` | draws the comparator in Magic into build/layout |
+| `make layout` | draws the comparator, the op-amp, the filter's network and the bias in Magic into build/layout |
+| `make merged` | extracts each drawn block with signoff and merges its parallel fingers into build/merged, the netlists the channel benches simulate |
 | `make flow` | the trim search through the stock OpenROAD flow on sky130hd, into build/flow |
 | `make curves` | the characterisation curves of one channel at the three corners, 20 samples each, into build/curves/curves.json |
 | `make records` | the model's long records: phase error with noise, and trim yield over drawn dies |
@@ -130,7 +135,7 @@ On a fresh machine with the kit, ngspice, Icarus, Magic and OpenROAD-flow-script
 | `make clock` | main at the least trim clock (1 MHz) and with the clock stopped after both searches, at tt |
 | `make powerup` | main from a power-up, with start at the least delay the datasheet allows, at tt |
 | `make placement RECORDS_OUT=...` | the model's phase error per 0.1 % of RC and per kelvin between the two channels, on a model run's filters |
-| `bash .ci/run` | CI: tests, then the whole sign-off of both configurations and the pending list |
+| `bash .ci/run` | CI: tests, then the whole sign-off of every configuration and the pending list |
 
 `make records` and `make plots` take their model runs from RECORDS_OUT and their phase runs from PHASE_OUT.
 Pointed at a sign-off run (`make plots PHASE_OUT=build/signoff/turnphase RECORDS_OUT=build/signoff/turnphase`),
@@ -154,6 +159,9 @@ they simulate nothing beyond the curves.
 | logic | command | the trim search's Icarus bench, failures |
 | flow | command | the trim search through the stock flow at the slow and fast Liberty corners: worst setup and hold slack and routing violations |
 | noise (tp_comparator) | deck | the drawn comparator alone on its extracted netlist, biased by tp_bias, .noise at the preamp outputs as degrees at 20 mVpk through a gain of 2 |
+| stability (tp_opamp) | deck | the drawn op-amp's extracted netlist in the filter with the network's schematic, Tian's probe at its output, and as the follower (benches/opamp_stability.sp) |
+| filter (tp_bpf_network) | deck | .ac of the filter with the drawn network's extracted netlist and the op-amp's schematic at the channel's operating point, the centre at the peak gain (benches/network_centre.sp) |
+| startup (tp_bias) | deck | the drawn bias's extracted netlist on 1 us and 100 us VDD ramps (benches/bias_startup.sp) |
 | breakdown | staged command | filter phase at 1 MHz, op-amp offset, comparator delay and residual trip of each channel at 40, 100 and 150 mVpk, beside the pair's signed error (benches/spread.toml) |
 | ripple, ripple_lead | staged command | phase_unequal's search and steps with ripple at 1 MHz on the mid-rail or core supply source, optionally after a lead-in (benches/ripple.toml, whose rows print figures and gate nothing) |
 | exit, main_least_clock, main_clock_stops, main_powerup | staged command | the trim mode's exit, the trim clock's range, a clock that stops after trim and a start right after power-up (benches/trim_timing.toml, rows that gate nothing) |
@@ -232,11 +240,14 @@ Planted faults, each a patch in tests/faults/ that signoff applies to a copy:
 
 | fault | slip | caught by |
 |---|---|---|
-| startup_never_fires | the start-up device's gate tied to vss | startup row (turnphase) |
-| narrow_input_resistor | the filter's R1 drawn on the 1.41 um res_high_po instead of the 5.73 um one, which moves the model's filter gain G | jitter row (turnphase): 0.68 to 0.88 deg against 0.5 |
+| startup_never_fires | the start-up device's gate tied to vss, in the bias's schematic and layout alike | startup row (turnphase): 16.6 us at slow_cold against 10 |
+| short_resistor_units | the filter's resistor units drawn at half length, in the network's schematic and layout alike, so the centre moves near 2 MHz | jitter row (turnphase): 0.77 deg at fast_hot against 0.5 |
 | direct_steps | the search steps codes without bridge codes | logic bench (turnphase) |
 | raw_mid_rail | the filter's op-amp takes its non-inverting input from vcm instead of the filtered mid-rail | rejection_vcm row (turnphase): -9.36 to -9.93 dB against 20 |
 | one_nwell | wells A and B drawn as one n-well | LVS (tp_comparator) |
+| open_load_diode | the op-amp's mirror diode strips stop short of the gate line, so xload1's drain floats | LVS (tp_opamp) |
+| floating_c1_unit | one C1 unit loses its via4, so its top plate floats and C1 has five units of six | LVS (tp_bpf_network) |
+| pmos_gates_open | the via stack from the vbp riser onto the bias's PMOS gate bar left out | LVS (tp_bias) |
 
 ## Ripple at the tone's frequency
 
