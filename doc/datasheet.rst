@@ -43,7 +43,7 @@ tp_channel:
    * - vcm_quiet
      - output
      - analog
-     - the channel's filtered mid-rail, vcm through about 1.07 MOhm and 10 pF, tied to vcm in trim mode
+     - the channel's filtered mid-rail, vcm through about 1.14 MOhm and 10 pF, tied to vcm in trim mode
    * - vref
      - input
      - analog
@@ -183,11 +183,11 @@ Normal operation
 ----------------
 
 With trim low, the series switch passes the tone at in to the filter at its 0 V level. The filter (R1
-10.41 kOhm, R2 6.23 kOhm, R3 62.25 kOhm, C1 = C2 = 10 pF around a two-stage Miller op-amp) is centred at
-1 MHz with a Q of 2 and a gain of 3 at typical, and its output f swings about the channel's filtered
+10.35 kOhm, R2 6.21 kOhm, R3 62.10 kOhm, C1 = C2 = 10 pF around a two-stage Miller op-amp) is centred at
+1 MHz with a Q of 2.2 and a gain of 3.3 at typical, and its output f swings about the channel's filtered
 mid-rail, vcm_quiet. R1 and R2 return to ground, so ripple on the op-amp's reference input would reach f
 with the filter's noise gain, near 9 at 1 MHz, against the tone's 3. That input therefore sits on
-vcm_quiet, vcm through a 16 kHz low-pass that draws no DC current, and vref, tied to vcm_quiet, sets the
+vcm_quiet, vcm through a 14 kHz low-pass that draws no DC current, and vref, tied to vcm_quiet, sets the
 comparator's threshold through a follower that holds it against the charge that the comparator's input pair
 moves at each decision. The comparator's rising trip on f against that threshold, held at the fused code,
 makes out rise once a cycle. The rising edge follows the
@@ -203,10 +203,11 @@ and 2.12 there and its phase at
 Electrical characteristics
 --------------------------
 
-Figures are from `signoff run signoff/turnphase.toml -j 6` on the design of this release, which ended
-SIGNOFF PASS, unless the source names another run. Extracted means the comparator's extracted layout with
-the other blocks as schematics, which is how every channel bench runs, and schematic means a deck of
-schematics alone. Limits are the specification's, except the rejection, follower and systematic-offset
+Figures are from the turnphase sign-off in `.ci/run` on the design of this release, which ended SIGNOFF
+PASS, unless the source names another run. Extracted means the extracted layouts of the comparator, the
+op-amp, the filter's network and the bias with the trim path and the input switch as schematics, which is
+how every channel bench runs. The curves run comes from the design before the op-amp, the network and
+the bias were drawn, where the source says so. Limits are the specification's, except the rejection, follower and systematic-offset
 rows, which are the design's own. Phase and trim figures are the worst over the typical, slow_cold (ss,
 -20 C, 1.75 V) and fast_hot (ff, 85 C, 1.85 V) corners with 2 fixed mismatch samples a corner for phase and
 20 for trim.
@@ -221,52 +222,52 @@ rows, which are the design's own. Phase and trim figures are the worst over the 
      - Unit
      - Source
    * - Phase-difference error, -90 to 90 deg in 45 deg steps, both inputs 100 mVpk, trimmed
-     - 0.515
+     - 0.942
      - 2.0
      - deg
      - extracted, slow_cold
    * - The same at typical
-     - 0.204
+     - 0.715
      - 1.0 (stretch)
      - deg
      - extracted
    * - Phase-difference error, 40 mVpk against 150 mVpk in both orders
-     - 0.828
+     - 1.273
      - 3.5
      - deg
      - extracted, slow_cold
    * - Whole circuit, trim logic live, +45 deg at 40 and 150 mVpk, read 20 us after trim
-     - 0.975
+     - 0.956
      - 3.5
      - deg
      - extracted, slow_cold
    * - The same with a 1 kOhm mid-rail source
-     - 0.975
+     - 0.956
      - 3.5
      - deg
      - extracted, slow_cold
    * - Edge jitter at 20 mVpk (estimate from .noise at the trip point)
-     - 0.252
+     - 0.227
      - 0.5
      - deg rms
      - extracted, fast_hot
    * - Residual rising-trip offset at the input after trim, at 1.8 V and 27 C
-     - 0.317
+     - 0.311
      - 0.5 (0.25 stretch, missed)
      - mV
-     - extracted, fast_hot die
+     - extracted, slow_cold die
    * - Residual with a systematic offset of 1 to 5.8 mV of either sign during the search
-     - 0.321
+     - 0.322
      - 0.5
      - mV
      - extracted, slow_cold die
    * - Residual offset with the code held at the corner
-     - 0.599
+     - 0.538
      - 1.2
      - mV
-     - extracted, fast_hot
+     - extracted, slow_cold
    * - Trim range at the input, smaller well
-     - 8.94
+     - 9.00
      - at least 6
      - mV
      - extracted, tt
@@ -274,29 +275,29 @@ rows, which are the design's own. Phase and trim figures are the worst over the 
      - 0.74, 1.03, 1.16
      -
      - mV
-     - extracted, curves run, 20 samples a corner (tt, slow_cold, fast_hot)
+     - comparator extracted, curves run on commit 0af596b, 20 samples a corner (tt, slow_cold, fast_hot)
    * - Rejection of vcm ripple at 1 MHz, referred to the input
-     - 26.8
+     - 27.0
      - at least 20
      - dB
      - extracted, fast_hot
    * - Rejection of vdd ripple at 1 MHz, vcm quiet
-     - 43.3
+     - 40.4
      - at least 40
      - dB
      - extracted, slow_cold, A/31
    * - Rejection of vtrim ripple at 1 MHz, vcm quiet
-     - 45.8
+     - 46.7
      - at least 40
      - dB
      - extracted, fast_hot, B/31
    * - Peak voltage across any pfet_01v8's oxide or junctions, power-up and trim
-     - 1.876
+     - 1.877
      - 1.95
      - V
      - extracted, fast_hot
-   * - Power per channel from both rails, 100 mVpk (1.422 mW core, 0.041 mW trim rail)
-     - 1.463
+   * - Power per channel from both rails, 100 mVpk (1.326 mW core, 0.041 mW trim rail)
+     - 1.366
      - 1.6
      - mW
      - extracted, tt
@@ -306,42 +307,42 @@ rows, which are the design's own. Phase and trim figures are the worst over the 
      - uA
      - extracted, tt, power bench
    * - Op-amp phase margin inside the filter
-     - 58.1
+     - 57.7
      - at least 45
      - deg
-     - schematic, fast_hot
+     - extracted, fast_hot
    * - Reference follower's phase margin
-     - 51.8
+     - 52.0
      - at least 45
      - deg
-     - schematic, fast_hot
+     - extracted, fast_hot
    * - Bias start-up from vdd at 1.6 V, 1 us and 100 us ramps
-     - 0.3
+     - 0.43
      - 10
      - us
-     - schematic, slow_cold
+     - extracted, slow_cold
    * - Filter gain at 1 MHz (tt, slow_cold, fast_hot)
      - 3.01, 2.25, 2.12
      -
      -
-     - extracted, curves run
+     - comparator extracted, curves run on commit 0af596b
    * - Comparator delay at 0.6 and 2.5 V/us, code 0 (tt, slow_cold, fast_hot means)
      - 14.7, 20.0, 10.6 and 12.4, 16.4, 9.3
      -
      - ns
-     - extracted, curves run
+     - comparator extracted, curves run on commit 0af596b
    * - Comparator input noise to pi/2 times the preamp bandwidth
-     - 143 to 187
+     - 145 to 189
      -
      - uV rms
      - extracted, model bench
    * - Model against transistors, phase error at 100 mVpk
-     - 0.095
+     - 0.124
      - 0.3
      - deg
      - model and extracted
    * - Pair error per 0.1 % of RC difference between the two filters
-     - 0.12 to 0.24
+     - 0.11 to 0.24
      -
      - deg
      - model, make placement
@@ -369,7 +370,27 @@ rows, which are the design's own. Phase and trim figures are the worst over the 
      - 7151.5 and 323.3
      -
      - um2, fF
-     - extracted, signoff run of signoff/tp_comparator.toml
+     - extracted, signoff/tp_comparator.toml
+   * - Op-amp area and wiring capacitance, one of two a channel
+     - 4260.8 and 445.3
+     -
+     - um2, fF
+     - extracted, signoff/tp_opamp.toml
+   * - Filter network area and wiring capacitance
+     - 39878.4 and 1916.9
+     -
+     - um2, fF
+     - extracted, signoff/tp_bpf_network.toml
+   * - Bias area and wiring capacitance
+     - 8368.5 and 498.1
+     -
+     - um2, fF
+     - extracted, signoff/tp_bias.toml
+   * - Filter centre at typical with the drawn network
+     - 963.2
+     - 950 to 1050
+     - kHz
+     - extracted, signoff/tp_bpf_network.toml
 
 .. image:: tp_phase_error.png
 
@@ -546,7 +567,7 @@ vref and vcm_quiet
 ~~~~~~~~~~~~~~~~~~
 
 Tie vref to vcm_quiet at each macro in the application. vcm_quiet is the channel's own filtered mid-rail,
-vcm through about 1.07 MOhm and 10 pF, so load it with nothing else and keep its trace short and away from
+vcm through about 1.14 MOhm and 10 pF, so load it with nothing else and keep its trace short and away from
 switching nets. Bring vref to a test pad or a test multiplexer if the trimmed trip is to be checked at test.
 vref drives the comparator's threshold through a follower and passes no low-pass, so a ramp on vref reads
 the true trip. An offset between vref and vcm_quiet adds directly to the channel's offset at the comparator:
@@ -644,9 +665,9 @@ The sensing and the reference channel are identical macros on the same supplies 
 difference is read by the timer from the rising edges of the two outputs, so errors common to both
 channels (the filter's phase at 1 MHz, the comparator's delay) cancel, and what remains is their mismatch.
 The filters' R and C track only as well as the two macros' placement lets them. From the model on the
-sign-off run's filters (`make placement`), an RC product 0.1 % higher in one filter than in the other moves
-the pair's error by up to 0.24 deg at tt (0.13 at slow_cold and 0.12 at fast_hot), and 1 K between the two
-channels moves it by up to 0.12 deg at tt, from res_high_po's temperature coefficient (about 510 ppm/K at
+sign-off run's drawn filters (`make placement`), an RC product 0.1 % higher in one filter than in the other
+moves the pair's error by up to 0.24 deg at tt (0.11 at slow_cold and 0.14 at fast_hot), and 1 K between the
+two channels moves it by up to 0.12 deg at tt, from res_high_po's temperature coefficient (about 510 ppm/K at
 27 C, 400 at -20 C and 630 at 85 C; the kit's MIM model has none). Therefore place the two macros side by side and adjacent, in the same
 orientation, away from heat sources such as drivers and regulators, and route in, out and vref of the two
 with equal lengths. Each channel needs its own trim_search and its own fuses. Trim both at the same test

@@ -346,8 +346,9 @@ A split of the supplies by block cut mirrors in two
 The op-amp rang as a unity follower
    With only the comparator's gate on its output, its inner Miller loop left 4 deg of margin at tt and none
    at slow_cold, and a larger Miller capacitor made it worse. A damping load of about 4 kOhm and 2.9 pF on
-   the follower's output gives 51.8 to 57.8 deg over the corners with the 1.35 pF Miller capacitor, which
-   keeps 58.1 to 61.9 deg in the filter (sign-off run), and draws no DC current.
+   the follower's output gave 51.8 to 57.8 deg over the corners with the 1.35 pF Miller capacitor, which
+   keeps 58.1 to 61.9 deg in the filter, and draws no DC current. On the drawn op-amp it became 2 kOhm and
+   7.2 pF (below, Follower margin of 44 deg at ss with low passives).
 
 The input's shunt coupled VDD into vcm_quiet
    With the shunt moved to vcm_quiet, VDD reached the input at 51 dB through it alone, since its PMOS sits
@@ -457,3 +458,20 @@ Channel faults on schematics that no longer reach the benches
    schematic and layout alike. The input-resistor fault could not be drawn in the shared resistor array, so
    short_resistor_units draws every unit at half its length in both, which moves the centre near 2 MHz and
    fails the jitter row at 0.77 deg.
+
+VDD rejection of 36 dB at A/31 on the drawn bias
+   The first sign-off run on the drawn blocks read 36.2 dB of VDD rejection at A/31 at slow_cold against
+   the row's 40 dB, and the breakdown put it in the bias and filter group (38.7 dB, against 48.3 dB at code
+   0). With the bias's schematic in its place the same deck read 43.2 dB. The end dummies of the core
+   array had their gates tied to the strip beside them, which at four row ends was vbp: about 2 pF of gate
+   from vbp to the substrate, so that vbp no longer followed VDD at 1 MHz and every PMOS current carried
+   the ripple. The unbalanced comparator at A/31 turns its tail current's ripple into a differential one. A
+   5 pF capacitor from vbp to VDD would have given back only 2 dB. The dummies beside vbp and beside the
+   resistor's node now have their gates on the substrate tap, and the row reads 40.4 dB at slow_cold, A/31,
+   with 45.4 dB at tt and 45.7 dB at fast_hot. The margin is small at slow_cold.
+
+Follower margin of 44 deg at ss with low passives
+   `make crossings` on the drawn blocks read 44.4 deg of phase margin for the reference follower at ss,
+   -20 C, 1.75 V with low resistors and capacitors, against the row's 45 deg; the drawn op-amp's follower
+   loop reached 97 MHz there. A sweep of the damping load on the stability deck gave 46.6 deg with 2.9 kOhm
+   and 5 pF and 48.0 deg with 2 kOhm and 7.2 pF, which now damp it; the locked corners read 51.9 to 57.1 deg.

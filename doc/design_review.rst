@@ -225,7 +225,7 @@ README records.
        the tone's 3, because R1 and R2 return to ground while the op-amp's input and vref sat on vcm. The
        rejection read -8.3 to -8.8 dB, and 1 mVpk at 1 MHz on vcm gave 4.44 deg on phase_unequal at tt.
      - Breaks the phase rows with a realistic mid-rail
-     - The op-amp's input sits on vcm_quiet, vcm through about 1.07 MOhm and 10 pF, and vref is tied to
+     - The op-amp's input sits on vcm_quiet, vcm through about 1.14 MOhm and 10 pF, and vref is tied to
        vcm_quiet and drives the comparator's threshold through a follower. The datasheet gives the rejection
        and a limit on vcm ripple.
      - row rejection_vcm: 26.8 dB worst (fast_hot). ``make ripple``: worst 0.432 deg at tt and 0.888 deg at slow_cold with 1 mVpk on vcm, against 0.372 and 0.828 deg without. Fault raw_mid_rail fails the
@@ -315,3 +315,50 @@ README records.
      - The trim exit no longer rings the sensor, so main waits 20 us; the systematic-offset row runs one die a
        corner; each new run was priced before it was added.
      - README, Run time: about 8,190 CPU-seconds summed over the sign-off run's benches, eight runs on eight threads. A clean-clone .ci/run on a machine loaded twice over used 12,979.
+
+L11 to L22 on the drawn blocks
+------------------------------
+
+The op-amp, the filter's network and the bias are now drawn, and every channel bench runs on their
+extracted netlists. The table names the run on these blocks that shows each case still holds, or says that
+none was made. The CI run is `.ci/run` on a clean clone of commit 480d956.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - Case
+     - Run on the drawn blocks
+   * - L11
+     - CI run, row rejection_vcm: 27.0 dB worst (fast_hot). Fault raw_mid_rail caught. ``make ripple`` was not
+       rerun on the drawn blocks.
+   * - L12
+     - CI run, rows rejection_vdd 40.4 dB (slow_cold, A/31) and rejection_vtrim 46.7 dB (fast_hot), after the
+       bias's dummies beside vbp moved their gates to the substrate (design notes). ``make ripple`` was not
+       rerun.
+   * - L13
+     - CI run, row residual_offset_range 0.322 mV worst and residual_offset_test 0.311 mV; the stretch row
+       stays missed (signoff/pending).
+   * - L14
+     - ``make placement`` on the CI run's model runs: up to 0.24 deg per 0.1 % of RC and 0.12 deg per K at
+       tt.
+   * - L15
+     - CI run, power bench: 0.041 mW from the trim rail, about 12 uA a channel; stress bench 22.4 to 42.3 uA
+       back-fed with vdd first.
+   * - L16
+     - ``make clock`` was not rerun on the drawn blocks; main reads on the clock's period in the CI run.
+   * - L17
+     - CI run, main 0.956 deg worst with tones 39.4 to 40.3 and 150.1 to 150.5 mVpk across the window, and
+       main_shared_mid_rail 0.956 deg worst. ``make exit`` was not rerun.
+   * - L18
+     - CI run, trim and trim_offset benches at every corner.
+   * - L19
+     - ``make powerup`` was not rerun on the drawn blocks.
+   * - L20
+     - CI run, row follower_stability 52.0 deg worst at the locked corners; ``make crossings``, FOLLOWER_CROSSING.
+       ``make ripple-lead`` was not rerun.
+   * - L21
+     - CI run, rejection bench at every corner.
+   * - L22
+     - CI run: 8,983 CPU-seconds for the whole of .ci/run, alone on 8 threads, with the four drawn blocks
+       extracted and their fingers merged (README, Run time).

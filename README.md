@@ -46,7 +46,7 @@ every corner.
 | tp_trimdac | circuits/tp_trimdac.spice | series resistor and 31-segment res_high_po string hanging from VDD, top 0.398 of the way to VTRIM, graded for fine steps out to 6.5 mV at the channel input at the test condition on every process die, 0.39 mV at most on the tt dies and up to 0.57 mV on the slow_cold and fast_hot dies, with five coarse codes above |
 | tp_switchtree | circuits/tp_switchtree.spice | five-level g5v0d10v5 PMOS tree, well demux, VDD ties, n-well on the higher rail (written by circuits/switchtree.py) |
 | tp_levelshift | circuits/tp_levelshift.spice | cross-coupled g5v0d10v5 shifter with a code-0 clamp on the trim rail |
-| tp_channel | circuits/tp_channel.spice | the macro: the reference follower, a second tp_opamp with a 4 kOhm and 2.9 pF damping load, drives the comparator's threshold from vref, and 2.9 pF MIM on each well add to the switch tree's own load |
+| tp_channel | circuits/tp_channel.spice | the macro: the reference follower, a second tp_opamp with a 2 kOhm and 7.2 pF damping load, drives the comparator's threshold from vref, and 2.9 pF MIM on each well add to the switch tree's own load |
 | trim_search | rtl/trim_search.sv | the search, fuse pass-through, sdo frame |
 
 Ports of tp_channel:
@@ -175,66 +175,91 @@ sourced script. The model bench's pair is the phase benches' pair, sample for sa
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/turnphase.toml -j 6` on the design of commit 075ab83,
-which ended SIGNOFF PASS, with the comparator's extracted layout in every channel bench and the schematics
-of the other blocks. signoff words every status as "on the schematic" because the other blocks are
-schematics. The mismatch rows use 20 fixed seeds for trim and 2 for the phase and model rows at each corner.
-The flow rows come from the routed layout of the trim logic. The two stretch rows follow the flow rows, and
-the last seven rows are the project's own.
+The table is spec/table.md of the turnphase sign-off in `.ci/run` on a clean clone of commit 480d956, which
+ended SIGNOFF PASS, with the extracted layouts of the comparator, the op-amp, the filter's network and the
+bias in every channel bench and the schematics of the trim path and the input switch. signoff words every
+status as "on the schematic" because those blocks are schematics. The mismatch rows use 20 fixed seeds for
+trim and 2 for the phase and model rows at each corner. The flow rows come from the routed layout of the
+trim logic. The two stretch rows follow the flow rows, and the last seven rows are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase-difference error, -90 to 90 deg in 45 deg steps, both inputs 100 mVpk, both channels trimmed; comparator extracted | at most 2 | 0.5152 | deg | slow_cold sample 1 | 0.0014 | 0.5152 | met on the schematic |
-| Phase-difference error, -90 to 90 deg in 45 deg steps, sensing 40 mVpk and reference 150 mVpk (swap 0) and the reverse (swap 1) | at most 3.5 | 0.8283 | deg | slow_cold swap=0 sample 1 | 0.0369 | 0.8283 | met on the schematic |
-| Residual rising-trip offset after trim, with the code the search picks, at 1.8 V and 27 C on each process corner's die | at most 0.5 | 0.3169 | mV | fast_hot sample 8 | 0.0039 | 0.3169 | met on the schematic |
-| Residual rising-trip offset with the code found at 1.8 V and 27 C held at the corner's supplies and temperature | at most 1.2 | 0.599 | mV | fast_hot sample 15 | 0.014 | 0.599 | met on the schematic |
-| Trim range before trim: rising-trip shift at full code on each well, the smaller of the two | at least 6 | 8.9391 | mV | tt sample 15 | 8.9391 | 14.706 | met on the schematic |
-| Peak voltage across any pfet_01v8's gate oxide or junctions, boosted wells included, at power-up and in trim mode | at most 1.95 | 1.8761 | V | fast_hot | 1.7858 | 1.8761 | met on the schematic |
-| Edge jitter at 20 mVpk, estimated from .noise at the trip point; comparator extracted | at most 0.5 | 0.2522 | deg | fast_hot | 0.15387 | 0.2522 | met on the schematic |
-| Power per channel from both rails, 100 mVpk tone, normal mode | at most 1.6 | 1.4628 | mW | tt | 1.4628 | 1.4628 | met on the schematic |
-| The model against the transistors on phase error at 100 mVpk, the same channel pair | at most 0.3 | 0.0954 | deg | slow_cold sample 2 | 0.0678 | 0.0954 | met on the schematic |
-| Whole circuit with the trim logic live: both channels trim themselves, then read +45 deg at 40 and 150 mVpk | at most 3.5 | 0.5469 | deg | tt | 0.5469 | 0.5469 | met on the schematic |
-| The same whole-circuit run at every corner | at most 3.5 | 0.9751 | deg | slow_cold | 0.2268 | 0.9751 | met on the schematic |
-| Phase margin of the op-amp's loop inside the band-pass filter | at least 45 | 58.128 | deg | fast_hot | 58.128 | 61.94 | met on the schematic |
-| Beta-multiplier start-up: time from the core supply reaching 1.6 V to the bias current within 10% of its final value, slow and fast ramps | at most 10 | 0.3 | us | slow_cold | 0 | 0.3 | met on the schematic |
+| Phase-difference error, -90 to 90 deg in 45 deg steps, both inputs 100 mVpk, both channels trimmed; comparator extracted | at most 2 | 0.9416 | deg | slow_cold sample 1 | 0.0751 | 0.9416 | met on the schematic |
+| Phase-difference error, -90 to 90 deg in 45 deg steps, sensing 40 mVpk and reference 150 mVpk (swap 0) and the reverse (swap 1) | at most 3.5 | 1.2733 | deg | slow_cold swap=0 sample 1 | 0.0257 | 1.2733 | met on the schematic |
+| Residual rising-trip offset after trim, with the code the search picks, at 1.8 V and 27 C on each process corner's die | at most 0.5 | 0.311 | mV | slow_cold sample 5 | 0.0053 | 0.311 | met on the schematic |
+| Residual rising-trip offset with the code found at 1.8 V and 27 C held at the corner's supplies and temperature | at most 1.2 | 0.5383 | mV | slow_cold sample 5 | 0.0053 | 0.5383 | met on the schematic |
+| Trim range before trim: rising-trip shift at full code on each well, the smaller of the two | at least 6 | 9.002 | mV | tt sample 2 | 9.002 | 15.035 | met on the schematic |
+| Peak voltage across any pfet_01v8's gate oxide or junctions, boosted wells included, at power-up and in trim mode | at most 1.95 | 1.8767 | V | fast_hot | 1.7857 | 1.8767 | met on the schematic |
+| Edge jitter at 20 mVpk, estimated from .noise at the trip point; comparator extracted | at most 0.5 | 0.22692 | deg | fast_hot | 0.15016 | 0.22692 | met on the schematic |
+| Power per channel from both rails, 100 mVpk tone, normal mode | at most 1.6 | 1.3662 | mW | tt | 1.3662 | 1.3662 | met on the schematic |
+| The model against the transistors on phase error at 100 mVpk, the same channel pair | at most 0.3 | 0.1235 | deg | slow_cold sample 1 | 0.0657 | 0.1235 | met on the schematic |
+| Whole circuit with the trim logic live: both channels trim themselves, then read +45 deg at 40 and 150 mVpk | at most 3.5 | 0.5489 | deg | tt | 0.5489 | 0.5489 | met on the schematic |
+| The same whole-circuit run at every corner | at most 3.5 | 0.9559 | deg | slow_cold | 0.1882 | 0.9559 | met on the schematic |
+| Phase margin of the op-amp's loop inside the band-pass filter | at least 45 | 57.662 | deg | fast_hot | 57.662 | 60.781 | met on the schematic |
+| Beta-multiplier start-up: time from the core supply reaching 1.6 V to the bias current within 10% of its final value, slow and fast ramps | at most 10 | 0.43 | us | slow_cold | 0 | 0.43 | met |
 | Failed checks of the self-checking trim-search bench and its reset test in Icarus (any unknown output fails) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack of the routed trim-search logic at the slow and fast Liberty corners, 5% derate | at least 0 | 57.585 | ns | tt | 57.585 | 57.585 | met |
 | Worst hold slack of the routed trim-search logic at the slow and fast Liberty corners, 5% derate | at least 0 | 0.1722 | ns | tt | 0.1722 | 0.1722 | met |
 | Routing and DRC violations of the routed trim-search logic | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Phase-difference error at 100 mVpk, typical | at most 1 | 0.2041 | deg | tt sample 1 | 0.0014 | 0.2041 | met on the schematic (stretch) |
-| Residual rising-trip offset after trim at 1.8 V and 27 C on each process corner's die | at most 0.25 | 0.3169 | mV | fast_hot sample 8 | 0.0039 | 0.3169 | missed on the schematic (stretch) |
-| Rejection of ripple at 1 MHz between vcm and vss, referred to the channel input, codes 0, A/31 and B/31 | at least 20 | 26.83 | dB | fast_hot | 26.83 | 30.78 | met on the schematic |
-| Rejection of ripple at 1 MHz on VDD with a quiet mid-rail, referred to the channel input, codes 0, A/31 and B/31 | at least 40 | 43.31 | dB | slow_cold | 43.31 | 52.55 | met on the schematic |
-| Rejection of ripple at 1 MHz on VTRIM with a quiet mid-rail, referred to the channel input, codes 0, A/31 and B/31 | at least 40 | 45.79 | dB | fast_hot | 45.79 | 82.05 | met on the schematic |
-| Phase margin of the reference follower's loop, with its damping load and the comparator's threshold input | at least 45 | 51.774 | deg | fast_hot | 51.774 | 57.805 | met on the schematic |
-| Whole circuit with the trim logic live and the shared mid-rail source at 1 kOhm: both channels trim themselves, then read +45 deg at 40 and 150 mVpk | at most 3.5 | 0.975 | deg | slow_cold mid_ohm=1000 | 0.2263 | 0.975 | met on the schematic |
-| Residual rising-trip offset after trim with a systematic offset on vref during the search, totals of 1, 3, 5 and 5.8 mV at the channel input of either sign, at 1.8 V and 27 C on each process corner's die | at most 0.5 | 0.321 | mV | slow_cold | 0.0057 | 0.321 | met on the schematic |
+| Phase-difference error at 100 mVpk, typical | at most 1 | 0.715 | deg | tt sample 1 | 0.0751 | 0.715 | met on the schematic (stretch) |
+| Residual rising-trip offset after trim at 1.8 V and 27 C on each process corner's die | at most 0.25 | 0.311 | mV | slow_cold sample 5 | 0.0053 | 0.311 | missed on the schematic (stretch) |
+| Rejection of ripple at 1 MHz between vcm and vss, referred to the channel input, codes 0, A/31 and B/31 | at least 20 | 27.04 | dB | fast_hot | 27.04 | 30.92 | met on the schematic |
+| Rejection of ripple at 1 MHz on VDD with a quiet mid-rail, referred to the channel input, codes 0, A/31 and B/31 | at least 40 | 40.43 | dB | slow_cold | 40.43 | 58.34 | met on the schematic |
+| Rejection of ripple at 1 MHz on VTRIM with a quiet mid-rail, referred to the channel input, codes 0, A/31 and B/31 | at least 40 | 46.74 | dB | fast_hot | 46.74 | 82.41 | met on the schematic |
+| Phase margin of the reference follower's loop, with its damping load and the comparator's threshold input | at least 45 | 51.955 | deg | fast_hot | 51.955 | 57.05 | met on the schematic |
+| Whole circuit with the trim logic live and the shared mid-rail source at 1 kOhm: both channels trim themselves, then read +45 deg at 40 and 150 mVpk | at most 3.5 | 0.9558 | deg | slow_cold mid_ohm=1000 | 0.1876 | 0.9558 | met on the schematic |
+| Residual rising-trip offset after trim with a systematic offset on vref during the search, totals of 1, 3, 5 and 5.8 mV at the channel input of either sign, at 1.8 V and 27 C on each process corner's die | at most 0.5 | 0.3221 | mV | slow_cold | 0.0075 | 0.3221 | met on the schematic |
 
-The stretch row on the residual at test is missed at 0.317 mV against 0.25 mV and stands in signoff/pending.
+Before the op-amp, the network and the bias were drawn the same rows read 0.515 and 0.828 deg on the phase
+rows, 1.463 mW, 43.3 dB from VDD and 51.8 deg on the follower (commit 0af596b, comparator extracted). Each
+change of the device list draws different dies from the same seeds, so a row's sample is not the same die
+before and after. The phase rows moved most on sample 1 at tt and slow_cold, whose pairs now split 0.71 and
+0.94 deg; `make spread` (Phase spread of a pair) gives the spread over ten dies. The drawn op-amp's output
+stage and the bias's core are now fingers of 2, 8 and 12 um, which the kit's models bin apart from the
+schematics' single wide devices, and the core power fell from 1.422 to 1.326 mW; that cause was not
+isolated by a run of its own. VDD's rejection at A/31 sits 0.43 dB above its row at slow_cold (design notes,
+VDD rejection of 36 dB at A/31 on the drawn bias).
+
+The stretch row on the residual at test is missed at 0.311 mV against 0.25 mV and stands in signoff/pending.
 The taps are graded for fine steps out to 6.5 mV at the input on every die, so that a systematic offset
-anywhere in the range trims within 0.5 mV (0.321 mV worst on the systematic-offset row), and the search stops
+anywhere in the range trims within 0.5 mV (0.322 mV worst on the systematic-offset row), and the search stops
 at the first code past zero, so a residual can reach one step. The steps are 0.39 mV at most on the tt dies
 but up to 0.57 mV on the slow_cold and fast_hot dies (Characterisation curves). Before the grading the
 fine steps were 0.09 to 0.18 mV at the input up to about 3.5 mV, and the same row read 0.188 mV.
 
-In the same run the stress bench's boosted loads (picked by their body nets) peaked at 1.730 V, source to
-body with VTRIM first on the 100 us ramp at slow_cold (1.403 V at tt, 1.592 V at fast_hot), and with VDD
-first the trim pin drew 22.4 to 42.2 uA for the two channels' strings. The trim bench marked none of its 60
-runs as a wrong-well pick. Offsets before trim, referred to the channel input at the test condition, ran
-from -1.04 to 3.77 mV over the three corners' dies (tt -0.61 to 2.15 mV), and the codes found from A/11 to
-B/3.
+In the same run the stress bench's boosted loads (picked by their body nets) peaked at 1.726 V, source to
+body with VTRIM first on the 100 us ramp at slow_cold (1.404 V at tt, 1.591 V at fast_hot), and with VDD
+first the trim pin drew 22.4 to 42.3 uA for the two channels' strings. One of the trim bench's 60 runs, tt
+sample 19, is marked as a wrong-well pick: its offset was 0.005 mV and the search ended at code 0, where the
+well does not matter, with a residual of 0.005 mV. Offsets before trim, referred to the channel input at the
+test condition, ran from -1.77 to 2.62 mV over the three corners' dies (tt -1.06 to 1.50 mV), and the codes
+found from A/9 to B/4.
 
 The main bench sets the two thresholds 9 mV either side of vcm at the comparator, 3 to 4 mV at the input
-over the corners' gains, so its codes fall among the fine taps (A/13 to A/19 and B/10). It reads ten cycles
-from 20 us after the later channel leaves trim mode, the datasheet's wait, and the tones across that window
-were 39.4 to 40.3 mVpk and 150.0 to 150.7 mVpk at the three corners.
+over the corners' gains, so its codes fall among the fine taps (A/13 to A/19 and B/9 to B/10). It reads ten
+cycles from 20 us after the later channel leaves trim mode, the datasheet's wait, and the tones across that
+window were 39.4 to 40.3 mVpk and 150.1 to 150.5 mVpk at the three corners.
 
-`signoff run signoff/tp_comparator.toml` ended SIGNOFF PASS: DRC clean in the kit's KLayout deck and in
-Magic, LVS matched, and the noise row met at 0.094, 0.084 and 0.105 deg (tt, slow_cold, fast_hot, extracted). The drawn
-comparator covers 7151.5 um2 and its extraction adds 323.3 fF of wiring capacitance. The planted
-layout fault (wells A and B drawn as one n-well) fails its LVS.
+Each drawn block's own configuration ended SIGNOFF PASS in the same CI run: DRC clean in the kit's KLayout
+deck and in Magic's full rules, LVS matched, the locked row met on the extracted netlist, and the planted
+layout fault refused by LVS.
+
+| block | area, um2 | wiring, fF | locked row, extracted | matching |
+|---|---|---|---|---|
+| tp_comparator | 7151.5 | 323.3 | noise 0.094, 0.084, 0.105 deg at tt, slow_cold, fast_hot (at most 0.5) | preamp and decision pairs common-centroid with dummies, loads interdigitated, wells A and B mirrored |
+| tp_opamp | 4260.8 | 445.3 | phase margin in the filter 61.1 to 63.9 deg (at least 45), worst at fast_hot | both halves of the input pair and the mirror common-centroid with dummies, tail and its diode interleaved from one 4/2 unit |
+| tp_bpf_network | 39878.4 | 1916.9 | centre 963.2 kHz at tt (950 to 1050) | R1, R2 and R3 from one unit with their centroids on the middle column and end dummies, C1 and C2 interleaved ABBA on one bottom plate |
+| tp_bias | 8368.5 | 498.1 | start-up 0.43 us worst, at slow_cold (at most 10) | xm1's unit amid xm2's sixteen, the three PMOS units as A B C C B A, the resistor between dummies |
+
+The network's centre reads 963.2 kHz extracted against 1012.3 kHz on its schematic because Magic counts the
+metal4 over metal3 overlap across each MIM's area as well as the MIM itself, about 4.7 % (design notes). The
+channel benches simulate each block's extraction with a transistor's parallel fingers merged into one
+device by layout/merge.py, which signoff matches against the schematic.
 
 ![comparator layout](doc/tp_comparator_layout.png)
+![op-amp layout](doc/tp_opamp_layout.png)
+![network layout](doc/tp_bpf_network_layout.png)
+![bias layout](doc/tp_bias_layout.png)
 
 Planted faults, each a patch in tests/faults/ that signoff applies to a copy:
 
@@ -330,16 +355,16 @@ over its band gives each edge's jitter, 360 f e_n / S in degrees. The same figur
 read-for-read rules give a die's code and residual for any offset and code curves.
 
 The model bench (locked row model_agreement, at most 0.3 deg) compared the model with the transistors in the
-sign-off run above (signed errors in deg, model / transistors):
+CI run above (signed errors in deg, model / transistors):
 
 | run | codes | held -45 | held +45 | known -45 | known +45 | agree_deg |
 |---|---|---|---|---|---|---|
-| tt 1 | 0, B/3 | -0.173 / -0.224 | -0.173 / -0.119 | -1.670 / -1.751 | -1.673 / -1.638 | 0.082 |
-| tt 2 | A/7, A/2 | +0.030 / -0.061 | +0.029 / +0.047 | -1.776 / -1.862 | -1.784 / -1.766 | 0.091 |
-| slow_cold 1 | B/1, B/3 | -0.449 / -0.522 | -0.450 / -0.428 | -2.312 / -2.372 | -2.317 / -2.281 | 0.073 |
-| slow_cold 2 | A/6, A/1 | +0.164 / +0.069 | +0.162 / +0.170 | -2.342 / -2.421 | -2.355 / -2.321 | 0.095 |
-| fast_hot 1 | A/1, B/2 | +0.159 / +0.206 | +0.159 / +0.096 | -1.927 / -1.883 | -1.926 / -1.994 | 0.068 |
-| fast_hot 2 | A/9, A/4 | -0.177 / -0.146 | -0.177 / -0.261 | -2.604 / -2.572 | -2.602 / -2.682 | 0.084 |
+| tt 1 | A/3, A/5 | -0.626 / -0.732 | -0.627 / -0.593 | -1.472 / -1.591 | -1.478 / -1.458 | 0.119 |
+| tt 2 | A/4, A/5 | -0.090 / -0.198 | -0.091 / -0.060 | -1.040 / -1.149 | -1.047 / -1.020 | 0.109 |
+| slow_cold 1 | A/3, A/5 | -0.825 / -0.944 | -0.827 / -0.850 | -2.037 / -2.161 | -2.047 / -2.070 | 0.123 |
+| slow_cold 2 | A/4, A/5 | -0.275 / -0.348 | -0.277 / -0.255 | -1.622 / -1.709 | -1.633 / -1.624 | 0.087 |
+| fast_hot 1 | A/5, A/7 | -0.379 / -0.342 | -0.379 / -0.439 | -1.537 / -1.504 | -1.537 / -1.603 | 0.066 |
+| fast_hot 2 | A/5, A/6 | -0.112 / -0.106 | -0.112 / -0.205 | -1.338 / -1.334 | -1.339 / -1.432 | 0.093 |
 
 The known case holds both channels at code 0 with the thresholds 3 mV either side of vcm. In the run on
 commit 949599c, before the quiet mid-rail and the follower, a model fed with that run's parameter files but
@@ -485,39 +510,46 @@ the late-closing input switch. `make crossings` was not rerun on the present des
 
 ## Run time
 
-Time of each bench in the sign-off run above (8 cores, six runs at once beside two runs of `make ripple`,
-one ngspice thread a run), summed from each run's own time. The staged benches print their wall time, which
-on a loaded core equals the CPU time to within 2 % (the model bench prints both), and the decks print
-ngspice's elapsed time. The flow's CPU time was 264 to 278 s when measured alone on an earlier design.
+`.ci/run` on a clean clone of commit 480d956 with an empty HOME, alone on the machine's 8 threads, passed in
+21.5 minutes and used 8,983 CPU-seconds (user and system, by /usr/bin/time) against the budget of 11,000.
+That covers the tests, the five configurations with their DRC, LVS and extractions, and every planted
+fault. The table gives each channel bench's time in that run, summed from each run's own time: the staged
+benches print their wall time, which on a core of their own equals the CPU time to within 2 % (the model and
+systematic-offset benches print both, and the CPU time is given), and the decks print ngspice's elapsed
+time. The flow's CPU time was 264 to 278 s when measured alone on an earlier design.
 
 | bench | runs | mean, s | most, s | CPU-seconds |
 |---|---|---|---|---|
-| trim | 60 | 32.4 | 60.2 | 1944 |
-| phase_unequal | 12 | 153.7 | 180.5 | 1844 |
-| main | 6 | 199.4 | 228.4 | 1196 |
-| phase_equal | 6 | 167.4 | 180.6 | 1005 |
-| model | 6 | 150.9 | 166.2 | 906 |
-| trim_offset | 3 | 200.7 | 204.3 | 602 |
-| stress | 3 | 113.7 | 117.9 | 341 |
+| phase_unequal | 12 | 168.2 | 180.2 | 2018 |
+| trim | 60 | 33.5 | 47.5 | 2008 |
+| main | 6 | 235.0 | 249.7 | 1410 |
+| phase_equal | 6 | 166.5 | 191.3 | 999 |
+| model | 6 | 162.5 | 186.0 | 975 |
+| trim_offset | 3 | 214.6 | 224.1 | 644 |
+| stress | 3 | 121.5 | 122.9 | 364 |
 | flow | 1 | | | about 280 |
-| rejection | 3 | 10.1 | 11.9 | 30 |
-| power | 1 | 26.7 | 26.7 | 27 |
-| jitter | 3 | 2.6 | 3.1 | 8 |
-| startup | 3 | 1.3 | 1.3 | 4 |
-| stability | 3 | 1.0 | 1.0 | 3 |
+| power | 1 | 37.0 | 37.0 | 37 |
+| rejection | 3 | 9.3 | 11.3 | 28 |
+| jitter | 3 | 2.7 | 3.2 | 8 |
+| startup | 3 | 1.7 | 1.8 | 5 |
+| stability | 3 | 1.2 | 1.5 | 4 |
 | logic | 1 | 0.0 | 0.0 | 0 |
-| all | 111 | | | about 8,190 |
+| all | 111 | | | about 8,780 |
 
-The planted faults rerun the start-up, jitter and vcm rejection rows at three corners and the logic bench
-(49 s in all), and the comparator's configuration (DRC, LVS, extraction, three noise runs and its fault)
-took 12 s of CPU time. `.ci/run` on a clean clone of commit 0af596b with an empty HOME passed in 62
-minutes and used 12,979 CPU-seconds (user and system, by /usr/bin/time). Three other simulations loaded the
-machine's 8 threads about twice over during that run, which raises the CPU time of each run on a machine
-whose cores share their threads, so that figure is not the one the budget is judged on. The benches' own times in
-the sign-off run, eight runs on the eight threads and about 8,190 seconds with the flow, are the figure to
-judge it by.
+The planted faults of the channel took 31 s, and the four drawn blocks' configurations (DRC, LVS,
+extraction, their rows and faults) about a minute each of wall time.
 
-The make targets outside CI cost more: `make curves` 60 runs and 7,450 CPU-seconds. `make spread`
+The drawn blocks' cost was timed on phase_unequal's two swaps and one trim run at tt without mismatch. With
+only the comparator extracted (commit 0af596b) they took 216 CPU-seconds, and with all four drawn blocks
+extracted and their fingers merged 241, 12 % more; the per-block shares were not timed apart. Without the
+merge the op-amp extracted as 83 transistors against 11 and the bias as 51 against 15, and a phase run took
+about 2.7 times as long as on the schematics, which would have put CI well past its budget (design notes,
+Channel runs 2.7 times slower on the drawn blocks). The CI run on commit 0af596b, before the blocks were
+drawn, passed in 62 minutes on a machine loaded about twice over by other simulations and used 12,979
+CPU-seconds there; its benches' own times in the sign-off run, eight runs on eight threads, came to about
+8,190.
+
+The make targets outside CI cost more, as run on commit 0af596b: `make curves` 60 runs and 7,450 CPU-seconds. `make spread`
 (20 phase_equal runs), `make ripple` (40 runs) and `make ripple-lead` (20 runs) took 9,970, 8,140 and 20,450
 seconds of run time, summed over their runs, on a machine loaded about twice over, where a phase_equal run
 took about 2.8 times as long as its 167 s of CPU time in the sign-off run.
