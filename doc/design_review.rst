@@ -355,7 +355,7 @@ none was made. The CI run is `.ci/run` on a clean clone of commit 480d956.
    * - L19
      - ``make powerup`` was not rerun on the drawn blocks.
    * - L20
-     - CI run, row follower_stability 52.0 deg worst at the locked corners; ``make crossings``, FOLLOWER_CROSSING.
+     - CI run, row follower_stability 52.0 deg worst at the locked corners; ``make crossings`` 48.1 deg worst, at ss, -20 C, 1.75 V with low resistors and capacitors.
        ``make ripple-lead`` was not rerun.
    * - L21
      - CI run, rejection bench at every corner.

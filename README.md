@@ -462,11 +462,16 @@ the op-amp's GBW. The bias and op-amp were then changed as in the block table.
 | before, schematic comparator, first landing's bias | -0.680 +0.880 +0.870 -0.400 -0.148 +0.919 -0.814 +0.755 +0.424 -0.437 | 0.702 | 0.931 | -0.725 +1.005 +0.584 -0.625 -0.329 +0.811 -0.750 +0.889 +0.383 -0.541 | 0.728 | 1.017 |
 | after, schematic comparator, new bias and op-amp, first landing's trim | +0.352 +0.041 -0.188 +0.108 +0.194 +0.139 -0.166 -0.132 +0.174 -0.175 | 0.190 | 0.366 | +0.494 -0.068 -0.003 +0.440 +0.077 +0.227 +0.030 -0.185 +0.448 -0.174 | 0.258 | 0.510 |
 | after, extracted comparator, graded trim and R2 switch (commit f64d996) | +0.252 -0.087 +0.018 -0.065 -0.190 +0.107 -0.248 +0.189 +0.342 +0.253 | 0.202 | 0.368 | +0.434 -0.022 +0.191 -0.051 -0.256 +0.237 -0.408 +0.304 +0.622 +0.419 | 0.326 | 0.643 |
-| quiet mid-rail, follower and the taps graded for the range (commit 0af596b, this release) | -0.172 -0.006 -0.252 +0.071 +0.151 -0.111 +0.288 -0.004 -0.021 -0.189 | 0.166 | 0.326 | -0.471 +0.121 -0.128 +0.260 +0.183 +0.011 +0.347 +0.033 -0.244 -0.023 | 0.244 | 0.515 |
+| quiet mid-rail, follower and the taps graded for the range (commit 0af596b) | -0.172 -0.006 -0.252 +0.071 +0.151 -0.111 +0.288 -0.004 -0.021 -0.189 | 0.166 | 0.326 | -0.471 +0.121 -0.128 +0.260 +0.183 +0.011 +0.347 +0.033 -0.244 -0.023 | 0.244 | 0.515 |
+| the op-amp, the network and the bias drawn and extracted (commit 480d956, this release) | -0.668 -0.129 -0.051 -0.122 -0.020 +0.348 -0.082 +0.167 +0.023 +0.226 | 0.275 | 0.715 | -0.900 -0.305 -0.493 -0.228 +0.242 +0.297 -0.182 +0.235 -0.016 +0.062 | 0.376 | 0.942 |
 
 The first drawing of the comparator, before its preamp capacitor was split into mirrored halves, gave
-0.172 deg at tt and 0.285 deg at slow_cold in the same run. The row of f64d996 sat at the aim of 0.33 deg at slow_cold, and this
-release, at 0.166 deg at tt and 0.244 deg at slow_cold, sits inside it.
+0.172 deg at tt and 0.285 deg at slow_cold in the same run. The row of f64d996 sat at the aim of 0.33 deg at slow_cold, and commit
+0af596b, at 0.166 deg at tt and 0.244 deg at slow_cold, sat inside it. On the drawn blocks the spread rose
+to 0.275 deg at tt and 0.376 deg at slow_cold, past the aim, with one die at each corner (sample 1) near
+0.7 and 0.9 deg. Both channels of a pair carry the same layout, so the drawn parasitics cancel in the
+pair and only mismatch remains; ten dies a corner give the sigma within about a quarter, and the rise has
+not been traced to a block. It stands in signoff/pending.
 
 Sample numbers name seeds, and each change of the device list draws different dies from the same seed,
 so a sample of one row is not the same die as in another.
@@ -491,8 +496,19 @@ currents within 0.5 %) is the largest share.
 
 `make crossings` runs the channel benches once, without mismatch, at the crossings that the three locked
 corners leave out, then both phase benches with their two samples at fast_hot on the lowest core supply, and
-the comparator's noise bench at the two supply crossings. Every row held (comparator extracted, other blocks
-schematic):
+the comparator's noise bench at the two supply crossings. The run on commit 480d956 (the comparator, the
+op-amp, the network and the bias extracted, the trim path and the input switch schematic) held every row:
+
+| crossing | main, deg (1 kOhm mid-rail) | stress peak, V | boosted loads, V | jitter, deg | stability, follower, deg | startup, us | trim range, mV | residual at test, held, mV |
+|---|---|---|---|---|---|---|---|---|
+| ff, 85 C, 1.75 V | 0.277 (0.277) | 1.775 | 1.404 | 0.228 | 57.5, 51.6 | 0.46 | 11.53 | 0.132, 0.121 |
+| ss, -20 C, 1.85 V | 1.063 (1.063) | 1.888 | 1.721 | 0.195 | 61.3, 58.0 | 0.16 | 13.55 | 0.132, 0.216 |
+| ss, -20 C, 1.75 V, res and cap low | 0.797 (0.797) | 1.775 | 1.746 | 0.222 | 54.0, 48.1 | 0.51 | 15.69 | 0.163, 0.366 |
+| ff, 85 C, 1.85 V, res and cap high | 0.030 (0.028) | 1.881 | 1.403 | 0.257 | 65.0, 61.1 | 0.17 | 13.54 | 0.027, 0.366 |
+
+The first run of the drawn blocks read 44.4 deg on the follower at ss with low resistors and capacitors,
+which the larger damping load fixed (design notes). Before the blocks were drawn, on the first drawing of
+the comparator and before the test condition ran at 27 C, the same crossings read:
 
 | crossing | main, deg (1 kOhm mid-rail) | stress peak, V | boosted loads, V | jitter, deg | stability, deg | startup, us | trim range, mV | residual at test, held, mV |
 |---|---|---|---|---|---|---|---|---|
@@ -501,12 +517,9 @@ schematic):
 | ss, -20 C, 1.75 V, res and cap low | 0.020 (0.402) | 1.781 | 1.742 | 0.259 | 58.2 | 0.42 | 17.91 | 0.099, 0.152 |
 | ff, 85 C, 1.85 V, res and cap high | 2.896 (2.784) | 1.876 | 1.397 | 0.245 | 67.2 | 0.22 | 12.69 | 0.055, 0.138 |
 
-At fast_hot and 1.75 V, phase_equal read 0.255 deg worst and phase_unequal 0.468 deg worst over both swaps
-and both samples. The comparator's own noise bench read 0.106 deg at fast_hot and 1.75 V and 0.083 deg at
-slow_cold and 1.85 V. These runs used the first drawing of the comparator, before its preamp capacitor was split into two mirrored halves. They also
-predate the fix that runs the test condition at 27 C, so their searches and residuals at test were run at
-the crossing's own temperature, and the quiet mid-rail, the follower, the split op-amp, the graded taps and
-the late-closing input switch. `make crossings` was not rerun on the present design.
+At fast_hot and 1.75 V, phase_equal read 0.424 deg worst and phase_unequal 0.752 deg worst over both swaps
+and both samples, and the comparator's own noise bench read 0.106 deg at fast_hot and 1.75 V and 0.083 deg
+at slow_cold and 1.85 V.
 
 ## Run time
 
