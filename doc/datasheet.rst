@@ -195,9 +195,9 @@ tone's rising crossing of the channel's offset by the filter's phase and the com
 common to the two channels of a chip. The timer reads the phase difference of the two channels' rising
 edges. The comparator has hysteresis at its input, so the falling edge carries no phase.
 
-The filter's centre moves with the resistors and capacitors of the process corner (997 kHz at tt, 804 kHz
-at slow_cold and 1270 kHz at fast_hot in the curves run), so its gain at 1 MHz falls from 3.01 to 2.25
-and 2.12 there and its phase at
+The filter's centre moves with the resistors and capacitors of the process corner (957 kHz at tt, 771 kHz
+at slow_cold and 1217 kHz at fast_hot in the curves run, extracted), so its gain at 1 MHz falls from 3.14 to
+2.13 and 2.38 there and its phase at
 1 MHz moves by about 45 deg. The phase rows hold because the two channels move together.
 
 Electrical characteristics
@@ -206,8 +206,7 @@ Electrical characteristics
 Figures are from the turnphase sign-off in `.ci/run` on the design of this release, which ended SIGNOFF
 PASS, unless the source names another run. Extracted means the extracted layouts of the comparator, the
 op-amp, the filter's network and the bias with the trim path and the input switch as schematics, which is
-how every channel bench runs. The curves run comes from the design before the op-amp, the network and
-the bias were drawn, where the source says so. Limits are the specification's, except the rejection, follower and systematic-offset
+how every channel bench runs. The curves run is `make curves` on the same circuits. Limits are the specification's, except the rejection, follower and systematic-offset
 rows, which are the design's own. Phase and trim figures are the worst over the typical, slow_cold (ss,
 -20 C, 1.75 V) and fast_hot (ff, 85 C, 1.85 V) corners with 2 fixed mismatch samples a corner for phase and
 20 for trim.
@@ -272,10 +271,10 @@ rows, which are the design's own. Phase and trim figures are the worst over the 
      - mV
      - extracted, tt
    * - Untrimmed offset at the input, one sigma at 1.8 V and 27 C
-     - 0.74, 1.03, 1.16
+     - 0.64, 0.98, 0.93
      -
      - mV
-     - comparator extracted, curves run on commit 0af596b, 20 samples a corner (tt, slow_cold, fast_hot)
+     - extracted, curves run, 20 samples a corner (tt, slow_cold, fast_hot)
    * - Rejection of vcm ripple at 1 MHz, referred to the input
      - 27.0
      - at least 20
@@ -322,15 +321,15 @@ rows, which are the design's own. Phase and trim figures are the worst over the 
      - us
      - extracted, slow_cold
    * - Filter gain at 1 MHz (tt, slow_cold, fast_hot)
-     - 3.01, 2.25, 2.12
+     - 3.14, 2.13, 2.38
      -
      -
-     - comparator extracted, curves run on commit 0af596b
+     - extracted, curves run
    * - Comparator delay at 0.6 and 2.5 V/us, code 0 (tt, slow_cold, fast_hot means)
-     - 14.7, 20.0, 10.6 and 12.4, 16.4, 9.3
+     - 14.8, 20.0, 10.6 and 12.6, 16.6, 9.4
      -
      - ns
-     - comparator extracted, curves run on commit 0af596b
+     - extracted, curves run
    * - Comparator input noise to pi/2 times the preamp bandwidth
      - 145 to 189
      -
@@ -505,10 +504,10 @@ vref is tied back to vcm afterwards.
 
 The trip shift is graded at the comparator so that codes 1 to 26 move the trip in even steps, and the five
 codes above take the rest of the range. Referred to the input the steps follow the filter's gain at 1 MHz
-at the test condition: in the curves run they stayed under 0.39 mV on the tt dies, and reached 0.574 mV on
-the slow_cold dies and 0.549 mV on the fast_hot dies, whose gain at 1 MHz at 27 C is 2.15 and 1.97. The
-residual stayed within 0.32 mV in every transistor run, with and without a systematic offset of up to
-5.8 mV, and within 0.38 mV over the model's 10,000 dies a corner.
+at the test condition: in the curves run they stayed under 0.36 mV on the tt dies and 0.48 mV on the fast_hot
+dies, and reached 0.584 mV on the slow_cold dies, whose gain at 1 MHz at 27 C is 2.04. The residual stayed
+within 0.33 mV in every transistor run, with and without a systematic offset of up to 5.8 mV, and within
+0.38 mV over the model's 10,000 dies a corner.
 
 Trim yield
 ~~~~~~~~~~
@@ -529,22 +528,22 @@ samples, and the search's pick read for read as trim_search makes it. No die sat
      - Held, sigma, mV
    * - tt
      - 100 %
-     - 0.751
-     - 0.258
-     - 0.257
-     - 0.069
+     - 0.649
+     - 0.242
+     - 0.242
+     - 0.065
    * - slow_cold
      - 100 %
-     - 1.020
-     - 0.371
-     - 0.725
-     - 0.122
+     - 0.970
+     - 0.379
+     - 0.685
+     - 0.121
    * - fast_hot
      - 100 %
-     - 1.155
-     - 0.378
-     - 0.873
-     - 0.136
+     - 0.929
+     - 0.332
+     - 0.634
+     - 0.106
 
 .. image:: tp_trim_yield.png
 
@@ -580,7 +579,7 @@ vtrim is a permanent supply, 3.2 to 3.4 V, and must stay up whenever the channel
 the DAC's string, the switch tree, the six level shifters and their clamp. Each channel draws about 12 uA
 from it in normal operation (the power bench at tt), most of it through the string. Without vtrim every
 tree and tie switch conducts, both wells sit at VDD and the fused code does nothing, so the channel keeps
-its untrimmed offset (one sigma 0.74 to 1.16 mV at the input over the corners), and vdd feeds the vtrim pin through the
+its untrimmed offset (one sigma 0.64 to 0.98 mV at the input over the corners), and vdd feeds the vtrim pin through the
 string (22 to 42 uA for two channels in the stress bench with vdd first). Either rail may come up first.
 
 Trim clock

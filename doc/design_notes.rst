@@ -204,7 +204,8 @@ Fine steps above 0.5 mV on the slow and fast dies
    and 1.97 at 1 MHz at 27 C against 3.01 at tt, so the same step is larger at the input. The residual rows
    hold (0.317 mV on the mismatch dies, 0.321 mV with the systematic offsets), but a residual can reach one
    step, so the curves' step rows stand in signoff/pending. The steps also vary along the string (0.21 to
-   0.39 mV at the input on the tt dies). The string has not been regraded for the lower gain.
+   0.39 mV at the input on the tt dies). The string has not been regraded for the lower gain. On the drawn
+   blocks the curves read 0.584 mV on the slow_cold dies and 0.481 mV on the fast_hot ones.
 
 Short reads at the graded codes
    The graded string's fine steps are larger, and on the slow die a fine step's trip came within 0.05 mV

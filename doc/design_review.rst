@@ -243,7 +243,7 @@ README records.
        1.2 mV took the rest, so a systematic offset of 3.5 to 6 mV trimmed to 1 to 2 mV with sat clear.
      - The trim range was usable only to about 3.5 mV
      - Taps graded for fine steps out to 6.5 mV at the input on every process die, five coarse codes beyond
-       6 mV. The steps reach 0.57 mV at the input on the slow_cold and fast_hot dies (signoff/pending). Reads wait 7 clocks at the fine codes, 8 at the coarse and 12 after well B's jumps
+       6 mV. The steps reached 0.57 mV at the input on the slow_cold and fast_hot dies of commit 0af596b, and 0.58 mV on the slow_cold dies of the drawn blocks (signoff/pending). Reads wait 7 clocks at the fine codes, 8 at the coarse and 12 after well B's jumps
        and long bridges.
      - row residual_offset_range (1, 3, 5 and 5.8 mV of either sign on vref during the search, one die a
        corner): 0.321 mV worst. The stretch row on the residual at test is missed at 0.317 mV

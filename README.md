@@ -43,7 +43,7 @@ every corner.
 | tp_bpf | circuits/tp_bpf.spice | the multiple-feedback band-pass, the network around the op-amp, whose input sits on vcm_quiet, and the return switch's inverter |
 | tp_inputsw | circuits/tp_inputsw.spice | 14/0.15 nfet series switch that closes 3.6 to 6.3 us after trim falls, once the filter's input node has discharged; a 12 kOhm and 6.5 pF dummy load on the sensor while it is open; shunt to vcm in trim mode, closed only once the series switch is open |
 | tp_comparator | circuits/tp_comparator.spice, layout/tp_comparator.tcl | resistor-loaded NMOS preamp, decision stage with loads in wells A and B, output-steered hysteresis current, buffer; drawn in Magic |
-| tp_trimdac | circuits/tp_trimdac.spice | series resistor and 31-segment res_high_po string hanging from VDD, top 0.398 of the way to VTRIM, graded for fine steps out to 6.5 mV at the channel input at the test condition on every process die, 0.39 mV at most on the tt dies and up to 0.57 mV on the slow_cold and fast_hot dies, with five coarse codes above |
+| tp_trimdac | circuits/tp_trimdac.spice | series resistor and 31-segment res_high_po string hanging from VDD, top 0.398 of the way to VTRIM, graded for fine steps out to 6.5 mV at the channel input at the test condition on every process die, 0.36 mV at most on the tt dies and up to 0.58 mV on the slow_cold dies, with five coarse codes above |
 | tp_switchtree | circuits/tp_switchtree.spice | five-level g5v0d10v5 PMOS tree, well demux, VDD ties, n-well on the higher rail (written by circuits/switchtree.py) |
 | tp_levelshift | circuits/tp_levelshift.spice | cross-coupled g5v0d10v5 shifter with a code-0 clamp on the trim rail |
 | tp_channel | circuits/tp_channel.spice | the macro: the reference follower, a second tp_opamp with a 2 kOhm and 7.2 pF damping load, drives the comparator's threshold from vref, and 2.9 pF MIM on each well add to the switch tree's own load |
@@ -223,8 +223,8 @@ VDD rejection of 36 dB at A/31 on the drawn bias).
 The stretch row on the residual at test is missed at 0.311 mV against 0.25 mV and stands in signoff/pending.
 The taps are graded for fine steps out to 6.5 mV at the input on every die, so that a systematic offset
 anywhere in the range trims within 0.5 mV (0.322 mV worst on the systematic-offset row), and the search stops
-at the first code past zero, so a residual can reach one step. The steps are 0.39 mV at most on the tt dies
-but up to 0.57 mV on the slow_cold and fast_hot dies (Characterisation curves). Before the grading the
+at the first code past zero, so a residual can reach one step. The steps are 0.36 mV at most on the tt dies
+and 0.48 mV on the fast_hot dies but up to 0.58 mV on the slow_cold dies (Characterisation curves). Before the grading the
 fine steps were 0.09 to 0.18 mV at the input up to about 3.5 mV, and the same row read 0.188 mV.
 
 In the same run the stress bench's boosted loads (picked by their body nets) peaked at 1.726 V, source to
@@ -399,32 +399,37 @@ that synchroniser asynchronously, and the flow times it as a tester input.
 ## Characterisation curves
 
 `make curves` measures one channel at tt, slow_cold and fast_hot with 20 samples each (benches/curves.toml,
-extracted comparator, other blocks schematic): the offset at code 0, the trip shift against code on each
+the comparator, the op-amp, the network and the bias extracted): the offset at code 0, the trip shift against code on each
 well at the test condition and at the corner, the comparator's delay against input slope at code 0 and the
 filter's response. Trips are ramped at eight codes a well and at code 0, and the rest are interpolated
-against the well's voltage from operating points. The figures below are from the run on commit 0af596b
-(offsets, shifts and steps referred to the input, delays at code 0 at the corner).
+against the well's voltage from operating points. The figures below are from the run on commit ab566ca,
+whose circuits are those of 480d956 (offsets, shifts and steps referred to the input, delays at code 0 at the
+corner).
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| offset sigma at test and at the corner, mV | 0.742, 0.742 | 1.032, 1.025 | 1.155, 1.037 |
-| offset range at test, mV | -0.61 to 2.15 | -1.04 to 2.83 | -0.60 to 3.77 |
-| shift at A/31 and B/31 at the corner, least magnitude, mV | 8.99, 8.98 | 12.35, 12.47 | 10.52, 10.43 |
-| fine step, codes 1 to 26, at test, largest over the dies, mV | 0.387 | 0.574 | 0.549 |
-| fine step at the corner, largest over the dies, mV | 0.387 | 0.559 | 0.514 |
-| delay at 0.3, 0.6, 1.2, 2.5 and 5 V/us, mean, ns | 15.5, 14.7, 13.8, 12.4, 10.9 | 21.2, 20.0, 18.5, 16.4, 14.3 | 10.9, 10.6, 10.2, 9.3, 8.3 |
-| filter centre and gain there, gain at 1 MHz | 997 kHz, 3.01, 3.01 | 804 kHz, 3.00, 2.25 | 1270 kHz, 3.00, 2.12 |
+| offset sigma at test and at the corner, mV | 0.641, 0.641 | 0.981, 0.980 | 0.929, 0.825 |
+| offset range at test, mV | -1.06 to 1.50 | -1.77 to 2.07 | -1.15 to 2.62 |
+| shift at A/31 and B/31 at the corner, least magnitude, mV | 9.05, 8.95 | 13.69, 13.75 | 10.49, 10.35 |
+| fine step, codes 1 to 26, at test, largest over the dies, mV | 0.359 | 0.584 | 0.481 |
+| fine step at the corner, largest over the dies, mV | 0.359 | 0.562 | 0.448 |
+| delay at 0.3, 0.6, 1.2, 2.5 and 5 V/us, mean, ns | 15.6, 14.8, 13.9, 12.6, 11.1 | 21.2, 20.0, 18.6, 16.6, 14.6 | 10.8, 10.6, 10.2, 9.4, 8.4 |
+| filter centre and gain there, gain at 1 MHz | 957 kHz, 3.19, 3.14 | 771 kHz, 3.20, 2.13 | 1217 kHz, 3.14, 2.38 |
+
+The curves run on commit 0af596b, before the op-amp, the network and the bias were drawn, read offset sigmas
+of 0.742, 1.032 and 1.155 mV at test, largest fine steps of 0.387, 0.574 and 0.549 mV and filter centres of
+997, 804 and 1270 kHz with 3.01, 2.25 and 2.12 at 1 MHz.
 
 Every code moved the trip its well's way in every sample, and every delay fell with slope. The taps are
 graded at the comparator, so a step referred to the input follows the filter's gain at 1 MHz at the test
-condition, 3.01 on the tt die but 2.15 and 1.97 on the slow_cold and fast_hot dies, whose filters are
-centred off 1 MHz at 27 C as well. The fine steps therefore stay under 0.39 mV at the input on the tt dies
-but reach 0.574 mV on the slow_cold dies and 0.549 mV on the fast_hot ones, where 19 of 20 dies have a step
-above 0.5 mV. The residual rows hold with them (0.317 mV worst on the 60 mismatch dies and 0.321 mV with the
+condition, 3.14 on the tt die but 2.04 and 2.22 on the slow_cold and fast_hot dies, whose filters are
+centred off 1 MHz at 27 C as well. The fine steps therefore stay under 0.36 mV at the input on the tt dies
+and 0.48 mV on the fast_hot dies but reach 0.584 mV on the slow_cold dies, all 20 of which have a step above
+0.5 mV. The residual rows hold with them (0.311 mV worst on the 60 mismatch dies and 0.322 mV with the
 systematic offsets), but a step above 0.5 mV leaves room for a residual above it, so the curves' stretch rows
-on the step stand in signoff/pending. So do two more: the offset sigma at fast_hot, 1.155 mV against the
-1.1 mV that keeps three sigma within the fine codes, and one interpolated trip at tt, 0.065 mV from its
-direct ramp against 0.05 mV (the other 59 agree within 0.016 mV). The curves' own rows in
+on the step stand in signoff/pending. The other rows were met: the offset sigma at most 0.981 mV against
+1.1 mV, and every interpolated trip within 0.014 mV of its direct ramp. On commit 0af596b the offset sigma at
+fast_hot (1.155 mV) and one interpolated trip (0.065 mV) had missed theirs. The curves' own rows in
 benches/curves.toml gate nothing in CI.
 
 ![trip shift against code](doc/tp_trim_shift.png)
@@ -435,14 +440,14 @@ benches/curves.toml gate nothing in CI.
 mVpk on both inputs, for each model bench run, with each edge jittered by the noise that run measured
 (fixed seed). The yield record draws 10,000 dies a corner: offsets at the test condition and at the corner
 from the joint spread of the curves run's samples, each die on one sample's code curves, and the code that
-trim_search would pick. The figures below come from the model runs of the CI run on commit 0af596b (the same figures as the
-sign-off run above) and the curves run above.
+trim_search would pick. The figures below come from the model runs of the CI run on commit 480d956 (the Results above) and the
+curves run above.
 
 | corner | rms per cycle at 20, 40, 100, 150 mVpk, deg | 1,000-cycle reading at 20 mVpk, deg | trim yield | residual at test, worst, mV | held, worst, mV |
 |---|---|---|---|---|---|
-| tt | 0.217, 0.108, 0.043, 0.029 | 0.0070 | 100 % | 0.258 | 0.257 |
-| slow_cold | 0.257, 0.128, 0.051, 0.034 | 0.0083 | 100 % | 0.371 | 0.725 |
-| fast_hot | 0.355, 0.178, 0.071, 0.047 | 0.0114 | 100 % | 0.378 | 0.873 |
+| tt | 0.213, 0.107, 0.043, 0.028 | 0.0069 | 100 % | 0.242 | 0.242 |
+| slow_cold | 0.279, 0.139, 0.056, 0.037 | 0.0090 | 100 % | 0.379 | 0.685 |
+| fast_hot | 0.320, 0.160, 0.064, 0.043 | 0.0103 | 100 % | 0.332 | 0.634 |
 
 The noise leaves each pair's mean error where the model puts it without noise. The reading's averaging
 length of 1,000 cycles is a choice of the record, since the timer's own is set elsewhere.
