@@ -402,8 +402,7 @@ that synchroniser asynchronously, and the flow times it as a tester input.
 the comparator, the op-amp, the network and the bias extracted): the offset at code 0, the trip shift against code on each
 well at the test condition and at the corner, the comparator's delay against input slope at code 0 and the
 filter's response. Trips are ramped at eight codes a well and at code 0, and the rest are interpolated
-against the well's voltage from operating points. The figures below are from the run on commit ab566ca,
-whose circuits are those of 480d956 (offsets, shifts and steps referred to the input, delays at code 0 at the
+against the well's voltage from operating points. The figures below are from the run on commit 480d956 (offsets, shifts and steps referred to the input, delays at code 0 at the
 corner).
 
 | figure | tt | slow_cold | fast_hot |
