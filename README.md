@@ -159,9 +159,9 @@ they simulate nothing beyond the curves.
 | logic | command | the trim search's Icarus bench, failures |
 | flow | command | the trim search through the stock flow at the slow and fast Liberty corners: worst setup and hold slack and routing violations |
 | noise (tp_comparator) | deck | the drawn comparator alone on its extracted netlist, biased by tp_bias, .noise at the preamp outputs as degrees at 20 mVpk through a gain of 2 |
-| stability (tp_opamp) | deck | the drawn op-amp's extracted netlist in the filter with the network's schematic, Tian's probe at its output, and as the follower (benches/opamp_stability.sp) |
+| stability (tp_opamp) | deck | the drawn op-amp's extracted netlist in the filter with the network's schematic, Tian's probe at its output, and as the follower (benches/stability.sp, with the other blocks' schematics included by the configuration) |
 | filter (tp_bpf_network) | deck | .ac of the filter with the drawn network's extracted netlist and the op-amp's schematic at the channel's operating point, the centre at the peak gain (benches/network_centre.sp) |
-| startup (tp_bias) | deck | the drawn bias's extracted netlist on 1 us and 100 us VDD ramps (benches/bias_startup.sp) |
+| startup (tp_bias) | deck | the drawn bias's extracted netlist on 1 us and 100 us VDD ramps (benches/startup.sp) |
 | breakdown | staged command | filter phase at 1 MHz, op-amp offset, comparator delay and residual trip of each channel at 40, 100 and 150 mVpk, beside the pair's signed error (benches/spread.toml) |
 | ripple, ripple_lead | staged command | phase_unequal's search and steps with ripple at 1 MHz on the mid-rail or core supply source, optionally after a lead-in (benches/ripple.toml, whose rows print figures and gate nothing) |
 | exit, main_least_clock, main_clock_stops, main_powerup | staged command | the trim mode's exit, the trim clock's range, a clock that stops after trim and a start right after power-up (benches/trim_timing.toml, rows that gate nothing) |
