@@ -531,7 +531,8 @@ at slow_cold and 1.85 V.
 21.5 minutes and used 8,983 CPU-seconds (user and system, by /usr/bin/time) against the budget of 11,000.
 That covers the tests, the five configurations with their DRC, LVS and extractions, and every planted
 fault. A second clean-clone run on commit ab566ca, with `make curves` on three threads beside it, passed in
-28 minutes and used 10,246 CPU-seconds. The table gives each channel bench's time in the first run, summed from each run's own time: the staged
+28 minutes and used 10,246 CPU-seconds. A third, on commit e418c7a with nothing else running, passed in 23.4
+minutes and used 9,828 CPU-seconds. The table gives each channel bench's time in the first run, summed from each run's own time: the staged
 benches print their wall time, which on a core of their own equals the CPU time to within 2 % (the model and
 systematic-offset benches print both, and the CPU time is given), and the decks print ngspice's elapsed
 time. The flow's CPU time was 264 to 278 s when measured alone on an earlier design.
