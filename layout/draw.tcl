@@ -117,3 +117,20 @@ proc rstrip {x w nx i} { return [expr {$x + ($i - ($nx - 1) / 2.0) * ($w + 0.48)
 
 # metal4 to metal5
 proc via4 {x y} { square metal4 $x $y 0.6; square metal5 $x $y 0.8; square via4 $x $y 0.6 }
+
+# a new top cell, drawn into the folder named last on magic's command line
+proc open_cell {name} {
+    set out [lindex $::argv end]
+    file mkdir $out
+    drc off
+    snap internal
+    cellname create $name
+    load $name
+    return $out
+}
+
+proc write_cell {name out} {
+    select top cell
+    gds write $out/$name.gds
+    quit -noprompt
+}

@@ -1,11 +1,5 @@
-set out [lindex $argv end]
-file mkdir $out
-drc off
-snap internal
-cellname create tp_bias
-load tp_bias
-
 source [file join [file dirname [info script]] draw.tcl]
+set out [open_cell tp_bias]
 
 # core pair: xm1's unit in the middle row between two of xm2's, seven more of xm2 in the rows above and
 # below, so that both share one centroid; every row ends in dummies tied to the strip beside them
@@ -198,6 +192,4 @@ tag vbn metal3 43.4 10.0 1
 tag vbp metal3 42.6 10.0 1
 tag bias_ok metal3 39.0 -25.8 1
 
-select top cell
-gds write $out/tp_bias.gds
-quit -noprompt
+write_cell tp_bias $out

@@ -1,11 +1,5 @@
-set out [lindex $argv end]
-file mkdir $out
-drc off
-snap internal
-cellname create tp_bpf_network
-load tp_bpf_network
-
 source [file join [file dirname [info script]] draw.tcl]
+set out [open_cell tp_bpf_network]
 
 # filter resistors: 38 equal units in two rows of 19 between end dummies. r1, r2 and r3 each have
 # their units' centroid on the middle column, so that a gradient along the rows moves all three alike;
@@ -233,6 +227,4 @@ rect metal1 -1.0 -58.0 1.0 -56.6
 tag vss metal1 0.0 -56.8 1
 tag a metal3 $xa 20.0
 
-select top cell
-gds write $out/tp_bpf_network.gds
-quit -noprompt
+write_cell tp_bpf_network $out

@@ -1,11 +1,5 @@
-set out [lindex $argv end]
-file mkdir $out
-drc off
-snap internal
-cellname create tp_comparator
-load tp_comparator
-
 source [file join [file dirname [info script]] draw.tcl]
+set out [open_cell tp_comparator]
 
 # preamplifier pair: ten fingers of 10/1, a dummy at each end tied to the tail,
 # inp on fingers 1 2 7 8 and inn on 3 to 6, so both share one centroid
@@ -289,6 +283,4 @@ tag dec_a metal3 -5.0 22.0
 tag dec_b metal3 5.0 22.0
 tag buf metal3 30.0 23.8
 
-select top cell
-gds write $out/tp_comparator.gds
-quit -noprompt
+write_cell tp_comparator $out

@@ -1,11 +1,5 @@
-set out [lindex $argv end]
-file mkdir $out
-drc off
-snap internal
-cellname create tp_opamp
-load tp_opamp
-
 source [file join [file dirname [info script]] draw.tcl]
+set out [open_cell tp_opamp]
 
 # tail and its reference: twelve fingers of 4/2, a dummy at each end on vss, the diode's two fingers
 # at the centre with two pairs of tail fingers on either side, so the diode and the tail's eight
@@ -147,6 +141,4 @@ tag stage1 metal3 6.0 36.0
 tag zero metal4 19.0 8.0
 tag reference metal2 -14.0 2.275
 
-select top cell
-gds write $out/tp_opamp.gds
-quit -noprompt
+write_cell tp_opamp $out
