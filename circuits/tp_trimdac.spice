@@ -1,14 +1,55 @@
 .subckt tp_trimdac vdd vtrim t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
 
-* series resistor from the trim rail, 1.51 times the string, puts t31 0.398 of the way from vdd to vtrim
-xseries0 vtrim s1 vdd sky130_fd_pr__res_high_po w=1.41 l=44.87 $ eight equal units, the same width as the string so the ratio tracks
-xseries1 s1 s2 vdd sky130_fd_pr__res_high_po w=1.41 l=44.87 $ series unit
-xseries2 s2 s3 vdd sky130_fd_pr__res_high_po w=1.41 l=44.87 $ series unit
-xseries3 s3 s4 vdd sky130_fd_pr__res_high_po w=1.41 l=44.87 $ series unit
-xseries4 s4 s5 vdd sky130_fd_pr__res_high_po w=1.41 l=44.87 $ series unit
-xseries5 s5 s6 vdd sky130_fd_pr__res_high_po w=1.41 l=44.87 $ series unit
-xseries6 s6 s7 vdd sky130_fd_pr__res_high_po w=1.41 l=44.87 $ series unit
-xseries7 s7 t31 vdd sky130_fd_pr__res_high_po w=1.41 l=44.87 $ series unit
+* series resistor from the trim rail, 1.53 times the string, puts t31 0.395 of the way from vdd to vtrim.
+* its units are the string's mean segment length, so that heads and bodies share the string's proportions
+* and the ratio does not follow the head's and body's different temperature coefficients.
+xseries0 vtrim s1 vdd sky130_fd_pr__res_high_po w=1.41 l=6.73 $ 47 units of 6.73 um, 12.1 % of each in its head as in the string
+xseries1 s1 s2 vdd sky130_fd_pr__res_high_po w=1.41 l=6.73 $ series unit
+xseries2 s2 s3 vdd sky130_fd_pr__res_high_po w=1.41 l=6.73 $ series unit
+xseries3 s3 s4 vdd sky130_fd_pr__res_high_po w=1.41 l=6.73 $ series unit
+xseries4 s4 s5 vdd sky130_fd_pr__res_high_po w=1.41 l=6.73 $ series unit
+xseries5 s5 s6 vdd sky130_fd_pr__res_high_po w=1.41 l=6.73 $ series unit
+xseries6 s6 s7 vdd sky130_fd_pr__res_high_po w=1.41 l=6.73 $ series unit
+xseries7 s7 s8 vdd sky130_fd_pr__res_high_po w=1.41 l=6.73 $ series unit
+xseries8 s8 s9 vdd sky130_fd_pr__res_high_po w=1.41 l=6.73 $ series unit
+xseries9 s9 s10 vdd sky130_fd_pr__res_high_po w=1.41 l=6.73 $ series unit
+xseries10 s10 s11 vdd sky130_fd_pr__res_high_po w=1.41 l=6.73 $ series unit
+xseries11 s11 s12 vdd sky130_fd_pr__res_high_po w=1.41 l=6.73 $ series unit
+xseries12 s12 s13 vdd sky130_fd_pr__res_high_po w=1.41 l=6.73 $ series unit
+xseries13 s13 s14 vdd sky130_fd_pr__res_high_po w=1.41 l=6.73 $ series unit
+xseries14 s14 s15 vdd sky130_fd_pr__res_high_po w=1.41 l=6.73 $ series unit
+xseries15 s15 s16 vdd sky130_fd_pr__res_high_po w=1.41 l=6.73 $ series unit
+xseries16 s16 s17 vdd sky130_fd_pr__res_high_po w=1.41 l=6.73 $ series unit
+xseries17 s17 s18 vdd sky130_fd_pr__res_high_po w=1.41 l=6.73 $ series unit
+xseries18 s18 s19 vdd sky130_fd_pr__res_high_po w=1.41 l=6.73 $ series unit
+xseries19 s19 s20 vdd sky130_fd_pr__res_high_po w=1.41 l=6.73 $ series unit
+xseries20 s20 s21 vdd sky130_fd_pr__res_high_po w=1.41 l=6.73 $ series unit
+xseries21 s21 s22 vdd sky130_fd_pr__res_high_po w=1.41 l=6.73 $ series unit
+xseries22 s22 s23 vdd sky130_fd_pr__res_high_po w=1.41 l=6.73 $ series unit
+xseries23 s23 s24 vdd sky130_fd_pr__res_high_po w=1.41 l=6.73 $ series unit
+xseries24 s24 s25 vdd sky130_fd_pr__res_high_po w=1.41 l=6.73 $ series unit
+xseries25 s25 s26 vdd sky130_fd_pr__res_high_po w=1.41 l=6.73 $ series unit
+xseries26 s26 s27 vdd sky130_fd_pr__res_high_po w=1.41 l=6.73 $ series unit
+xseries27 s27 s28 vdd sky130_fd_pr__res_high_po w=1.41 l=6.73 $ series unit
+xseries28 s28 s29 vdd sky130_fd_pr__res_high_po w=1.41 l=6.73 $ series unit
+xseries29 s29 s30 vdd sky130_fd_pr__res_high_po w=1.41 l=6.73 $ series unit
+xseries30 s30 s31 vdd sky130_fd_pr__res_high_po w=1.41 l=6.73 $ series unit
+xseries31 s31 s32 vdd sky130_fd_pr__res_high_po w=1.41 l=6.73 $ series unit
+xseries32 s32 s33 vdd sky130_fd_pr__res_high_po w=1.41 l=6.73 $ series unit
+xseries33 s33 s34 vdd sky130_fd_pr__res_high_po w=1.41 l=6.73 $ series unit
+xseries34 s34 s35 vdd sky130_fd_pr__res_high_po w=1.41 l=6.73 $ series unit
+xseries35 s35 s36 vdd sky130_fd_pr__res_high_po w=1.41 l=6.73 $ series unit
+xseries36 s36 s37 vdd sky130_fd_pr__res_high_po w=1.41 l=6.73 $ series unit
+xseries37 s37 s38 vdd sky130_fd_pr__res_high_po w=1.41 l=6.73 $ series unit
+xseries38 s38 s39 vdd sky130_fd_pr__res_high_po w=1.41 l=6.73 $ series unit
+xseries39 s39 s40 vdd sky130_fd_pr__res_high_po w=1.41 l=6.73 $ series unit
+xseries40 s40 s41 vdd sky130_fd_pr__res_high_po w=1.41 l=6.73 $ series unit
+xseries41 s41 s42 vdd sky130_fd_pr__res_high_po w=1.41 l=6.73 $ series unit
+xseries42 s42 s43 vdd sky130_fd_pr__res_high_po w=1.41 l=6.73 $ series unit
+xseries43 s43 s44 vdd sky130_fd_pr__res_high_po w=1.41 l=6.73 $ series unit
+xseries44 s44 s45 vdd sky130_fd_pr__res_high_po w=1.41 l=6.73 $ series unit
+xseries45 s45 s46 vdd sky130_fd_pr__res_high_po w=1.41 l=6.73 $ series unit
+xseries46 s46 t31 vdd sky130_fd_pr__res_high_po w=1.41 l=6.73 $ series unit
 
 * string, t0 is vdd at the level above
 * graded for even steps at the channel input at the test condition: to code 19 on the steepest die
