@@ -22,8 +22,8 @@ PROBES = {"pre": "v(xchannel.xcomparator.pre_p) - v(xchannel.xcomparator.pre_n)"
 # comparator's boosted loads on the tree's ties), so each group keeps both ends of such a pair
 GROUPS = {"xfilter": "filter_and_bias", "xbias": "filter_and_bias", "xfollower": "filter_and_bias",
           "xsnubber": "filter_and_bias", "xcomparator": "comparator_and_wells",
-          "xtree": "comparator_and_wells", "xwellcap": "comparator_and_wells", "xdac": "dac",
-          "xswitch": "input_switch", "xshift": "shifters", "xhold": "hold"}
+          "xtrim": "comparator_and_wells",
+          "xswitch": "input_switch"}
 
 
 def code_lines(sel, code, vdd):
