@@ -28,7 +28,7 @@ circuits: circuits/tp_switchtree.spice
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-LAYOUT_CELLS := tp_comparator tp_opamp tp_bias tp_bpf_network
+LAYOUT_CELLS := tp_comparator tp_opamp tp_bias tp_bpf_network tp_trim
 
 layout: $(foreach cell,$(LAYOUT_CELLS),$(BUILD)/layout/$(cell).gds)
 
@@ -48,6 +48,13 @@ $(BUILD)/merged/%.spice: $(BUILD)/layout/%.gds circuits/%.spice layout/merge.py
 	signoff extract signoff/$*.toml $*
 	mkdir -p $(@D)
 	$(PYTHON) layout/merge.py $(BUILD)/extracted/$*.spice $@
+
+TRIM_SCHEMATIC := circuits/tp_trim.spice circuits/tp_trimdac.spice circuits/tp_switchtree.spice circuits/tp_levelshift.spice
+
+$(BUILD)/merged/tp_trim.spice: $(BUILD)/layout/tp_trim.gds $(TRIM_SCHEMATIC) layout/merge.py
+	signoff extract signoff/tp_trim.toml tp_trim
+	mkdir -p $(@D)
+	$(PYTHON) layout/merge.py $(BUILD)/extracted/tp_trim.spice $@
 
 LAYOUT_PICTURES := $(foreach cell,$(LAYOUT_CELLS),doc/$(cell)_layout.png)
 

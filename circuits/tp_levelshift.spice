@@ -19,7 +19,4 @@ xenable enable holdbar vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 nf=1 ad=1.
 xclamp q hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as strong as the q pull-down
 xhold_p holdbar hold vtrim vtrim sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 xhold_n holdbar hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
-
-cwire_q q vss 5f $ wire estimate
-cwire_qb qb vss 5f $ wire estimate
 .ends tp_levelshift

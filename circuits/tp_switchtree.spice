@@ -82,12 +82,9 @@ xselect_a wella q5 tap nwell sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9
 xselect_b wellb qb5 tap nwell sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ sel high boosts well b
 xtie_a wella qb5 vdd nwell sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds the idle well at vdd
 xtie_b wellb q5 vdd nwell sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds the idle well at vdd
-cwire_tap tap vdd 40f $ wire estimate, tree output to the demux
 * well edges
 * each well gets 1 pf, so that a code step reaches it in tens of ns and its edge cannot kick the comparator
 * across its hysteresis, which latches a false high during the search
 xslow_a wella vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pf, 25 kohm of tree gives 25 ns
 xslow_b wellb vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pf, as well a
-cwire_a wella vdd 60f $ wire estimate, route to the comparator
-cwire_b wellb vdd 60f $ wire estimate, route to the comparator
 .ends tp_switchtree

@@ -24,6 +24,4 @@ xhold_down hold bias_ok vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0
 * that lowers the trip. with the tree's own 1 pf the kick was worth about four fine steps.
 xwellcap_a wella vdd sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 2.9 pf, about 4 pf on the well in all
 xwellcap_b wellb vdd sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ as well a
-
-cwire_hold hold vss 20f $ wire estimate, across six shifters
 .ends tp_trim
