@@ -476,3 +476,50 @@ Follower margin of 44 deg at ss with low passives
    -20 C, 1.75 V with low resistors and capacitors, against the row's 45 deg; the drawn op-amp's follower
    loop reached 97 MHz there. A sweep of the damping load on the stability deck gave 46.6 deg with 2.9 kOhm
    and 5 pF and 48.0 deg with 2 kOhm and 7.2 pF, which now damp it; the locked corners read 51.9 to 57.1 deg.
+
+Drawn trim path
+---------------
+
+The string's centroid on evenly spaced taps
+   With the tree's first level on an even 4.6 um pitch, each string segment had to lie between its own two
+   tap lines, and the long coarse segments at the t31 end put the string's resistance-weighted centroid
+   20.5 um left of the series resistor's. The taps now follow the array. The segments and the series units
+   are placed so that both centroids lie 9.15 um left of the array's centre (each body weighted by its
+   length and 0.93 um of head), and each tap line stands in the middle of its link, at least 2.4 um from
+   its pair's other line and 1.2 um from the next pair's, so that every line still runs straight from the
+   array to the tree's first level in tap order.
+
+Thick-oxide n-wells 2 um from any other n-well
+   Magic spaces an n-well that holds g5v0d10v5 devices 2.0 um from every other n-well (nwell.8), whatever
+   their potentials, and a thick-oxide well may hold no low-voltage tap (diff/tap.21). This set the
+   floorplan. The tree's well on its own net lies 3.2 um below the array's VDD well and 2.5 um from the
+   shifters' VTRIM well, the shifters' core-level PMOS sit in a separate VDD strip on the column's far
+   side, and the tree's taps and the column's VTRIM taps are MV taps, which need 0.33 um of well
+   (diff/tap.19), so the column's strips stop 0.6 um inside their wells.
+
+P-diffusion 15 um from a tap in the tree
+   The tree's well first had one tap, beside the well pair, and 133 of its p-diffusions lay more than
+   15 um from it (LU.3). A tap strip now runs under each level and above the demux, and the hold stage's
+   0.42/20 pull-up has a second tap at its far end.
+
+Well capacitors beyond the generator's size
+   The kit's MIM generator stops at 30 um, and the two 2.9 pF well capacitors are 38 by 38 um. Each is
+   drawn as one mimcap with its contact, which extracts as w = l = 38. Metal4 painted over the contact as
+   well broke it (capm.4, capm.7), so the top plate is the contact's own metal4 and the straps to the well
+   lines only overlap its edge. The extracted wells carry 190 fF of wiring each, 181 fF of it to VDD, which
+   is mostly Magic's metal4 over metal3 count across the MIMs noted under the network.
+
+Notches at via pads on the tree and the shifters
+   Via pads 0.32 and 0.38 um wide on 0.3 um lines left notches under the 0.14 um metal1 and 0.3 um metal3
+   spacing where two pads of one net sat close, at the tree's narrowest drain pair and on the shifters'
+   tracks. The drain joins are 0.32 um and the tracks 0.38 um wide.
+
+LVS found the hold pull-up's gate on vtrim
+   The first layout took xhold_up's gate to vtrim. The schematic has it on vss, so that the long device is
+   always on and the hold stage is ratioed against it, and the gate now runs to the vss rail.
+
+Channel runs slower on the drawn trim path
+   With tp_trim's merged extraction in place of its schematic, phase_unequal at tt with no mismatch draws
+   took 204.3 s against 146.6 s, and the trim bench 32.7 s against 26.2 s, for the same searches and
+   figures within 0.2 uV of residual. The extraction holds 1121 wiring capacitors beside its 212 devices,
+   and no fingers to merge, since every device of the trim path has one. This was not mended.

@@ -306,7 +306,7 @@ foreach side {-1 1} {
 set shift {0 b0 1 b1 2 b2 3 b3 4 b4 5 sel}
 foreach {k input} $shift {
     set ys [expr {$k < 5 ? $y0 - 17.0 * $k - 10.5 : $y5 + 2.5}]
-    cellrow $ys [list \
+    set tracks [cellrow $ys [list \
         xshift${k}_pull_q pfet_g5v0d10v5 1 1 [lx 2.6] vtrim qb q \
         xshift${k}_pull_qb pfet_g5v0d10v5 1 1 [lx 5.0] vtrim q qb \
         xshift${k}_hold_p pfet_g5v0d10v5 1 0.5 [lx 7.6] vtrim hold holdbar \
@@ -321,10 +321,10 @@ foreach {k input} $shift {
       [list q [lx 3.8] qb [lx 6.425] holdbar [lx 12.1] abar [lx 20.92]] \
       [list vtrim [lx 0.7] vss [lx 9.9] hold [lx 14.3] vdd [lx 26.6]] \
       [list q top $xbus qb top $xbus a top [lx 28.0]] \
-      {q qb hold a abar holdbar} {q qb holdbar enable abar vss vtrim vdd}
-    via2 $xbus [expr {$ys + 4.0}]
-    via2 $xbus [expr {$ys + 4.7}]
-    tag $input metal3 [lx 27.8] [expr {$ys + 4.0 + 0.7 * 3}] 1
+      {q qb hold a abar holdbar} {q qb holdbar enable abar vss vtrim vdd}]
+    via2 $xbus [dict get $tracks q,top]
+    via2 $xbus [dict get $tracks qb,top]
+    tag $input metal3 [lx 27.8] [dict get $tracks a,top] 1
 }
 set yh -138.0
 set ytop [expr {$y0 - 10.5 + 7.7}]
@@ -336,12 +336,12 @@ tapline psubdiff psubdiffcont [lx 9.9] [expr {$ybottom + 0.6}] [lx 9.9] [expr {$
 tapline nsubdiff nsubdiffcont [lx 26.6] [expr {$ybottom + 0.6}] [lx 26.6] [expr {$ytop - 0.6}]
 
 # hold stage below the shifters: the long pull-up in the column's vtrim well, the core-level pull-down
-cellrow $yh [list \
+set tracks [cellrow $yh [list \
     xhold_up pfet_g5v0d10v5 0.42 20 [lx 11.5] vtrim vss hold \
     xhold_down nfet_g5v0d10v5 2 0.5 [lx 24.5] hold bias_ok vss \
 ] [list vss [lx 26.0]] {} [list vtrim [lx 0.7] hold [lx 14.3] vss [lx 9.9]] \
-  [list bias_ok top [lx 28.0]] {bias_ok vss} {hold vtrim vss}
-tag bias_ok metal3 [lx 27.8] [expr {$yh + 4.0}] 1
+  [list bias_ok top [lx 28.0]] {bias_ok vss} {hold vtrim vss}]
+tag bias_ok metal3 [lx 27.8] [dict get $tracks bias_ok,top] 1
 rect nwell [lx 0] [expr {$yh - 1.5}] [lx 23.0] [expr {$yh + 1.5}]
 # a second tap at the long pull-up's far end, which is 20 um from the column's strip
 tapline mvnsubdiff mvnsubdiffcont [lx 22.4] [expr {$yh - 0.9}] [lx 22.4] [expr {$yh + 0.9}]
