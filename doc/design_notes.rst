@@ -520,6 +520,6 @@ LVS found the hold pull-up's gate on vtrim
 
 Channel runs slower on the drawn trim path
    With tp_trim's merged extraction in place of its schematic, phase_unequal at tt with no mismatch draws
-   took 204.3 s against 146.6 s, and the trim bench 32.7 s against 26.2 s, for the same searches and
-   figures within 0.2 uV of residual. The extraction holds 1121 wiring capacitors beside its 212 devices,
+   took 204.3 s against 146.6 s, and the trim bench 32.7 s against 26.2 s, for the same codes, a trim
+   residual 0.2 uV apart and phase errors within 0.0014 deg. The extraction holds 1121 wiring capacitors beside its 212 devices,
    and no fingers to merge, since every device of the trim path has one. This was not mended.
