@@ -654,7 +654,7 @@ schematic), with the last row's combination worked from the two above it:
 A ripple of amplitude a at the input in quadrature with a tone of amplitude A moves its edge by a / A rad,
 so 0.25 deg at 40 mVpk is 0.175 mVpk at the input. Through the least rejection above that allows 3.8 mVpk on
 vcm, 25 mVpk on vdd with a quiet mid-rail, 6.4 mVpk on vdd with a divided mid-rail, and 34 mVpk on vtrim,
-near 1 MHz. The phase runs of `make ripple` (README, Ripple at the tone's frequency) show the error that
+near 1 MHz. The phase runs of `make ripple` (Characterisation, Ripple at the tone's frequency) show the error that
 1 mVpk on vcm and 30 mVpk on vdd give on phase_error_unequal.
 
 Two channels

@@ -133,7 +133,7 @@ taken up again by L17, L13 and L22 below.
      - Beta multiplier with k = 16, long devices and about 0.19 V on its resistor; op-amp tail from a
        local diode fed from vbp through matched units; input pair gm doubled for a smaller pull; filter
        re-centred.
-     - ``make breakdown`` and ``make spread`` (figures in the README's section on the phase spread);
+     - ``make breakdown`` and ``make spread`` (figures in the characterisation's section on the phase spread);
        phase_equal 0.371 deg worst.
    * - L2
      - Equal taps spend the largest steps where the untrimmed offsets lie, and the residual at test was
@@ -209,7 +209,7 @@ Review of the rejection, trim range and datasheet
 A reading of the signed-off channel against a real chip's supplies, mid-rail and tester raised cases L11 to
 L17, and the plan for their fixes raised L18 to L22. Figures are from the sign-off run named in the README's
 results (comparator extracted, other blocks schematic) unless the cell names a make target, whose run the
-README records.
+characterisation (doc/characterisation.rst) records.
 
 .. list-table::
    :header-rows: 1
@@ -314,7 +314,7 @@ README records.
      - CI past its budget on 2 cores
      - The trim exit no longer rings the sensor, so main waits 20 us; the systematic-offset row runs one die a
        corner; each new run was priced before it was added.
-     - README, Run time: about 8,190 CPU-seconds summed over the sign-off run's benches, eight runs on eight threads. A clean-clone .ci/run on a machine loaded twice over used 12,979.
+     - Characterisation, Run time: about 8,190 CPU-seconds summed over the sign-off run's benches, eight runs on eight threads. A clean-clone .ci/run on a machine loaded twice over used 12,979.
 
 L11 to L22 on the drawn blocks
 ------------------------------
@@ -361,4 +361,4 @@ none was made. The CI run is `.ci/run` on a clean clone of commit 480d956.
      - CI run, rejection bench at every corner.
    * - L22
      - CI run: 8,983 CPU-seconds for the whole of .ci/run, alone on 8 threads, with the four drawn blocks
-       extracted and their fingers merged (README, Run time).
+       extracted and their fingers merged (Characterisation, Run time).
