@@ -128,8 +128,8 @@ turnphase/model.py predicts a pair's phase error from block figures of the same 
 channel's filter is H(s) = -G (s w0/Q) / (s^2 + s w0/Q + w0^2) exp(-s tau), fitted to that channel's .ac from
 0.5 to 2 MHz, where tau is the op-amp's excess delay (2.3 to 3.6 ns). The filter output's tone G A sin(w t +
 phase + arg H), on the op-amp's output offset, rises through the comparator's rising trip at the angle psi
-where sin psi = (trip - offset + (vref - vcm)) / (|H| A). The edge follows by the delay t_d = t0 + k / S,
-fitted on ramps at two slopes, with S = |H| A w cos psi the slope there. The pair's signed error is the
+where sin psi = (trip - offset + (vref - vcm)) / (``|H| A``). The edge follows by the delay t_d = t0 + k / S,
+fitted on ramps at two slopes, with ``S = |H| A w cos psi`` the slope there. The pair's signed error is the
 sensing edge's phase minus the reference edge's, minus the true phase difference. The input-referred noise
 over its band gives each edge's jitter, 360 f e_n / S in degrees. The same figures and the search's
 read-for-read rules give a die's code and residual for any offset and code curves.
