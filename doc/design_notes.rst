@@ -293,7 +293,7 @@ The transistors' error moves between steps
    filters from their operating point. This was not mended, and the model has no term for it.
 
 Rejection at the tone's frequency
---------------------------------
+---------------------------------
 
 vcm's ripple reached the decision harder than the tone
    R1 and R2 return to ground while the op-amp's input and vref sat on vcm, so ripple between vcm and vss
