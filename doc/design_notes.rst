@@ -523,3 +523,14 @@ Channel runs slower on the drawn trim path
    took 204.3 s against 146.6 s, and the trim bench 32.7 s against 26.2 s, for the same codes, a trim
    residual 0.2 uV apart and phase errors within 0.0014 deg. The extraction holds 1121 wiring capacitors beside its 212 devices,
    and no fingers to merge, since every device of the trim path has one. This was not mended.
+
+Well B lags its tap at the reads after a bridge
+   A search at slow_cold on the extracted trim path (trim bench, sample 3, whose offset of -0.006 mV sent it
+   up well B from B/26 and B/13 down to B/0) was rerun with the wells, the taps and the code saved. After a
+   step down from a bridge code the well still sat 2.1 to 3.3 mV above its tap at the read 0.8 us later,
+   about 0.4 of the local step (7.7 mV of well between B/13 and B/12), so the trip read there is high by
+   about 0.2 mV at the channel input on a slow_cold die. After a step without a bridge it sat within 0.5 to
+   1.7 mV, and after the jumps to B/26 and B/13, which wait 12 clocks, within 0.9 and 3.3 mV. The same die
+   on the schematic trim path, with its wire estimates, lagged by up to 5.6 mV, so the extraction settles
+   faster than the estimate. The lag errs towards a low read on well B, so the search can stop one code
+   further down; the residual rows hold with it, and the settle counts were not changed.
