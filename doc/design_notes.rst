@@ -519,10 +519,12 @@ LVS found the hold pull-up's gate on vtrim
    always on and the hold stage is ratioed against it, and the gate now runs to the vss rail.
 
 Channel runs slower on the drawn trim path
-   With tp_trim's merged extraction in place of its schematic, phase_unequal at tt with no mismatch draws
-   took 204.3 s against 146.6 s, and the trim bench 32.7 s against 26.2 s, for the same codes, a trim
-   residual 0.2 uV apart and phase errors within 0.0014 deg. The extraction holds 1121 wiring capacitors beside its 212 devices,
-   and no fingers to merge, since every device of the trim path has one. This was not mended.
+   The first timing of phase_unequal at tt with no mismatch draws gave 204.3 s on tp_trim's merged
+   extraction against 146.6 s on its schematic, but the two ran under different loads on the machine's
+   shared cores. Run side by side under the same load, the phase steps took 119.8 s against 111.4 s and
+   the trim bench at slow_cold 33.0 s against 31.4 s, about 7 % and 5 % more, for the same codes, a trim
+   residual 0.2 uV apart and phase errors within 0.0014 deg. The extraction holds 1121 wiring capacitors
+   beside its 212 devices, and no fingers to merge, since every device of the trim path has one.
 
 Well B lags its tap at the reads after a bridge
    A search at slow_cold on the extracted trim path (trim bench, sample 3, whose offset of -0.006 mV sent it
