@@ -48,35 +48,51 @@ or core supply source (30 mVpk) at 1 MHz, at ripple phases of 0 and 90 deg again
 in step with a tone moves its amplitude and not its phase. It runs tt and slow_cold with two samples and
 both swaps, and the search runs quiet, as at the tester. ``make ripple-lead`` begins each step after a 50 us
 lead-in, five time constants of the filtered mid-rail, so that the slow nodes reach their periodic state
-before the window. Worst error over the samples, swaps and steps (deg, comparator extracted, other blocks
-schematic):
+before the window. Worst error over the samples, swaps and steps, in degrees, from the run on commit 0e986fa
+(every block drawn and extracted but the input switch, before the rejection and trim-exit repairs) and, for
+comparison, from the run on commit 0af596b (comparator extracted, other blocks schematic):
 
 .. list-table::
    :header-rows: 1
 
    * - ripple
-     - tt
-     - slow_cold
+     - tt, 0e986fa
+     - slow_cold, 0e986fa
+     - tt, 0af596b
+     - slow_cold, 0af596b
    * - none
+     - 0.752
+     - 0.641
      - 0.372
      - 0.828
    * - 1 mVpk on vcm, phase 0 deg
+     - 0.765
+     - 0.649
      - 0.385
      - 0.839
    * - 1 mVpk on vcm, phase 90 deg
+     - 0.812
+     - 0.698
      - 0.432
      - 0.888
    * - 30 mVpk on VDD, phase 0 deg
+     - 0.832
+     - 0.641
      - 0.482
      - 0.906
    * - 30 mVpk on VDD, phase 90 deg
+     - 0.808
+     - 0.666
      - 0.418
      - 0.840
 
-Before the fix the same runs read 4.44 deg with 1 mVpk on vcm at tt and 2.47 deg with 30 mVpk on VDD at
-slow_cold. 1 mVpk on vcm now adds at most 0.06 deg to the worst error and 30 mVpk on VDD at most 0.11 deg.
+Each change of the device list draws other dies from the same seeds, so the two runs' errors without ripple
+differ by die. On the drawn blocks 1 mVpk on vcm adds at most 0.06 deg to the worst error and 30 mVpk on
+VDD at most 0.08 deg, against 0.06 and 0.11 deg on commit 0af596b. Before the quiet mid-rail the same runs
+read 4.44 deg with 1 mVpk on vcm at tt and 2.47 deg with 30 mVpk on VDD at slow_cold.
 
-The lead-in runs take swap 0 only, each step begun 50 us late (worst error over the samples and steps, deg):
+The lead-in runs take swap 0 only, each step begun 50 us late (worst error over the samples and steps, deg,
+commit 0af596b; not rerun on the drawn blocks):
 
 .. list-table::
    :header-rows: 1
@@ -114,12 +130,15 @@ the later exit, the wait that the datasheet asks for, and the sign-off run's ton
 39.4 to 40.3 mVpk and 150.0 to 150.7 mVpk. Before the late-closing switch the sensing tone grew from 31 to 43
 mVpk across main's window at tt, and the datasheet asked for 80 us.
 
-``make clock`` runs main at tt with a 1 MHz trim clock, 0.540 deg, and with the 10 MHz clock stopped once
-both searches have ended, 0.547 deg, against 0.547 deg in the sign-off run. Both channels found the same
-codes (A/15 and B/10) in all three. ``make powerup`` ramps both supplies in 1 us and raises start three clocks
-after they are in range. At the search's first read every probed node (each filter's output, the
-comparator's reference, the wells, the bias and both filtered mid-rails) lay within 0.0051 mV of a run on
-steady supplies, and main read 0.550 deg with the same codes.
+``make clock`` runs main at tt with a 1 MHz trim clock and with the 10 MHz clock stopped once both searches
+have ended, and ``make powerup`` ramps both supplies in 1 us and raises start three clocks after they are in
+range. On commit 0e986fa (every block drawn and extracted but the input switch, before the rejection and
+trim-exit repairs) main read 0.569 deg with the 1 MHz clock, 0.584 deg with the clock stopped and 0.585 deg
+from the power-up, and both channels found the same codes (A/15 and B/10) in all three. At the power-up
+run's first read of the search every probed node (each filter's output, the comparator's reference, the
+wells, the bias and both filtered mid-rails) lay within 0.0108 mV of a run on steady supplies, against the
+row's 0.05 mV. On commit 0af596b, before the blocks were drawn, the same runs read 0.540, 0.547 and 0.550
+deg, with the first read within 0.0051 mV.
 
 Model
 -----
