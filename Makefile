@@ -2,7 +2,7 @@ BUILD := build
 PYTHON ?= python3
 CONFIG := signoff/turnphase.toml
 
-.PHONY: all setup rtl logic flow test main signoff circuits crossings layout merged plots breakdown spread records curves exit clock powerup ripple ripple-lead rejection-breakdown placement
+.PHONY: all setup rtl logic flow test main signoff circuits crossings layout merged plots breakdown spread spread-blocks records curves exit clock powerup ripple ripple-lead rejection-breakdown placement
 
 all: rtl circuits layout merged
 
@@ -108,9 +108,10 @@ CORNER ?= tt
 SAMPLE ?= 2
 SPREAD_OUT ?= build/signoff/spread
 
-# the breakdown runs samples 1 to SAMPLE (at least 2, as signoff asks), on the seeds of the phase rows' samples
+# the breakdown runs samples 1 to SAMPLE (at least 2, as signoff asks), on the seeds of the phase rows' samples,
+# on the drawn blocks; SCHEMATIC=1 takes every block's schematic
 breakdown: setup all
-	signoff sim benches/spread.toml breakdown --schematic --corner $(CORNER) --samples $(if $(filter 1,$(SAMPLE)),2,$(SAMPLE)) -j $(JOBS) --out build/signoff/breakdown_$(CORNER)
+	signoff sim benches/spread.toml breakdown $(if $(SCHEMATIC),--schematic )--corner $(CORNER) --samples $(if $(filter 1,$(SAMPLE)),2,$(SAMPLE)) -j $(JOBS) --out build/signoff/breakdown_$(CORNER)
 
 # phase_unequal's runs with 1 mV on vcm and 30 mV on vdd at 1 MHz, two ripple phases, tt and slow_cold; the
 # lead-in runs begin each step 50 us late, about 5 time constants of the filtered mid-rail, at about 4 times the cost
@@ -128,6 +129,20 @@ rejection-breakdown: setup all
 spread: setup all
 	signoff sim $(CONFIG) phase_equal --corner tt,slow_cold --samples 10 -j $(JOBS) --out $(SPREAD_OUT)
 	$(PYTHON) benches/spread.py $(SPREAD_OUT)
+
+# the spread on all drawn blocks, then with each drawn block's schematic in place of its layout, all on the same
+# seeds; a changed device list draws other dies from a seed, so each figure stands alone within its sampling error
+SPREAD_BLOCKS := tp_opamp tp_bpf_network tp_bias
+SPREAD_BLOCKS_CORNERS ?= tt,slow_cold
+SPREAD_BLOCKS_OUT ?= build/signoff/spread_blocks
+SPREAD_BLOCKS_RUN = signoff sim benches/spread_blocks.toml phase_equal --corner $(SPREAD_BLOCKS_CORNERS) --samples 10 -j $(JOBS)
+
+spread-blocks: setup all
+	$(SPREAD_BLOCKS_RUN) --out $(SPREAD_BLOCKS_OUT)/drawn
+	for block in $(SPREAD_BLOCKS); do \
+		$(SPREAD_BLOCKS_RUN) -D $${block}_layout= -D $${block}_extracted= --out $(SPREAD_BLOCKS_OUT)/$$block || exit 1; \
+	done
+	$(PYTHON) benches/spread.py $(SPREAD_BLOCKS_OUT)/drawn $(foreach block,$(SPREAD_BLOCKS),$(SPREAD_BLOCKS_OUT)/$(block))
 
 CURVES_CORNERS := tt,slow_cold,fast_hot
 CURVES_SAMPLES := 20

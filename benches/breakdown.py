@@ -28,6 +28,53 @@ THRESHOLDS = {
 }
 
 
+# each current the breakdown reads (the bias's pmos diode, the op-amp's tail, the comparator's bias input and
+# the diode that its tails mirror) by the cell, its place in a channel and the device's drain, gate, source
+# and body
+PROBES = {
+    "bias": ("tp_bias", "xbias", ("vbp", "vbp", "vdd", "vdd")),
+    "tail": ("tp_opamp", "xfilter.xamp", ("tail", "reference", "vss", "vss")),
+    "comparator": ("tp_comparator", "xcomparator", ("bias_p", "vbn", "vss", "vss")),
+    "comparator_tail": ("tp_comparator", "xcomparator", ("bias_l", "bias_l", "vss", "vss")),
+}
+
+
+def device(netlist, cell, nets):
+    """The name and model of the one transistor of cell on these nets, drain and source either way.
+
+    An extraction flattens and renumbers a cell's devices, so a device is found by its nets, which both the
+    schematic and the extraction name alike.
+    """
+    drain, gate, source, body = nets
+    found, inside = [], False
+    for line in netlist.split("\n"):
+        tokens = line.split()
+        if not tokens:
+            continue
+        if tokens[0].lower() == ".subckt":
+            inside = tokens[1] == cell
+        elif tokens[0].lower().startswith(".ends"):
+            inside = False
+        elif inside and tokens[0][0] in "xX":
+            model = next((token for token in tokens if "fet" in token and "sky130_fd_pr__" in token), None)
+            terminals = [token.lower() for token in tokens[1:5]]
+            if model and terminals[1:4:2] == [gate, body] and {terminals[0], terminals[2]} == {drain, source}:
+                found.append((tokens[0].lower(), model))
+    if len(found) != 1:
+        sys.exit(f"error: {len(found)} devices of {cell} on drain {drain}, gate {gate}, source {source} and body {body}")
+    return found[0]
+
+
+def probes(netlist):
+    """The control lines that name each channel's probed currents for benches/breakdown.ctl."""
+    lines = []
+    for name, (cell, place, nets) in PROBES.items():
+        instance, model = device(netlist, cell, nets)
+        for side in SIDES:
+            lines.append(f"set {name}_{side} = @m.x{side}.{place}.{instance}.m{model}[id]")
+    return lines
+
+
 def ramped_pair():
     return edited("channel_pair.spice", THRESHOLDS, "ramp=0")
 
@@ -66,21 +113,47 @@ def shares(columns, trip):
     return split
 
 
+def currents_and_filters(split):
+    """Each pair's bias, tail and comparator currents and the filters' phase difference at 1 MHz."""
+    bias = {side: split[f"bias_{side}_ua"] for side in SIDES}
+    tail = {side: split[f"tail_{side}_ua"] for side in SIDES}
+    print(f"* bias {bias['sensing']:.3f} and {bias['reference']:.3f} uA, tails {tail['sensing']:.2f} and {tail['reference']:.2f} uA")
+    print(f"bias_difference_pct = {100 * (bias['sensing'] / bias['reference'] - 1):.3f}")
+    print(f"tail_difference_pct = {100 * (tail['sensing'] / tail['reference'] - 1):.3f}")
+    print(f"comparator_bias_difference_pct = {100 * (split['comparator_sensing_ua'] / split['comparator_reference_ua'] - 1):.3f}")
+    print(f"comparator_tail_difference_pct = "
+          f"{100 * (split['comparator_tail_sensing_ua'] / split['comparator_tail_reference_ua'] - 1):.3f}")
+    filter_ac = float(wrap_degrees(split["filter_sensing_deg"] - split["filter_reference_deg"]))
+    print(f"filter_ac_deg = {filter_ac:.4f}")
+    return filter_ac
+
+
+def filters():
+    """The filters' share and the op-amp offsets' share at 100 mVpk from one operating point and one .ac, codes at
+    0 and tones off, for many dies at little cost. The offsets' share takes each filter output's amplitude as the
+    .ac gain times 100 mV. It is the share before trim, which the search then cancels in the most part, so only
+    the full breakdown gives what remains of it."""
+    started = time.monotonic()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    split = stage("filters", "channel_pair.spice", probes(netlist) + source("breakdown_op.ctl"))
+    filter_ac = currents_and_filters(split)
+    opamp = 180 / math.pi * (split["offset_sensing_mv"] / (100 * split["gain_sensing"])
+                             - split["offset_reference_mv"] / (100 * split["gain_reference"]))
+    print(f"opamp_100_deg = {opamp:.4f}")
+    print(f"filter_deg = {abs(filter_ac):.4f}")
+    print(f"run_time_s = {time.monotonic() - started:.1f}")
+
+
 def main():
     started = time.monotonic()
     folder = Path(os.environ["SIGNOFF_DIR"])
     found = stage("search", "channel_pair.spice", at_test("phase_search.ctl"), {"conditions": 0}, logic="trim_pair")
     report_codes(found)
     held = {key: int(found[key]) for key in ("sel_sensing", "code_sensing", "sel_reference", "code_reference")}
-    split = stage("split", ramped_pair(), source("breakdown.ctl"), held)
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    split = stage("split", ramped_pair(), probes(netlist) + source("breakdown.ctl"), held)
 
-    bias = {side: split[f"bias_{side}_ua"] for side in SIDES}
-    tail = {side: split[f"tail_{side}_ua"] for side in SIDES}
-    print(f"* bias {bias['sensing']:.3f} and {bias['reference']:.3f} uA, tails {tail['sensing']:.2f} and {tail['reference']:.2f} uA")
-    print(f"bias_difference_pct = {100 * (bias['sensing'] / bias['reference'] - 1):.3f}")
-    print(f"comparator_bias_difference_pct = {100 * (split['comparator_sensing_ua'] / split['comparator_reference_ua'] - 1):.3f}")
-    filter_ac = float(wrap_degrees(split["filter_sensing_deg"] - split["filter_reference_deg"]))
-    print(f"filter_ac_deg = {filter_ac:.4f}")
+    filter_ac = currents_and_filters(split)
     trip = trips(folder)
     for side in SIDES:
         offset = split[f"offset_{side}_mv"]
@@ -115,4 +188,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    filters() if sys.argv[1:] == ["filters"] else main()

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from turnphase import EdgeError
-from turnphase.split import crossing_phase, first_rise, fundamental, signed_error, spread
+from turnphase.split import crossing_phase, first_rise, fundamental, sigma_ratio, signed_error, spread
 
 TONE = 1e6
 
@@ -41,3 +41,12 @@ def test_spread_is_the_sample_deviation():
     assert summary["worst"] == 1.0
     with pytest.raises(ValueError):
         spread([0.3])
+
+
+def test_sigma_ratio_of_a_doubled_set_is_two():
+    base = [0.1, -0.3, 0.2, 0.0, -0.1, 0.4, -0.2, 0.1, -0.4, 0.3]
+    ratio, error = sigma_ratio([2 * value for value in base], base)
+    assert ratio == pytest.approx(2.0)
+    assert error == pytest.approx(1 / 3)
+    with pytest.raises(ValueError):
+        sigma_ratio([0.2], base)

@@ -47,3 +47,16 @@ def spread(errors):
         raise ValueError("a spread needs at least two samples")
     return {"mean": float(np.mean(errors)), "sigma": float(np.std(errors, ddof=1)),
             "worst": float(np.max(np.abs(errors)))}
+
+
+def sigma_ratio(errors, base):
+    """Ratio of the sample deviations of errors and base, with its relative standard error.
+
+    Each sigma from n samples has a relative standard error near 1/sqrt(2(n-1)), about a quarter at ten, and
+    the two sets are independent dies, so the errors add in quadrature.
+    """
+    errors, base = np.asarray(errors, dtype=float), np.asarray(base, dtype=float)
+    if min(errors.size, base.size) < 2:
+        raise ValueError("a ratio of spreads needs at least two samples in each set")
+    ratio = spread(errors)["sigma"] / spread(base)["sigma"]
+    return ratio, float(np.sqrt(1 / (2 * (errors.size - 1)) + 1 / (2 * (base.size - 1))))
