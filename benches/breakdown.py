@@ -113,6 +113,13 @@ def shares(columns, trip):
     return split
 
 
+def operating_point(name):
+    """Stop where the stage's operating point failed, since ngspice then takes one from a transient, which has
+    left a pair's op-amp tails near 1 uA in place of 45 uA."""
+    if "Transient op started" in (Path(os.environ["SIGNOFF_DIR"]) / f"{name}.log").read_text():
+        sys.exit(f"error: the operating point of stage {name} failed; see {name}.log")
+
+
 def currents_and_filters(split):
     """Each pair's bias, tail and comparator currents and the filters' phase difference at 1 MHz."""
     bias = {side: split[f"bias_{side}_ua"] for side in SIDES}
@@ -136,6 +143,7 @@ def filters():
     started = time.monotonic()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     split = stage("filters", "channel_pair.spice", probes(netlist) + source("breakdown_op.ctl"))
+    operating_point("filters")
     filter_ac = currents_and_filters(split)
     opamp = 180 / math.pi * (split["offset_sensing_mv"] / (100 * split["gain_sensing"])
                              - split["offset_reference_mv"] / (100 * split["gain_reference"]))
@@ -152,6 +160,7 @@ def main():
     held = {key: int(found[key]) for key in ("sel_sensing", "code_sensing", "sel_reference", "code_reference")}
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     split = stage("split", ramped_pair(), probes(netlist) + source("breakdown.ctl"), held)
+    operating_point("split")
 
     filter_ac = currents_and_filters(split)
     trip = trips(folder)

@@ -5,7 +5,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-from breakdown import device, probes  # noqa: E402
+from breakdown import device, operating_point, probes  # noqa: E402
 
 EXTRACTED = """.subckt tp_bias vdd vss vbn vbp bias_ok
 X5 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=4 nf=4
@@ -32,3 +32,12 @@ def test_a_missing_or_doubled_device_fails():
     doubled = EXTRACTED.replace("X5 vbn vbp", "X5 vbp vbp")
     with pytest.raises(SystemExit):
         device(doubled, "tp_bias", ("vbp", "vbp", "vdd", "vdd"))
+
+
+def test_an_operating_point_from_a_transient_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "filters.log").write_text("Note: Starting dynamic gmin stepping\nfilter_ac_deg = 0.1\n")
+    operating_point("filters")
+    (tmp_path / "filters.log").write_text("Warning: source stepping failed\nNote: Transient op started\n")
+    with pytest.raises(SystemExit):
+        operating_point("filters")
