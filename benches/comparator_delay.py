@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from stages import FAILED, FIGURE  # noqa: E402
 
-# the comparator's devices in groups by their names in circuits/tp_comparator.spice
+# the comparator's devices in groups by their names in its schematic
 GROUPS = {
     "bias": ("xmbias_",),
     "preamp_pair": ("xmpre_",),
@@ -41,6 +41,20 @@ def grouped(schematic):
     return "\n".join(lines)
 
 
+def subcircuit(netlist, cell):
+    """The lines of one subcircuit of a netlist."""
+    lines, inside = [], False
+    for line in netlist.split("\n"):
+        tokens = line.split()
+        if tokens and tokens[0].lower() == ".subckt":
+            inside = tokens[1] == cell
+        if inside:
+            lines.append(line)
+            if tokens and tokens[0].lower().startswith(".ends"):
+                return "\n".join(lines)
+    sys.exit(f"error: the netlist holds no subcircuit {cell}")
+
+
 def delay(folder, name, header, comparator, only):
     """Trip and delay of one comparator with the mismatch of one group only, or of all."""
     mults = " ".join(f"m_{group}={1 if only in ('all', group) else WITHOUT_MISMATCH}" for group in GROUPS)
@@ -60,7 +74,8 @@ def main():
     started = time.monotonic()
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    comparator = grouped((ROOT / "circuits" / "tp_comparator.spice").read_text())
+    # the groups go by the schematic's device names, so the bench runs with --schematic
+    comparator = grouped(subcircuit(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), "tp_comparator"))
     delays = {}
     for only in ("all", *GROUPS):
         found = delay(folder, only, header, comparator, only)
