@@ -2,7 +2,7 @@ BUILD := build
 PYTHON ?= python3
 CONFIG := signoff/turnphase.toml
 
-.PHONY: all setup rtl logic flow test main signoff circuits crossings layout merged plots breakdown spread spread-blocks records curves exit clock powerup ripple ripple-lead rejection-breakdown placement
+.PHONY: all setup rtl logic flow test main signoff circuits crossings layout merged plots breakdown spread spread-blocks pair-filters comparator-delay records curves exit clock powerup ripple ripple-lead rejection-breakdown placement
 
 all: rtl circuits layout merged
 
@@ -143,6 +143,15 @@ spread-blocks: setup all
 		$(SPREAD_BLOCKS_RUN) -D $${block}_layout= -D $${block}_extracted= --out $(SPREAD_BLOCKS_OUT)/$$block || exit 1; \
 	done
 	$(PYTHON) benches/spread.py $(SPREAD_BLOCKS_OUT)/drawn $(foreach block,$(SPREAD_BLOCKS),$(SPREAD_BLOCKS_OUT)/$(block))
+
+# the filters' share of the pair's error and the currents behind it on sixty dies a corner, whose sigmas
+# signoff prints; the schematic comparator's delay on the tone with the mismatch of one group of its devices
+# at a time, on forty slow_cold dies
+pair-filters: setup all
+	signoff sim benches/spread_blocks.toml pair_filters --corner tt,slow_cold --samples 60 -j $(JOBS) --out build/signoff/pair_filters
+
+comparator-delay: setup all
+	signoff sim benches/spread_blocks.toml comparator_delay --schematic --corner slow_cold --samples 40 -j $(JOBS) --out build/signoff/comparator_delay
 
 CURVES_CORNERS := tt,slow_cold,fast_hot
 CURVES_SAMPLES := 20

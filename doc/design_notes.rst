@@ -162,6 +162,41 @@ Phase margin of 46 deg after doubling the input pair's gm
 Start-up slower with the larger PMOS gates
    The 0.42 um start-up pull needed 1.2 us on the 1 us ramp. At 2 um it takes under 1 us.
 
+Spread of 0.376 deg at slow_cold on the drawn blocks
+   `make spread` on commit 480d956, once the op-amp, the network and the bias were drawn, read 0.376 deg
+   over ten slow_cold dies against the aim of 0.33 deg, and 0.244 deg on commit 0af596b before them. On
+   commit e7fab88, whose trim path draws other dies from the same seeds, `make spread-blocks` read 0.224 deg
+   over ten slow_cold dies with every drawn block extracted, and 0.464, 0.209 and 0.341 deg with the
+   op-amp's, the network's and the bias's schematic in place of its layout. Ten dies give a sigma within
+   about a quarter. No schematic brought the spread down, so no drawn block raised it. At tt the same runs
+   read 0.179 deg drawn and 0.260 deg with the op-amp's schematic. Ten more slow_cold dies with every drawn
+   block extracted (seed 2) read 0.161 deg, so that twenty read 0.190 deg, and thirty with those of commit
+   480d956 read 0.268 deg. Ten-die figures of one design range as widely as the rise did.
+
+   `make breakdown` on the drawn blocks split the same ten dies (0.224 deg). The difference between the two
+   comparators' delays on the tone spread 0.226 deg, the filters' phase difference at 1 MHz 0.105 deg, and
+   what the trim leaves of the op-amps' offsets 0.113 deg. The worst die of commit 480d956 (slow_cold sample
+   1, -0.884 deg at 0 deg in the breakdown) carried -0.718 deg in its comparators' delays, 19.42 against
+   17.43 ns, and only -0.098 deg in its filters, so its fixed error came from the comparators and not the
+   filters. The delay share did not follow the comparators' tail currents, whose difference reached 17.7 %
+   on one die.
+
+   The comparator_delay bench runs the schematic comparator alone at slow_cold's bias current and filter
+   output, with the mismatch of all its devices and then of one group at a time (`make comparator-delay`).
+   Over 40 dies the delay spread 0.36 ns with every device, 0.37 ns with the decision stage's PMOS loads
+   alone, 0.20 ns with the bias mirror alone and 0.09 ns with the buffer alone, and 0.01 to 0.03 ns with
+   either pair, the preamp's loads or the hysteresis. A delay sigma of 0.36 ns is 0.18 deg between two
+   channels at 1 MHz, near the 0.226 deg that the breakdown found on ten dies. The loads are 10/0.15 um with
+   4.8 mV of threshold sigma each, and the cross-coupled pair equals the diodes, so the decision stage runs
+   at a positive-feedback gain near one, where a few millivolts between its loads move its regeneration
+   time. The trim nulls the static trip through these loads' wells and leaves their delay.
+
+   Nothing was changed. In a scratch copy of the same deck, taking the comparator's bias from vbp through
+   one 48/4 PMOS unit of the bias, as the op-amp's tail does, cut the bias mirror's part of the delay sigma
+   from 0.19 to 0.06 ns and the whole from 0.42 to 0.35 ns over 40 other dies, about 0.04 deg of the pair's
+   spread. That needs a vbp port on the comparator and a new drawing. The loads' part needs longer loads or
+   less positive feedback in the decision stage, which moves its trim range, and was not tried.
+
 Trim steps and the search's reads
 ---------------------------------
 
@@ -385,7 +420,9 @@ The fastest delay ramp gave no edge at slow_cold
 The breakdown bench on the extracted comparator
    The breakdown bench reads each comparator's bias current from its input mirror by the schematic's device
    name, which the extraction renames, so `make breakdown` failed once the channel benches took the drawn
-   comparator. The target runs with the schematic comparator, as its recorded shares always were.
+   comparator. The target ran with the schematic comparator, as its recorded shares always were, until
+   the bench found each probed device by its drain, gate, source and body in the run's netlist. It now runs
+   on the drawn blocks, and SCHEMATIC=1 takes every block's schematic.
 
 Channel runs slower by a half
    The follower and the filtered mid-rail made a trim run take about 50 s and a phase run about 220 s,
