@@ -169,9 +169,10 @@ Spread of 0.376 deg at slow_cold on the drawn blocks
    over ten slow_cold dies with every drawn block extracted, and 0.464, 0.209 and 0.341 deg with the
    op-amp's, the network's and the bias's schematic in place of its layout. Ten dies give a sigma within
    about a quarter. No schematic brought the spread down, so no drawn block raised it. At tt the same runs
-   read 0.179 deg drawn and 0.260 deg with the op-amp's schematic. Ten more slow_cold dies with every drawn
-   block extracted (seed 2) read 0.161 deg, so that twenty read 0.190 deg, and thirty with those of commit
-   480d956 read 0.268 deg. Ten-die figures of one design range as widely as the rise did.
+   read 0.179 deg drawn, 0.260 deg with the op-amp's schematic and 0.220 deg with the bias's. Ten more
+   slow_cold dies with every drawn block extracted (seed 2) read 0.161 deg, so that twenty read 0.190 deg,
+   and thirty with those of commit 480d956 read 0.268 deg. Ten-die figures of one design range as widely as
+   the rise did.
 
    `make breakdown` on the drawn blocks split the same ten dies (0.224 deg). The difference between the two
    comparators' delays on the tone spread 0.226 deg, the filters' phase difference at 1 MHz 0.105 deg, and
