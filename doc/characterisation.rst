@@ -421,16 +421,65 @@ the op-amp's GBW. The bias and op-amp were then changed as in the block table.
 
 The first drawing of the comparator, before its preamp capacitor was split into mirrored halves, gave
 0.172 deg at tt and 0.285 deg at slow_cold in the same run. The row of f64d996 sat at the aim of 0.33 deg at slow_cold, and commit
-0af596b, at 0.166 deg at tt and 0.244 deg at slow_cold, sat inside it. On the drawn blocks the spread rose
-to 0.275 deg at tt and 0.376 deg at slow_cold, past the aim, with one die at each corner (sample 1) near
-0.7 and 0.9 deg. Both channels of a pair carry the same layout, so the drawn parasitics cancel in the
-pair and only mismatch remains; ten dies a corner give the sigma within about a quarter, and the rise has
-not been traced to a block. It stands in signoff/pending.
+0af596b, at 0.166 deg at tt and 0.244 deg at slow_cold, sat inside it. On the drawn blocks the spread read
+0.275 deg at tt and 0.376 deg at slow_cold on commit 480d956, past the aim, with one die at each corner
+(sample 1) near 0.7 and 0.9 deg.
+
+``make spread-blocks`` (benches/spread_blocks.toml) splits that by block: phase_equal over ten samples with
+every block extracted, then with one drawn block's schematic in its place at a time, on commit e7fab88 (the
+trim path then a schematic). Each variant draws other dies, so each figure is a sigma over ten dies, good to
+about a quarter, except the network's swap, which keeps every other block's draws.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - slow_cold samples 1 to 10, deg
+     - slow_cold spread
+     - slow_cold worst step
+     - tt spread
+   * - every block drawn
+     - -0.153 +0.099 +0.133 -0.098 +0.272 -0.010 +0.073 -0.125 +0.374 -0.398
+     - 0.224
+     - 0.445
+     - 0.179
+   * - tp_opamp schematic
+     - -0.696 -0.119 +0.628 +0.067 +0.203 +0.837 -0.082 +0.139 -0.537 -0.017
+     - 0.464
+     - 0.879
+     - 0.260
+   * - tp_bpf_network schematic
+     - -0.089 +0.061 +0.126 -0.162 +0.242 -0.131 +0.117 -0.047 +0.290 -0.406
+     - 0.209
+     - 0.454
+     - not run
+   * - tp_bias schematic
+     - -0.390 -0.255 +0.283 +0.177 -0.030 -0.168 +0.331 -0.610 +0.454 +0.048
+     - 0.341
+     - 0.651
+     - 0.220
+   * - every block drawn, second seed
+     - +0.021 -0.147 +0.100 +0.111 -0.248 +0.059 -0.061 +0.285 -0.182 +0.086
+     - 0.161
+     - 0.323
+     -
+
+No drawn block raised the spread: with every block drawn, twenty slow_cold dies read 0.190 deg, within the
+aim, and with the ten dies of 480d956 the thirty read 0.268 deg. The rise on 480d956 was therefore a draw of
+ten dies. ``make breakdown``, which now finds its probed devices by their nets and runs on the drawn blocks,
+split the first row's ten slow_cold dies into the comparators' delay difference (0.226 deg sigma), the
+offset after trim (0.113 deg) and the filters at 1 MHz (0.105 deg); on a scratch copy of 480d956 the old
+worst die read -0.884 deg, of which the comparators' delays gave -0.718 deg (19.42 against 17.43 ns), so its
+fixed error was the comparators' and not the filters'. ``make comparator-delay`` puts the delay's spread on
+the decision stage's 10/0.15 PMOS loads (0.37 ns sigma alone over 40 slow_cold dies) and the comparator's
+bias mirror (0.20 ns), with every other group at 0.09 ns or less. A comparator biased from vbp through one
+48/4 PMOS unit, as the op-amp's tail is, took the bias mirror's share from 0.19 to 0.06 ns in that deck, about
+0.04 deg of the pair's spread; it was measured on a scratch copy and not carried into the design.
 
 Sample numbers name seeds, and each change of the device list draws different dies from the same seed,
 so a sample of one row is not the same die as in another.
 
-``make breakdown`` on the same seeds gave these shares at 100 mVpk (schematic, deg). The sum is that of the
+Before the blocks were drawn, ``make breakdown`` on the schematic gave these shares at 100 mVpk (deg). The sum is that of the
 shares, and the signed error is the phase bench's at 0 deg.
 
 .. list-table::

@@ -140,7 +140,10 @@ On a fresh machine with the kit, ngspice, Icarus, Magic and OpenROAD-flow-script
 | `make curves` | the characterisation curves of one channel at the three corners, 20 samples each, into build/curves/curves.json |
 | `make records` | the model's long records: phase error with noise, and trim yield over drawn dies |
 | `make plots` | the datasheet's plots in doc/, from the curves, a phase_equal run, a model run and the yield record (each made where missing) |
-| `make breakdown CORNER=tt SAMPLE=2` | splits each pair's phase error into its shares, for samples 1 to SAMPLE, on the schematic comparator, whose devices its bias probes name |
+| `make breakdown CORNER=tt SAMPLE=2` | splits each pair's phase error into its shares, for samples 1 to SAMPLE, on the drawn blocks (SCHEMATIC=1 for the schematics) |
+| `make spread-blocks` | the spread of ten phase_equal samples with every block drawn, then with the op-amp's, the network's and the bias's schematic in turn |
+| `make pair-filters` | the two filters' phase difference at 1 MHz over 60 dies at tt and slow_cold |
+| `make comparator-delay` | the schematic comparator's delay spread over 40 slow_cold dies, with the mismatch of each device group alone |
 | `make spread` | ten-sample phase_equal runs at tt and slow_cold and the spread of the pair error |
 | `make crossings` | the channel benches at the corner crossings that the locked corners leave out |
 | `make ripple` | phase_unequal's runs with 1 mVpk at 1 MHz on the mid-rail source and with 30 mVpk on the core supply, at two ripple phases, tt and slow_cold, two samples (benches/ripple.toml) |
