@@ -3,6 +3,7 @@ import os
 import re
 import sys
 import time
+from pathlib import Path
 
 from stages import ROOT, stage
 
@@ -24,6 +25,10 @@ GROUPS = {"xfilter": "filter_and_bias", "xbias": "filter_and_bias", "xfollower":
           "xsnubber": "filter_and_bias", "xcomparator": "comparator_and_wells",
           "xtrim": "comparator_and_wells",
           "xswitch": "input_switch"}
+# while the trim path is a schematic its level is split as well, so that the dac's string, whose boosted tap
+# follows vdd, stands apart from the wells
+TRIM_GROUPS = {"xtree": "comparator_and_wells", "xwellcap": "comparator_and_wells", "xdac": "dac",
+               "xshift": "shifters", "xhold": "hold"}
 
 
 def code_lines(sel, code, vdd):
@@ -68,32 +73,63 @@ def control(vdd, injections):
     return lines
 
 
+def subcircuits(text):
+    """Each subcircuit of a netlist as its lines, continuations joined, by its lower-case name."""
+    found, lines = {}, None
+    for line in re.sub(r"\n\+", " ", text).split("\n"):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            lines = [line]
+        elif lines is not None:
+            lines.append(line)
+            if words and words[0].lower() == ".ends":
+                found[lines[0].split()[1].lower()] = lines
+                lines = None
+    return found
+
+
+def split(lines, name, groups, inner=None):
+    """A subcircuit as name, with each group of instances on vdd and vtrim nets of its own.
+
+    inner maps an instance's prefix to a subcircuit already split, whose extra rails that instance takes.
+    """
+    header, body, extra = lines[0].split(), [], []
+    for line in lines[1:-1]:
+        words = line.split()
+        if words and words[0][0].lower() == "x":
+            prefix = next((prefix for prefix in groups if words[0].lower().startswith(prefix)), None)
+            if prefix is None:
+                sys.exit(f"error: {header[1]}'s instance {words[0]} belongs to no group of the breakdown")
+            if inner and prefix in inner:
+                inner_name, inner_extra = inner[prefix]
+                words = [*words[:-1], *inner_extra, inner_name]
+                extra += [net for net in inner_extra if net not in extra]
+            else:
+                for rail in ("vdd", "vtrim"):
+                    if rail in words[1:]:
+                        words = [f"{rail}_{groups[prefix]}" if word == rail else word for word in words]
+                        if f"{rail}_{groups[prefix]}" not in extra:
+                            extra.append(f"{rail}_{groups[prefix]}")
+            line = " ".join(words)
+        if line.strip():
+            body.append(line)
+    return [" ".join([".subckt", name, *header[2:], *extra]), *body, f".ends {name}"], extra
+
+
 def split_channel():
     """tp_channel as tp_channel_split, with each group of instances on vdd and vtrim nets of its own.
 
     A series source on each group's rails injects into that group alone, and the groups together make the
-    whole channel's transfer, because the analysis is linear.
+    whole channel's transfer, because the analysis is linear. The trim path is split one level down while the
+    cells hold it as a schematic, whose instances are named; a drawn trim path stays whole in its group.
     """
-    text = re.sub(r"\n\+", " ", (ROOT / "circuits/tp_channel.spice").read_text())
-    lines, extra = [], []
-    for line in text.split("\n"):
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            header = words
-            continue
-        if words and words[0][0].lower() == "x":
-            group = next((group for prefix, group in GROUPS.items() if words[0].lower().startswith(prefix)), None)
-            if group is None:
-                sys.exit(f"error: tp_channel's instance {words[0]} belongs to no group of the breakdown")
-            for rail in ("vdd", "vtrim"):
-                if rail in words[1:]:
-                    words = [f"{rail}_{group}" if word == rail else word for word in words]
-                    if f"{rail}_{group}" not in extra:
-                        extra.append(f"{rail}_{group}")
-            line = " ".join(words)
-        if line.strip():
-            lines.append(line)
-    return [" ".join([".subckt", "tp_channel_split", *header[2:], *extra]), *lines], extra
+    channel = subcircuits((ROOT / "circuits/tp_channel.spice").read_text())["tp_channel"]
+    trim = subcircuits(Path(os.environ["SIGNOFF_NETLIST"]).read_text()).get("tp_trim")
+    if trim and all(any(line.lower().startswith(prefix) for line in trim) for prefix in TRIM_GROUPS):
+        trim_lines, trim_extra = split(trim, "tp_trim_split", TRIM_GROUPS)
+        channel_lines, extra = split(channel, "tp_channel_split", GROUPS, {"xtrim": ("tp_trim_split", trim_extra)})
+        return [*trim_lines, *channel_lines], extra
+    return split(channel, "tp_channel_split", GROUPS)
 
 
 def breakdown_circuit():
@@ -130,7 +166,9 @@ def main(argv):
         injections = {**SOURCES, **groups}
     else:
         circuit, groups, injections = "rejection.spice", {}, SOURCES
-    found = stage("rejection", circuit, control(vdd, injections))
+    # klu stops the split deck's first transient with too small a timestep at tt and slow_cold, where the
+    # unsplit deck runs with it, so the breakdown runs on ngspice's own solver
+    found = stage("rejection", circuit, control(vdd, injections), klu=len(argv) < 2)
     for label, *_ in SETTINGS:
         if found[f"{label}_out"] > vdd / 2:
             sys.exit(f"error: the output was high below the rising trip at {label}")
@@ -144,7 +182,8 @@ def main(argv):
             print(f"* {label} {source}: {rejection_db(found, label, [source]):.2f} dB at the decision stage, "
                   f"{rejection_db(found, label, [source], 'pre'):.2f} dB at the preamp's output")
         for group in groups:
-            print(f"* {label} {group}: {rejection_db(found, label, [group]):.2f} dB")
+            print(f"* {label} {group}: {rejection_db(found, label, [group]):.2f} dB at the decision stage, "
+                  f"{rejection_db(found, label, [group], 'pre'):.2f} dB at the preamp's output")
         if groups:
             rails = [name for name in groups if name.startswith("vdd_")]
             print(f"* {label} every vdd group: {rejection_db(found, label, rails):.2f} dB")

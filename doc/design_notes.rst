@@ -394,6 +394,13 @@ Channel runs slower by a half
    breaks .noise even where the deck sets klu=0 in its control block, so the model's noise stage and the
    jitter and noise decks run on the sparse solver.
 
+The rejection breakdown stopped on its first transient
+   Once the trim path became one level, `make rejection-breakdown` failed at tt and slow_cold with "Timestep
+   too small" in the first threshold ramp, where the unsplit deck runs, and its groups put the DAC's string
+   with the wells. The split deck failed under KLU alone (the sparse solver ran it), so the breakdown now runs
+   on the sparse solver, and it splits the trim path one level down while that is a schematic, with the
+   earlier groups for the string, the shifters and the hold. The groups sum to the unsplit deck's figures.
+
 Drawn op-amp, network and bias
 ------------------------------
 
