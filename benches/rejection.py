@@ -22,7 +22,7 @@ PROBES = {"pre": "v(xchannel.xcomparator.pre_p) - v(xchannel.xcomparator.pre_n)"
 # a split of tp_channel's supplies by block cuts mirrors in two (the op-amp's tail reference sits on vbp, the
 # comparator's boosted loads on the tree's ties), so each group keeps both ends of such a pair
 GROUPS = {"xfilter": "filter_and_bias", "xbias": "filter_and_bias", "xfollower": "filter_and_bias",
-          "xsnubber": "filter_and_bias", "xcomparator": "comparator_and_wells",
+          "xsnubber": "filter_and_bias", "xquiet": "filter_and_bias", "xcomparator": "comparator_and_wells",
           "xtrim": "comparator_and_wells",
           "xswitch": "input_switch"}
 # while the trim path is a schematic its level is split as well, so that the dac's string, whose boosted tap

@@ -8,6 +8,8 @@ vmeas_fast vdd_fast drain_fast 0
 xmirror_fast drain_fast vbn_fast 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cgates_fast_vbn vbn_fast 0 1p $ estimate of the mirror gates on vbn
 cgates_fast_vbp vbp_fast 0 2.5p $ the op-amp reference units on vbp
+xhold_fast_vbp vbp_fast vdd_fast sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ the channel's hold capacitor on vbp
+xhold_fast_vbn vbn_fast 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ the channel's hold capacitor on vbn
 cload_fast ok_fast 0 5f
 
 * slow ramp
@@ -18,6 +20,8 @@ vmeas_slow vdd_slow drain_slow 0
 xmirror_slow drain_slow vbn_slow 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cgates_slow_vbn vbn_slow 0 1p $ estimate of the mirror gates on vbn
 cgates_slow_vbp vbp_slow 0 2.5p $ the op-amp reference units on vbp
+xhold_slow_vbp vbp_slow vdd_slow sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ the channel's hold capacitor on vbp
+xhold_slow_vbn vbn_slow 0 sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ the channel's hold capacitor on vbn
 cload_slow ok_slow 0 5f
 
 .control

@@ -43,7 +43,7 @@ tp_channel:
    * - vcm_quiet
      - output
      - analog
-     - the channel's filtered mid-rail, vcm through about 1.14 MOhm and 10 pF, tied to vcm in trim mode
+     - the channel's filtered mid-rail, vcm through about 1.14 MOhm and 13 pF, tied to vcm in trim mode
    * - vref
      - input
      - analog
@@ -187,7 +187,7 @@ With trim low, the series switch passes the tone at in to the filter at its 0 V 
 1 MHz with a Q of 2.2 and a gain of 3.3 at typical, and its output f swings about the channel's filtered
 mid-rail, vcm_quiet. R1 and R2 return to ground, so ripple on the op-amp's reference input would reach f
 with the filter's noise gain, near 9 at 1 MHz, against the tone's 3. That input therefore sits on
-vcm_quiet, vcm through a 14 kHz low-pass that draws no DC current, and vref, tied to vcm_quiet, sets the
+vcm_quiet, vcm through an 11 kHz low-pass that draws no DC current, and vref, tied to vcm_quiet, sets the
 comparator's threshold through a follower that holds it against the charge that the comparator's input pair
 moves at each decision. The comparator's rising trip on f against that threshold, held at the fused code,
 makes out rise once a cycle. The rising edge follows the
@@ -448,7 +448,7 @@ Each channel is trimmed once, at 1.8 V, 27 C and a 3.3 V trim rail, by its own t
 of a chip can trim at the same time on one mid-rail source. The tone may stay on, because trim mode opens
 the series switch at in.
 
-1. Power vdd and vtrim in either order. The bias settles within 0.3 us of vdd reaching 1.6 V, and until
+1. Power vdd and vtrim in either order. The bias settles within 2.5 us of vdd reaching 1.6 V, and until
    bias_ok rises the level shifters hold both wells at VDD. In trim mode vcm_quiet is tied to vcm, so the
    search needs no wait for the filtered mid-rail to charge.
 2. Run clk at 1 to 10 MHz, hold rst_n low for at least one clock, then release it. sel and the code read 0.
@@ -566,7 +566,7 @@ vref and vcm_quiet
 ~~~~~~~~~~~~~~~~~~
 
 Tie vref to vcm_quiet at each macro in the application. vcm_quiet is the channel's own filtered mid-rail,
-vcm through about 1.14 MOhm and 10 pF, so load it with nothing else and keep its trace short and away from
+vcm through about 1.14 MOhm and 13 pF, so load it with nothing else and keep its trace short and away from
 switching nets. Bring vref to a test pad or a test multiplexer if the trimmed trip is to be checked at test.
 vref drives the comparator's threshold through a follower and passes no low-pass, so a ramp on vref reads
 the true trip. An offset between vref and vcm_quiet adds directly to the channel's offset at the comparator:

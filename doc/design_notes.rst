@@ -357,6 +357,29 @@ The input's shunt coupled VDD into vcm_quiet
    the bypass is 40 um wide, about 400 Ohm at ss, -20 C, so the two nodes follow each other within 4 ns in
    trim mode.
 
+VDD rejection 0.46 dB over its row at A/31
+   On the drawn blocks the rejection bench read 40.46 dB from VDD at A/31 at slow_cold, 44.53 dB at B/31,
+   and 45.37 and 45.73 dB at B/31 at tt and fast_hot (trim path schematic). The breakdown there gave 40.4 dB
+   for the comparator with its wells, 46.3 dB for the DAC's string, which partly cancels it, and 44.3 dB for
+   the op-amps and the bias, against 52.3 dB for them at code 0. In a scratch run of the slow_cold deck,
+   VDD less vbp carried 0.29 % of VDD's ripple at 1 kHz but 3.0 % at 1 MHz, and vbn 3.4 %. Near 1 MHz the
+   bias resistor's node is bypassed by its own capacitance, the beta multiplier's loop gain rises and vbp no
+   longer follows VDD; 10 pF more on that node took A/31 down to 34.6 dB. The comparator's tails copy vbn,
+   and the preamp, unbalanced at full code by the offset that the well trims, turns its tail current's
+   ripple into a differential signal. 20 pF from vbp to VDD and 20 pF from vbn to vss, at the channel level
+   beside the bias, gave 46.7 dB at A/31 in the scratch runs, but B/31 fell to 43.5 dB. There the op-amps'
+   own path adds to the wells'. It is two larger paths that nearly cancel: VDD's ripple couples onto
+   vcm_quiet through the op-amps' input gates (2.6 mV for 1 V at slow_cold), and the op-amps pass their own
+   supply ripple to their outputs in the opposite sense. 3 pF more on vcm_quiet sets the two equal; 2 and
+   4 pF gave 45.3 and 44.4 dB at A/31 and 44.8 and 46.0 dB at B/31 at slow_cold, and 3 pF 44.8 and 45.5 dB.
+   The rejection bench now reads 44.91 to 59.34 dB over the codes and corners (57.3 to 59.3 dB at code 0,
+   least at A/31 at slow_cold), vcm 29.15 to 33.04 dB against 27.04 to 30.92 dB, and VTRIM is unchanged.
+   The comparator with its wells and the string are now the floor, near 46 dB at A/31 at slow_cold alone.
+   Each well follows its tap through the tree with about 210 ns at slow_cold, so more capacitance on the
+   wells would lower that floor only by slowing their settling against the search's read counts. The
+   capacitors cost about 21,500 um2 of MIM a channel, start-up of 2.41 us at slow_cold on the start-up deck
+   with them against 0.43 us, and they move vcm_quiet's corner from 14 to 11 kHz.
+
 Benches
 -------
 
