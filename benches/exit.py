@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from stages import stage
-from turnphase.edges import rising_edges
+from turnphase.edges import last_fall_through_half, rising_edges
 from turnphase.measure import TONE_HZ, read_columns
 from turnphase.phase import edge_phase, tone_phase, wrap_degrees
 
@@ -16,8 +16,9 @@ TONE_V = 0.04
 WINDOW_CYCLES = 10
 # a window is settled once its phase error and every later one's stay this close to the last window's
 SETTLED_DEG = 0.05
+HOLD_S = 20e-9
 NODES = ("v(in)", "v(out)", "v(trim)", "v(xchannel.x)", "v(xchannel.xfilter.xnetwork.a)", "v(xchannel.f)",
-         "v(xchannel.xswitch.gate)")
+         "v(xchannel.closed)")
 
 # the sensor's state at t = 0 for a tone of TONE_V at the in pin, from an .ac at 1 mhz with trim low
 STEADY_STATE = [
@@ -51,11 +52,24 @@ def run(name, tone):
 
 def closing(columns):
     """The moment the series switch's gate rises through half the supply after the exit."""
-    time, gate = columns["time"], columns["v(xchannel.xswitch.gate)"]
+    time, gate = columns["time"], columns["v(xchannel.closed)"]
     after = np.nonzero((time > EXIT_S) & (gate > 0.5 * np.max(gate)))[0]
     if after.size == 0:
         sys.exit("error: the series switch never closed after the exit")
     return float(time[after[0]])
+
+
+def edges_before_close(columns, close):
+    """Edges of out, rising or falling, after trim's fall and before the series switch closes.
+
+    A fall within HOLD_S of trim's fall is the hold taking out low, not an edge the timer would see.
+    """
+    time, out, trim = columns["time"], columns["v(out)"], columns["v(trim)"]
+    fall = last_fall_through_half(time, trim)
+    half = 0.5 * np.max(out)
+    rises = rising_edges(time, out, half, start=fall, stop=close)
+    falls = rising_edges(time, -out, -half, start=fall + HOLD_S, stop=close)
+    return fall, rises.size, falls.size
 
 
 def windows(columns):
@@ -84,6 +98,13 @@ def settled_after(found):
     return (outside[-1] + 0.5e-6) if outside else 0.0
 
 
+def report_hold(label, columns, close):
+    fall, rises, falls = edges_before_close(columns, close)
+    print(f"* {label}: out rises {rises} and falls {falls} times in the {1e6 * (close - fall):.2f} us from trim's fall "
+          f"to the switch closing")
+    print(f"edges_before_close = {rises + falls}")
+
+
 def main():
     started = time.monotonic()
     quiet = run("tone_off", False)
@@ -93,8 +114,10 @@ def main():
     print(f"ring_off_mv = {1e3 * np.max(np.abs(quiet['v(in)'][after])):.4f}")
     toggles = rising_edges(quiet["time"], quiet["v(out)"], 0.5 * np.max(quiet["v(out)"]), start=close)
     print(f"* out rises {toggles.size} times after the switch closes with the tone off")
+    report_hold("tone off", quiet, close)
 
     tone = run("tone_on", True)
+    report_hold("tone on", tone, closing(tone))
     found = windows(tone)
     last = found[-1]
     print(f"* tone on, settled window at {1e6 * (EXIT_S + last[0]):.1f} us: {1e3 * last[1]:.2f} mVpk, phase {last[2]:.3f} deg")

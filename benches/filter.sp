@@ -18,20 +18,20 @@ xbias vdd_bias 0 vbn vbp bias_ok tp_bias
 vtone tone 0 dc 0 ac 1
 rgenerator tone in 50
 vnormal normal 0 0
-xswitch vdd 0 in vcm normal x tp_inputsw
+xswitch vdd 0 in vcm normal x closed tp_inputsw
 xfilter vdd 0 vcm x out vbn vbp normal tp_bpf
 cload out 0 30f $ comparator input and wire
 
 * switch on-resistance, 1 mv across it
 vswept swept 0 0
-xswitch_ron vdd_test 0 swept vcm normal x_ron tp_inputsw
+xswitch_ron vdd_test 0 swept vcm normal x_ron closed_ron tp_inputsw
 eforce forced 0 swept 0 1
 voffset forced x_ron dc 1m
 
 * shunt resistance in trim mode
 vtrim trim 0 {vdd}
 vshunt_in shunt_in 0 0
-xswitch_shunt vdd_test 0 shunt_in vcm trim x_shunt tp_inputsw
+xswitch_shunt vdd_test 0 shunt_in vcm trim x_shunt closed_shunt tp_inputsw
 vshunt_force shunt_force 0 {vdd/2 + 1m}
 vshunt_meas shunt_force x_shunt 0
 

@@ -3,7 +3,7 @@
 * the deck sets entered (a time when both channels are surely in trim mode), cycles_end (the wait and the
 * window after the exit), clock_stops and the transient's bound
 save v(in_sensing) v(in_reference) v(out_sensing) v(out_reference) v(trim_sensing) v(trim_reference)
-+ v(trim_late_sensing) v(trim_late_reference) v(clock)
++ v(trim_late_sensing) v(trim_late_reference) v(clock) v(xsensing.closed) v(xreference.closed)
 + v(sel_sensing) v(b4_sensing) v(b3_sensing) v(b2_sensing) v(b1_sensing) v(b0_sensing) v(sat_sensing)
 + v(sel_reference) v(b4_reference) v(b3_reference) v(b2_reference) v(b1_reference) v(b0_reference) v(sat_reference)
 
@@ -28,4 +28,4 @@ end
 let exit_us = 1e6*exited
 echo "exit_us = $&exit_us"
 source $root/benches/codes.ctl
-wrdata main.dat v(in_sensing) v(in_reference) v(out_sensing) v(out_reference) v(trim_sensing) v(trim_reference) v(clock)
+wrdata main.dat v(in_sensing) v(in_reference) v(out_sensing) v(out_reference) v(trim_sensing) v(trim_reference) v(clock) v(xsensing.closed) v(xreference.closed)

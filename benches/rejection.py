@@ -24,7 +24,7 @@ PROBES = {"pre": "v(xchannel.xcomparator.pre_p) - v(xchannel.xcomparator.pre_n)"
 GROUPS = {"xfilter": "filter_and_bias", "xbias": "filter_and_bias", "xfollower": "filter_and_bias",
           "xsnubber": "filter_and_bias", "xquiet": "filter_and_bias", "xcomparator": "comparator_and_wells",
           "xtrim": "comparator_and_wells",
-          "xswitch": "input_switch"}
+          "xswitch": "input_switch", "xdecision": "output_hold", "xrelease": "output_hold", "xout": "output_hold"}
 # while the trim path is a schematic its level is split as well, so that the dac's string, whose boosted tap
 # follows vdd, stands apart from the wells
 TRIM_GROUPS = {"xtree": "comparator_and_wells", "xwellcap": "comparator_and_wells", "xdac": "dac",

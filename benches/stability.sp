@@ -11,7 +11,7 @@ xbias vdd 0 vbn vbp bias_ok tp_bias
 vtone tone 0 0
 rgenerator tone in 50
 vtrim trim 0 0
-xswitch vdd 0 in quiet trim x tp_inputsw
+xswitch vdd 0 in quiet trim x closed tp_inputsw
 
 * filter with the loop broken at the op-amp output
 xnetwork 0 vcm quiet x out inn trim vdd tp_bpf_network

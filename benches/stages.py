@@ -133,6 +133,8 @@ def read_after_exit(circuit, parameters, period, start, stops, saved=""):
     exits = [last_fall_through_half(columns["time"], columns[f"v(trim_{side})"]) for side in ("sensing", "reference")]
     opened = max(exits) + EXIT_WAIT_S
     print(f"* exits at {1e6 * exits[0]:.2f} and {1e6 * exits[1]:.2f} us, window from {1e6 * opened:.2f} us")
+    for side, exited in zip(("sensing", "reference"), exits):
+        report_hold(columns, side, exited)
     print(f"search_us = {1e6 * (max(exits) - start):.2f}")
     window = time_window(columns, opened, opened + WINDOW_CYCLES / TONE_HZ)
     ticks = rising_edges(window["time"], window["v(clock)"], 0.5 * np.max(columns["v(clock)"]))
@@ -142,6 +144,21 @@ def read_after_exit(circuit, parameters, period, start, stops, saved=""):
                        for moment in (opened, opened + (WINDOW_CYCLES - 1) / TONE_HZ))
         print(f"* {side} tone {first:.2f} mVpk in the window's first cycle, {last:.2f} mVpk in its last")
     report_window(window, "main")
+
+
+def report_hold(columns, side, exited):
+    """The edges of a channel's out from its trim's fall until its series switch closes, where out is held low."""
+    time, closed, out = columns["time"], columns[f"v(x{side}.closed)"], columns[f"v(out_{side})"]
+    after = np.nonzero((time > exited) & (closed > 0.5 * np.max(closed)))[0]
+    if after.size == 0:
+        sys.exit(f"error: the {side} channel's series switch never closed after its exit")
+    close = float(time[after[0]])
+    half = 0.5 * np.max(out)
+    # a fall within 20 ns of trim's fall is the hold taking out low
+    rises = rising_edges(time, out, half, start=exited, stop=close).size
+    falls = rising_edges(time, -out, -half, start=exited + 20e-9, stop=close).size
+    print(f"* {side}: out rises {rises} and falls {falls} times in the {1e6 * (close - exited):.2f} us from trim's fall "
+          f"to the switch closing")
 
 
 # supplies ramp up together in 1 us, rst_n is released two clocks after they are in range and start rises one

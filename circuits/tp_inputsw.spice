@@ -1,4 +1,4 @@
-.subckt tp_inputsw vdd vss in vcm trim x
+.subckt tp_inputsw vdd vss in vcm trim x gate
 
 * trim inverter
 xinvp trimb trim vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small logic inverter

@@ -56,7 +56,8 @@ tp_channel:
    * - out
      - output
      - VDD
-     - squared tone, phase on the rising edge, drives one standard-cell input and 20 fF
+     - squared tone, phase on the rising edge, drives one standard-cell input and 20 fF. It follows the
+       comparator in trim mode and is held low from trim's fall until the series switch has closed
    * - trim
      - input
      - VDD
@@ -470,7 +471,12 @@ the series switch at in.
 8. Wait at least 20 us after trim falls before reading a phase. The series switch closes 3.6 to 6.3 us after
    trim falls, once the filter's input node has discharged, and a dummy load holds the sensor near its
    loaded state while the switch is open, so the exit leaves the tone within 0.05 deg of its settled phase
-   after 14.5 to 20 us.
+   after 14.5 to 20 us. While the switch is open the filter rings from the discharge of its input node, and
+   the comparator toggles on that ring, so out is held low from trim's fall until the switch has closed.
+   It is released once the switch has closed and the comparator's output has been low, so the first
+   rising edge of out after the exit follows a rising crossing of the tone. A timer that counts edges from
+   trim's fall therefore sees none until the tone's. While trim is high, out follows the comparator, and
+   the search reads it there.
 
 The frame:
 

@@ -48,6 +48,36 @@ Shunt of 7.7 kOhm at ss, -20 C
    gate and well at VDD. The shunt PMOS is now a g5v0d10v5 device, since a pfet_01v8 there would take
    VDD + 0.15 V.
 
+out toggled while the series switch was open
+   For 3.6 to 6.3 us after trim falls the filter rings from the discharge of its input node, and the exit
+   bench at slow_cold showed out rising four times and falling four times in the 6.31 us from trim's fall to
+   the switch closing, with the tone off and on. A timer that counts edges would count them. The channel
+   now holds out low from trim's fall until the switch has closed: an OAI gate passes the comparator's
+   output while trim is high or a release latch is set, and the latch is reset while the switch is open and
+   set once it has closed and the comparator's output is low, so that out's first rise after the exit is
+   one of the tone's. The exit bench reads no edge of out in that interval at tt, slow_cold and fast_hot,
+   with the tone off and on. The two gates add about 0.14 ns to out's rising edge (0.05 deg at 1 MHz on the
+   exit bench at slow_cold), the same in both channels.
+
+The output hold's latch flipped in the simulator
+   With small fast devices on bare latch nodes the exit bench at tt showed a 4 ns pulse on out 0.16 us after
+   the switch closed, with the tone off: the latch had set within one 1 ns step while the comparator's output
+   was still high, and a rerun with steps of at most 0.5 ns showed no pulse. Long weak devices on small
+   capacitors kept the latch from turning over so fast, but the stress bench then read 7.67 V from source to
+   body at a floating node between two series PMOS, and with only the inverter weak out's edges kicked release
+   0.14 V below ground (1.94 V from gate to body at tt). The latch keeps small logic devices, and release
+   carries 1 pF, so that in a deck of the hold alone it takes 6.8 to 17.4 ns to swing (10 to 90 %) against the
+   benches' largest step of 5 ns and stays within 0.3 mV of its rail. The latch sets within 17 ns of the
+   comparator's output falling at slow_cold.
+
+A floating node in the output hold 0.19 V below ground
+   The stress bench at fast_hot then read 2.04 V from source to body at the series node of the output gate's
+   pull-up, on the 1 us supply ramp: with the release device on the rail side, that node floated in normal
+   operation and out's edges coupled it below ground. In both series pull-ups the device whose gate holds
+   still in normal operation now sits on the rail side, and releaseb carries 100 fF against the decision's
+   edges. The stress bench reads 1.831 V at tt and 1.871 V at fast_hot, against 1.8767 V at fast_hot in the
+   README's sign-off run, before the hold.
+
 Comparator
 ----------
 
