@@ -67,7 +67,7 @@ The output hold's latch flipped in the simulator
    body at a floating node between two series PMOS, and with only the inverter weak out's edges kicked release
    0.14 V below ground (1.94 V from gate to body at tt). The latch keeps small logic devices, and release
    carries 1 pF, so that in a deck of the hold alone it takes 6.8 to 17.4 ns to swing (10 to 90 %) against the
-   benches' largest step of 5 ns and stays within 0.3 mV of its rail. The latch sets within 17 ns of the
+   benches' largest step of 5 ns and stays within 0.3 mV of its rail. The latch sets within 18 ns of the
    comparator's output falling at slow_cold.
 
 A floating node in the output hold 0.19 V below ground
