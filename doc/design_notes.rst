@@ -48,6 +48,36 @@ Shunt of 7.7 kOhm at ss, -20 C
    gate and well at VDD. The shunt PMOS is now a g5v0d10v5 device, since a pfet_01v8 there would take
    VDD + 0.15 V.
 
+out toggled while the series switch was open
+   For 3.6 to 6.3 us after trim falls the filter rings from the discharge of its input node, and the exit
+   bench at slow_cold showed out rising four times and falling four times in the 6.31 us from trim's fall to
+   the switch closing, with the tone off and on. A timer that counts edges would count them. The channel
+   now holds out low from trim's fall until the switch has closed: an OAI gate passes the comparator's
+   output while trim is high or a release latch is set, and the latch is reset while the switch is open and
+   set once it has closed and the comparator's output is low, so that out's first rise after the exit is
+   one of the tone's. The exit bench reads no edge of out in that interval at tt, slow_cold and fast_hot,
+   with the tone off and on. The two gates add about 0.14 ns to out's rising edge (0.05 deg at 1 MHz on the
+   exit bench at slow_cold), the same in both channels.
+
+The output hold's latch flipped in the simulator
+   With small fast devices on bare latch nodes the exit bench at tt showed a 4 ns pulse on out 0.16 us after
+   the switch closed, with the tone off: the latch had set within one 1 ns step while the comparator's output
+   was still high, and a rerun with steps of at most 0.5 ns showed no pulse. Long weak devices on small
+   capacitors kept the latch from turning over so fast, but the stress bench then read 7.67 V from source to
+   body at a floating node between two series PMOS, and with only the inverter weak out's edges kicked release
+   0.14 V below ground (1.94 V from gate to body at tt). The latch keeps small logic devices, and release
+   carries 1 pF, so that in a deck of the hold alone it takes 6.8 to 17.4 ns to swing (10 to 90 %) against the
+   benches' largest step of 5 ns and stays within 0.3 mV of its rail. The latch sets within 18 ns of the
+   comparator's output falling at slow_cold.
+
+A floating node in the output hold 0.19 V below ground
+   The stress bench at fast_hot then read 2.04 V from source to body at the series node of the output gate's
+   pull-up, on the 1 us supply ramp: with the release device on the rail side, that node floated in normal
+   operation and out's edges coupled it below ground. In both series pull-ups the device whose gate holds
+   still in normal operation now sits on the rail side, and releaseb carries 100 fF against the decision's
+   edges. The stress bench reads 1.831 V at tt and 1.871 V at fast_hot, against 1.8767 V at fast_hot in the
+   README's sign-off run, before the hold.
+
 Comparator
 ----------
 
@@ -393,6 +423,29 @@ The input's shunt coupled VDD into vcm_quiet
    the bypass is 40 um wide, about 400 Ohm at ss, -20 C, so the two nodes follow each other within 4 ns in
    trim mode.
 
+VDD rejection 0.46 dB over its row at A/31
+   On the drawn blocks the rejection bench read 40.46 dB from VDD at A/31 at slow_cold, 44.53 dB at B/31,
+   and 45.37 and 45.73 dB at B/31 at tt and fast_hot (trim path schematic). The breakdown there gave 40.4 dB
+   for the comparator with its wells, 46.3 dB for the DAC's string, which partly cancels it, and 44.3 dB for
+   the op-amps and the bias, against 52.3 dB for them at code 0. In a scratch run of the slow_cold deck,
+   VDD less vbp carried 0.29 % of VDD's ripple at 1 kHz but 3.0 % at 1 MHz, and vbn 3.4 %. Near 1 MHz the
+   bias resistor's node is bypassed by its own capacitance, the beta multiplier's loop gain rises and vbp no
+   longer follows VDD; 10 pF more on that node took A/31 down to 34.6 dB. The comparator's tails copy vbn,
+   and the preamp, unbalanced at full code by the offset that the well trims, turns its tail current's
+   ripple into a differential signal. 20 pF from vbp to VDD and 20 pF from vbn to vss, at the channel level
+   beside the bias, gave 46.7 dB at A/31 in the scratch runs, but B/31 fell to 43.5 dB. There the op-amps'
+   own path adds to the wells'. It is two larger paths that nearly cancel: VDD's ripple couples onto
+   vcm_quiet through the op-amps' input gates (2.6 mV for 1 V at slow_cold), and the op-amps pass their own
+   supply ripple to their outputs in the opposite sense. 3 pF more on vcm_quiet sets the two equal; 2 and
+   4 pF gave 45.3 and 44.4 dB at A/31 and 44.8 and 46.0 dB at B/31 at slow_cold, and 3 pF 44.8 and 45.5 dB.
+   The rejection bench now reads 44.91 to 59.34 dB over the codes and corners (57.3 to 59.3 dB at code 0,
+   least at A/31 at slow_cold), vcm 29.15 to 33.04 dB against 27.04 to 30.92 dB, and VTRIM is unchanged.
+   The comparator with its wells and the string are now the floor, near 46 dB at A/31 at slow_cold alone.
+   Each well follows its tap through the tree with about 210 ns at slow_cold, so more capacitance on the
+   wells would lower that floor only by slowing their settling against the search's read counts. The
+   capacitors cost about 21,500 um2 of MIM a channel, start-up of 2.41 us at slow_cold on the start-up deck
+   with them against 0.43 us, and they move vcm_quiet's corner from 14 to 11 kHz.
+
 Benches
 -------
 
@@ -431,6 +484,13 @@ Channel runs slower by a half
    same runs, with trims within 0.0001 mV and phase errors within 0.004 deg of the sparse solver's. KLU
    breaks .noise even where the deck sets klu=0 in its control block, so the model's noise stage and the
    jitter and noise decks run on the sparse solver.
+
+The rejection breakdown stopped on its first transient
+   Once the trim path became one level, `make rejection-breakdown` failed at tt and slow_cold with "Timestep
+   too small" in the first threshold ramp, where the unsplit deck runs, and its groups put the DAC's string
+   with the wells. The split deck failed under KLU alone (the sparse solver ran it), so the breakdown now runs
+   on the sparse solver, and it splits the trim path one level down while that is a schematic, with the
+   earlier groups for the string, the shifters and the hold. The groups sum to the unsplit deck's figures.
 
 Drawn op-amp, network and bias
 ------------------------------
