@@ -15,15 +15,15 @@ every corner.
 
 ```
                  VDD 1.75 to 1.85 V                                      VTRIM 3.2 to 3.4 V
- in --[nfet series, closes late]--x--[ MFB band-pass, drawn op-amp and network ]--f--[ comparator, drawn ]-- out --> timer, trim logic
+ in --[nfet series, closes late]--x--[ MFB band-pass, drawn op-amp and network ]--f--[ comparator, drawn ]--[ hold ]-- out --> timer, trim logic
       [dummy load while open]     |   R2 returns to vss through a switch   |  preamp, resistor loads
  vcm --[TG shunt, trim mode]------+   that opens in trim mode              |  decision stage, L = 0.15 um PMOS
   |                                   op-amp input on vcm_quiet            |  loads, side A in well A, B in well B
-  +--[ 1.14 MOhm ]--+-- vcm_quiet, 10 pF, tied to vcm in trim mode         |  buffer to CMOS
+  +--[ 1.14 MOhm ]--+-- vcm_quiet, 13 pF, tied to vcm in trim mode         |  buffer to CMOS
                     |                                                      |
  vref (tied to vcm_quiet) --[ follower, second op-amp, damped ]------------(-)
                         ^ vbn vbp                                  wella  wellb (4 pF each)
-                  [ beta multiplier, drawn, bias_ok ]                ^      ^
+                  [ beta multiplier, drawn, bias_ok ]                ^      ^   trim path drawn as tp_trim
  VTRIM --[Rs]--+ t31, 0.59 V above VDD                               |      |
                [ 31 graded res_high_po segments ] -----> [ g5v0d10v5 PMOS tree, well demux, VDD ties ]
  VDD ----------+ t0                                                  ^ q, qb on VTRIM   n-well = max(VDD, VTRIM)
@@ -134,7 +134,7 @@ On a fresh machine with the kit, ngspice, Icarus, Magic and OpenROAD-flow-script
 | `make main` | installs the Python packages, builds the logic and the layout and runs the main bench at tt |
 | `make test` | installs the Python packages, builds the logic and the layout and runs the tests of the extraction code, the model and the yield record |
 | `make logic` | the trim search's self-checking bench in Icarus |
-| `make layout` | draws the comparator, the op-amp, the filter's network and the bias in Magic into build/layout |
+| `make layout` | draws the comparator, the op-amp, the filter's network, the bias and the trim path in Magic into build/layout |
 | `make merged` | extracts each drawn block with signoff and merges its parallel fingers into build/merged, the netlists the channel benches simulate |
 | `make flow` | the trim search through the stock OpenROAD flow on sky130hd, into build/flow |
 | `make curves` | the characterisation curves of one channel at the three corners, 20 samples each, into build/curves/curves.json |
@@ -161,21 +161,23 @@ they simulate nothing beyond the curves.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine. It has two configurations.
+The project needs `signoff`, the sign-off command installed on the machine. It has six configurations.
 `signoff run signoff/turnphase.toml` runs every channel bench at the typical, slow_cold and fast_hot
 corners, with fixed-seed mismatch where a row asks for samples, and judges each figure against the locked
 rows and the project's own rows (rejection of ripple at 1 MHz from vcm, VDD and VTRIM, the follower's phase
 margin, main on a 1 kOhm mid-rail source, and the residual with a systematic offset across the trim range).
-Every channel bench simulates the extracted layouts of the comparator, the op-amp, the filter's network and
-the bias, and the schematics of the trim path and the input switch. Each extraction reaches the benches with
+Every channel bench simulates the extracted layouts of the comparator, the op-amp, the filter's network,
+the bias and the trim path, and the schematics of the input switch, the output hold and the channel's own
+capacitors. Each extraction reaches the benches with
 the parallel fingers of a transistor merged into one device by layout/merge.py (`make merged`), which keeps
 every width, junction area and capacitor, and signoff checks the merged netlist against the schematic. It
 also runs the model bench, takes the trim logic through the stock OpenROAD flow and plants the channel's
-faults. `signoff run signoff/tp_comparator.toml`, `signoff/tp_opamp.toml`, `signoff/tp_bpf_network.toml` and
-`signoff/tp_bias.toml` check each drawn block alone: DRC, LVS, extraction, its locked row and a planted
+faults. `signoff run signoff/tp_comparator.toml`, `signoff/tp_opamp.toml`, `signoff/tp_bpf_network.toml`,
+`signoff/tp_bias.toml` and `signoff/tp_trim.toml` check each drawn block alone: DRC, LVS, extraction, its locked row and a planted
 layout fault. Only a last line of SIGNOFF PASS is signed off.
 SIGNOFF OPEN would mean that every failure stands in signoff/pending, which lists the rows not met yet and
-the parts not built yet.
+the parts not built yet. The locked limits of the drawn macro (signoff/tp_channel.limits.toml) wait there
+for its layout, which is not drawn yet, so no configuration includes them.
 
 The datasheet (doc/datasheet.rst) gives the pins, operating conditions, electrical characteristics, the
 trim procedure at test and the application notes.
@@ -201,13 +203,13 @@ Planted faults, each a patch in tests/faults/ that signoff applies to a copy:
 | tp_opamp | circuits/tp_opamp.spice | two-stage Miller op-amp, NMOS pair 48/2 with each device split 1.5 to 0.5 along its length and the Miller current entering at the split, tail of about 80 uA from a local diode fed from vbp by two PMOS units, 200 uA output stage on a 104/1 PMOS, 1.35 pF Miller capacitor; input pair and mirror common-centroid with dummies, tail and its diode from one 4/2 unit; drawn in Magic |
 | tp_bpf_network | circuits/tp_bpf_network.spice, layout/tp_bpf_network.tcl | the filter's network: R1 10.35 kOhm, R2 6.21 kOhm and R3 62.10 kOhm as 5, 3 and 30 equal res_high_po units of 5.73 by 35.255 um with a common centre and end dummies, R2 to vss through a 32/0.15 return switch that opens in trim mode, C1 = C2 = 10 pF as six MIM units each interleaved on one bottom plate, and the quiet mid-rail, vcm through about 1.14 MOhm and 10 pF, which a 40/0.15 NMOS ties to vcm in trim mode; drawn in Magic |
 | tp_bpf | circuits/tp_bpf.spice | the multiple-feedback band-pass, the network around the op-amp, whose input sits on vcm_quiet, and the return switch's inverter |
-| tp_inputsw | circuits/tp_inputsw.spice | 14/0.15 nfet series switch that closes 3.6 to 6.3 us after trim falls, once the filter's input node has discharged; a 12 kOhm and 6.5 pF dummy load on the sensor while it is open; shunt to vcm in trim mode, closed only once the series switch is open |
+| tp_inputsw | circuits/tp_inputsw.spice | 14/0.15 nfet series switch that closes 3.6 to 6.3 us after trim falls, once the filter's input node has discharged; a 12 kOhm and 6.5 pF dummy load on the sensor while it is open; shunt to vcm in trim mode, closed only once the series switch is open; brings out the series switch's gate for the output hold |
 | tp_comparator | circuits/tp_comparator.spice, layout/tp_comparator.tcl | resistor-loaded NMOS preamp, decision stage with loads in wells A and B, output-steered hysteresis current, buffer; drawn in Magic |
 | tp_trim | circuits/tp_trim.spice, layout/tp_trim.tcl | the trim path as one block: the DAC, the switch tree, six level shifters, the hold stage that clamps them to code 0 until VDD and the bias are up, and a 2.9 pF MIM on each well; drawn in Magic |
 | tp_trimdac | circuits/tp_trimdac.spice | 31-segment res_high_po string hanging from VDD, and a series resistor of 47 units of the string's mean segment length, so that heads and bodies share the string's proportions and the top sits 0.395 of the way to VTRIM at every temperature; graded for fine steps out to 6.5 mV at the channel input at the test condition on every process die, with five coarse codes above |
 | tp_switchtree | circuits/tp_switchtree.spice | five-level g5v0d10v5 PMOS tree, well demux, VDD ties, n-well on the higher rail (written by circuits/switchtree.py) |
 | tp_levelshift | circuits/tp_levelshift.spice | cross-coupled g5v0d10v5 shifter with a code-0 clamp on the trim rail |
-| tp_channel | circuits/tp_channel.spice | the macro: the reference follower, a second tp_opamp with a 2 kOhm and 7.2 pF damping load, drives the comparator's threshold from vref |
+| tp_channel | circuits/tp_channel.spice | the macro: the reference follower, a second tp_opamp with a 2 kOhm and 7.2 pF damping load, drives the comparator's threshold from vref; the output hold keeps out low from trim's fall until the series switch has closed and the comparator's output has been low; 20 pF from vbp to VDD and from vbn to vss and 3 pF on vcm_quiet for VDD rejection |
 | trim_search | rtl/trim_search.sv | the search, fuse pass-through, sdo frame |
 
 Ports of tp_channel:
@@ -248,7 +250,9 @@ vcm_quiet is tied to vcm so that both of the comparator's inputs see the same mi
 vss is opened, so that the shorted input draws no current from the shared mid-rail once the filter's input
 node has charged. Two channels can therefore trim together on one mid-rail source. On leaving trim mode the
 series switch closes only once the filter's input node has discharged through R2, 3.6 to 6.3 us later,
-which keeps the exit from ringing the sensor.
+which keeps the exit from ringing the sensor. While the switch is open the filter rings from that discharge, so out is held low
+from trim's fall until the switch has closed and the comparator's output has been low, and its first rise
+after the exit is a tone edge.
 
 ## Benches
 
