@@ -35,70 +35,69 @@ every corner.
 
 ## Results
 
-The table is spec/table.md of the turnphase sign-off in `.ci/run` on a clean clone of commit 480d956, which
-ended SIGNOFF PASS, with the extracted layouts of the comparator, the op-amp, the filter's network and the
-bias in every channel bench and the schematics of the trim path and the input switch. signoff words every
-status as "on the schematic" because those blocks are schematics. The mismatch rows use 20 fixed seeds for
-trim and 2 for the phase and model rows at each corner. The flow rows come from the routed layout of the
-trim logic. The two stretch rows follow the flow rows, and the last seven rows are the project's own.
+The table is spec/table.md of the turnphase sign-off in `.ci/run` on a clean clone of commit c98bf3b, which
+ended SIGNOFF PASS, with the extracted layouts of the comparator, the op-amp, the filter's network, the bias
+and the trim path in every channel bench, and the schematics of the input switch, the output hold and the
+channel's own capacitors. signoff words every status as "on the schematic" because those are schematics. The
+mismatch rows use 20 fixed seeds for trim and 2 for the phase and model rows at each corner. The flow rows
+come from the routed layout of the trim logic. The two stretch rows follow the flow rows, and the last seven
+rows are the project's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Phase-difference error, -90 to 90 deg in 45 deg steps, both inputs 100 mVpk, both channels trimmed; comparator extracted | at most 2 | 0.9416 | deg | slow_cold sample 1 | 0.0751 | 0.9416 | met on the schematic |
-| Phase-difference error, -90 to 90 deg in 45 deg steps, sensing 40 mVpk and reference 150 mVpk (swap 0) and the reverse (swap 1) | at most 3.5 | 1.2733 | deg | slow_cold swap=0 sample 1 | 0.0257 | 1.2733 | met on the schematic |
-| Residual rising-trip offset after trim, with the code the search picks, at 1.8 V and 27 C on each process corner's die | at most 0.5 | 0.311 | mV | slow_cold sample 5 | 0.0053 | 0.311 | met on the schematic |
-| Residual rising-trip offset with the code found at 1.8 V and 27 C held at the corner's supplies and temperature | at most 1.2 | 0.5383 | mV | slow_cold sample 5 | 0.0053 | 0.5383 | met on the schematic |
-| Trim range before trim: rising-trip shift at full code on each well, the smaller of the two | at least 6 | 9.002 | mV | tt sample 2 | 9.002 | 15.035 | met on the schematic |
-| Peak voltage across any pfet_01v8's gate oxide or junctions, boosted wells included, at power-up and in trim mode | at most 1.95 | 1.8767 | V | fast_hot | 1.7857 | 1.8767 | met on the schematic |
-| Edge jitter at 20 mVpk, estimated from .noise at the trip point; comparator extracted | at most 0.5 | 0.22692 | deg | fast_hot | 0.15016 | 0.22692 | met on the schematic |
-| Power per channel from both rails, 100 mVpk tone, normal mode | at most 1.6 | 1.3662 | mW | tt | 1.3662 | 1.3662 | met on the schematic |
-| The model against the transistors on phase error at 100 mVpk, the same channel pair | at most 0.3 | 0.1235 | deg | slow_cold sample 1 | 0.0657 | 0.1235 | met on the schematic |
-| Whole circuit with the trim logic live: both channels trim themselves, then read +45 deg at 40 and 150 mVpk | at most 3.5 | 0.5489 | deg | tt | 0.5489 | 0.5489 | met on the schematic |
-| The same whole-circuit run at every corner | at most 3.5 | 0.9559 | deg | slow_cold | 0.1882 | 0.9559 | met on the schematic |
+| Phase-difference error, -90 to 90 deg in 45 deg steps, both inputs 100 mVpk, both channels trimmed; comparator extracted | at most 2 | 0.4522 | deg | slow_cold sample 1 | 0.0019 | 0.4522 | met on the schematic |
+| Phase-difference error, -90 to 90 deg in 45 deg steps, sensing 40 mVpk and reference 150 mVpk (swap 0) and the reverse (swap 1) | at most 3.5 | 0.9529 | deg | slow_cold swap=0 sample 1 | 0.0282 | 0.9529 | met on the schematic |
+| Residual rising-trip offset after trim, with the code the search picks, at 1.8 V and 27 C on each process corner's die | at most 0.5 | 0.2833 | mV | fast_hot sample 17 | 0.0025 | 0.2833 | met on the schematic |
+| Residual rising-trip offset with the code found at 1.8 V and 27 C held at the corner's supplies and temperature | at most 1.2 | 0.5244 | mV | slow_cold sample 16 | 0.0025 | 0.5244 | met on the schematic |
+| Trim range before trim: rising-trip shift at full code on each well, the smaller of the two | at least 6 | 8.9538 | mV | tt sample 15 | 8.9538 | 15.436 | met on the schematic |
+| Peak voltage across any pfet_01v8's gate oxide or junctions, boosted wells included, at power-up and in trim mode | at most 1.95 | 1.8713 | V | fast_hot | 1.8099 | 1.8713 | met on the schematic |
+| Edge jitter at 20 mVpk, estimated from .noise at the trip point; comparator extracted | at most 0.5 | 0.22771 | deg | fast_hot | 0.15057 | 0.22771 | met on the schematic |
+| Power per channel from both rails, 100 mVpk tone, normal mode | at most 1.6 | 1.3661 | mW | tt | 1.3661 | 1.3661 | met on the schematic |
+| The model against the transistors on phase error at 100 mVpk, the same channel pair | at most 0.3 | 0.1146 | deg | tt sample 1 | 0.0696 | 0.1146 | met on the schematic |
+| Whole circuit with the trim logic live: both channels trim themselves, then read +45 deg at 40 and 150 mVpk | at most 3.5 | 0.5793 | deg | tt | 0.5793 | 0.5793 | met on the schematic |
+| The same whole-circuit run at every corner | at most 3.5 | 1.003 | deg | slow_cold | 0.1427 | 1.003 | met on the schematic |
 | Phase margin of the op-amp's loop inside the band-pass filter | at least 45 | 57.662 | deg | fast_hot | 57.662 | 60.781 | met on the schematic |
-| Beta-multiplier start-up: time from the core supply reaching 1.6 V to the bias current within 10% of its final value, slow and fast ramps | at most 10 | 0.43 | us | slow_cold | 0 | 0.43 | met |
+| Beta-multiplier start-up: time from the core supply reaching 1.6 V to the bias current within 10% of its final value, slow and fast ramps | at most 10 | 2.41 | us | slow_cold | 0 | 2.41 | met |
 | Failed checks of the self-checking trim-search bench and its reset test in Icarus (any unknown output fails) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack of the routed trim-search logic at the slow and fast Liberty corners, 5% derate | at least 0 | 57.585 | ns | tt | 57.585 | 57.585 | met |
 | Worst hold slack of the routed trim-search logic at the slow and fast Liberty corners, 5% derate | at least 0 | 0.1722 | ns | tt | 0.1722 | 0.1722 | met |
 | Routing and DRC violations of the routed trim-search logic | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Phase-difference error at 100 mVpk, typical | at most 1 | 0.715 | deg | tt sample 1 | 0.0751 | 0.715 | met on the schematic (stretch) |
-| Residual rising-trip offset after trim at 1.8 V and 27 C on each process corner's die | at most 0.25 | 0.311 | mV | slow_cold sample 5 | 0.0053 | 0.311 | missed on the schematic (stretch) |
-| Rejection of ripple at 1 MHz between vcm and vss, referred to the channel input, codes 0, A/31 and B/31 | at least 20 | 27.04 | dB | fast_hot | 27.04 | 30.92 | met on the schematic |
-| Rejection of ripple at 1 MHz on VDD with a quiet mid-rail, referred to the channel input, codes 0, A/31 and B/31 | at least 40 | 40.43 | dB | slow_cold | 40.43 | 58.34 | met on the schematic |
-| Rejection of ripple at 1 MHz on VTRIM with a quiet mid-rail, referred to the channel input, codes 0, A/31 and B/31 | at least 40 | 46.74 | dB | fast_hot | 46.74 | 82.41 | met on the schematic |
+| Phase-difference error at 100 mVpk, typical | at most 1 | 0.3204 | deg | tt sample 1 | 0.0082 | 0.3204 | met on the schematic (stretch) |
+| Residual rising-trip offset after trim at 1.8 V and 27 C on each process corner's die | at most 0.25 | 0.2833 | mV | fast_hot sample 17 | 0.0025 | 0.2833 | missed on the schematic (stretch) |
+| Rejection of ripple at 1 MHz between vcm and vss, referred to the channel input, codes 0, A/31 and B/31 | at least 20 | 29.15 | dB | fast_hot | 29.15 | 33.04 | met on the schematic |
+| Rejection of ripple at 1 MHz on VDD with a quiet mid-rail, referred to the channel input, codes 0, A/31 and B/31 | at least 40 | 44.84 | dB | slow_cold | 44.84 | 59 | met on the schematic |
+| Rejection of ripple at 1 MHz on VTRIM with a quiet mid-rail, referred to the channel input, codes 0, A/31 and B/31 | at least 40 | 46.81 | dB | fast_hot | 46.81 | 79.33 | met on the schematic |
 | Phase margin of the reference follower's loop, with its damping load and the comparator's threshold input | at least 45 | 51.955 | deg | fast_hot | 51.955 | 57.05 | met on the schematic |
-| Whole circuit with the trim logic live and the shared mid-rail source at 1 kOhm: both channels trim themselves, then read +45 deg at 40 and 150 mVpk | at most 3.5 | 0.9558 | deg | slow_cold mid_ohm=1000 | 0.1876 | 0.9558 | met on the schematic |
-| Residual rising-trip offset after trim with a systematic offset on vref during the search, totals of 1, 3, 5 and 5.8 mV at the channel input of either sign, at 1.8 V and 27 C on each process corner's die | at most 0.5 | 0.3221 | mV | slow_cold | 0.0075 | 0.3221 | met on the schematic |
+| Whole circuit with the trim logic live and the shared mid-rail source at 1 kOhm: both channels trim themselves, then read +45 deg at 40 and 150 mVpk | at most 3.5 | 1.0034 | deg | slow_cold mid_ohm=1000 | 0.1421 | 1.0034 | met on the schematic |
+| Residual rising-trip offset after trim with a systematic offset on vref during the search, totals of 1, 3, 5 and 5.8 mV at the channel input of either sign, at 1.8 V and 27 C on each process corner's die | at most 0.5 | 0.2917 | mV | slow_cold | 0.0034 | 0.2917 | met on the schematic |
 
-Before the op-amp, the network and the bias were drawn the same rows read 0.515 and 0.828 deg on the phase
-rows, 1.463 mW, 43.3 dB from VDD and 51.8 deg on the follower (commit 0af596b, comparator extracted). Each
-change of the device list draws different dies from the same seeds, so a row's sample is not the same die
-before and after. The phase rows moved most on sample 1 at tt and slow_cold, whose pairs now split 0.71 and
-0.94 deg; `make spread` (Phase spread of a pair) gives the spread over ten dies. The drawn op-amp's output
-stage and the bias's core are now fingers of 2, 8 and 12 um, which the kit's models bin apart from the
-schematics' single wide devices, and the core power fell from 1.422 to 1.326 mW; that cause was not
-isolated by a run of its own. VDD's rejection at A/31 sits 0.43 dB above its row at slow_cold (design notes,
-VDD rejection of 36 dB at A/31 on the drawn bias).
+Each change of the device list draws different dies from the same seeds, so a row's sample is not the same
+die as in an earlier run. On commit 480d956, before the trim path was drawn and the rejection and trim-exit
+repairs were made, the phase rows read 0.942 and 1.273 deg, VDD rejection 40.43 dB at A/31 and slow_cold,
+start-up 0.43 us and main 0.956 deg at slow_cold. The 20 pF capacitors that hold vbp and vbn against VDD's
+ripple (design notes, VDD rejection met by 0.43 dB at A/31) slow the bias's start-up to 2.41 us at
+slow_cold, against the row's 10 us, and the output hold adds 0.14 ns to out's edge in both channels alike.
 
-The stretch row on the residual at test is missed at 0.311 mV against 0.25 mV and stands in signoff/pending.
+The stretch row on the residual at test is missed at 0.283 mV against 0.25 mV and stands in signoff/pending.
 The taps are graded for fine steps out to 6.5 mV at the input on every die, so that a systematic offset
-anywhere in the range trims within 0.5 mV (0.322 mV worst on the systematic-offset row), and the search stops
+anywhere in the range trims within 0.5 mV (0.292 mV worst on the systematic-offset row), and the search stops
 at the first code past zero, so a residual can reach one step. The steps are 0.36 mV at most on the tt dies
-and 0.48 mV on the fast_hot dies but up to 0.58 mV on the slow_cold dies (Characterisation curves). Before the grading the
-fine steps were 0.09 to 0.18 mV at the input up to about 3.5 mV, and the same row read 0.188 mV.
+and 0.48 mV on the fast_hot dies but up to 0.58 mV on the slow_cold dies (doc/characterisation.rst,
+Characterisation curves).
 
-In the same run the stress bench's boosted loads (picked by their body nets) peaked at 1.726 V, source to
-body with VTRIM first on the 100 us ramp at slow_cold (1.404 V at tt, 1.591 V at fast_hot), and with VDD
-first the trim pin drew 22.4 to 42.3 uA for the two channels' strings. One of the trim bench's 60 runs, tt
-sample 19, is marked as a wrong-well pick: its offset was 0.005 mV and the search ended at code 0, where the
-well does not matter, with a residual of 0.005 mV. Offsets before trim, referred to the channel input at the
-test condition, ran from -1.77 to 2.62 mV over the three corners' dies (tt -1.06 to 1.50 mV), and the codes
-found from A/9 to B/4.
+In the same run the stress bench's boosted loads (picked by their body nets) peaked at 1.705 V, gate to body
+with both supplies rising together on the 1 us ramp at slow_cold (1.581 V at tt, 1.397 V at fast_hot), and with VDD first the
+trim pin drew 22.3 to 42.3 uA for the two channels' strings. One of the trim bench's 60 runs, slow_cold
+sample 8, is marked as a wrong-well pick: its offset was 0.019 mV and the search ended at code 0, where the
+well does not matter, with a residual of 0.019 mV. Offsets before trim, referred to the channel input at the
+test condition, ran from -1.12 to 2.11 mV over the three corners' dies (tt -0.65 to 1.14 mV), and the codes
+found from A/7 to B/3.
 
 The main bench sets the two thresholds 9 mV either side of vcm at the comparator, 3 to 4 mV at the input
-over the corners' gains, so its codes fall among the fine taps (A/13 to A/19 and B/9 to B/10). It reads ten
-cycles from 20 us after the later channel leaves trim mode, the datasheet's wait, and the tones across that
-window were 39.4 to 40.3 mVpk and 150.1 to 150.5 mVpk at the three corners.
+over the corners' gains, so its codes fall among the fine taps (A/13 to A/19 and B/10). It reads ten cycles
+from 20 us after the later channel leaves trim mode, the datasheet's wait, and the tones across that window
+were 39.4 to 40.3 mVpk and 150.1 to 150.6 mVpk at the three corners. At every corner out neither rose nor
+fell in either channel between trim's fall and the series switch closing 3.67 to 6.39 us later.
 
 Each drawn block's own configuration ended SIGNOFF PASS in the same CI run: DRC clean in the kit's KLayout
 deck and in Magic's full rules, LVS matched, the locked row met on the extracted netlist, and the planted
@@ -106,10 +105,11 @@ layout fault refused by LVS.
 
 | block | area, um2 | wiring, fF | locked row, extracted | matching |
 |---|---|---|---|---|
-| tp_comparator | 7151.5 | 323.3 | noise 0.094, 0.084, 0.105 deg at tt, slow_cold, fast_hot (at most 0.5) | preamp and decision pairs common-centroid with dummies, loads interdigitated, wells A and B mirrored |
+| tp_comparator | 7151.5 | 323.3 | noise 0.084 to 0.105 deg over tt, slow_cold and fast_hot, worst at fast_hot (at most 0.5) | preamp and decision pairs common-centroid with dummies, loads interdigitated, wells A and B mirrored |
 | tp_opamp | 4260.8 | 445.3 | phase margin in the filter 61.1 to 63.9 deg (at least 45), worst at fast_hot | both halves of the input pair and the mirror common-centroid with dummies, tail and its diode interleaved from one 4/2 unit |
 | tp_bpf_network | 39878.4 | 1916.9 | centre 963.2 kHz at tt (950 to 1050) | R1, R2 and R3 from one unit with their centroids on the middle column and end dummies, C1 and C2 interleaved ABBA on one bottom plate |
-| tp_bias | 8368.5 | 498.1 | start-up 0.43 us worst, at slow_cold (at most 10) | xm1's unit amid xm2's sixteen, the three PMOS units as A B C C B A, the resistor between dummies |
+| tp_bias | 8368.5 | 498.1 | start-up 2.41 us worst, at slow_cold, with the channel's 20 pF on vbp and vbn (at most 10) | xm1's unit amid xm2's sixteen, the three PMOS units as A B C C B A, the resistor between dummies |
+| tp_trim | 33740.6 | 4038.2 | DAC top 0.6535 V above VDD worst over ten draws a corner at 1.75 V and 3.4 V, at slow_cold (at most 0.66); the idle well within 0.03 uV of VDD | the 31 string segments and the 47 series units in one array of 1.41 um bodies with their resistance-weighted centroids together and a dummy at each end; the tree in one thick-oxide n-well on its own net, 2 um from every other n-well; the shifters in a column beside their tree levels; wells A and B, their capacitors, selects and ties mirrored, the pins on one edge at the comparator's well-pin pitch |
 
 The network's centre reads 963.2 kHz extracted against 1012.3 kHz on its schematic because Magic counts the
 metal4 over metal3 overlap across each MIM's area as well as the MIM itself, about 4.7 % (design notes). The
@@ -120,6 +120,7 @@ device by layout/merge.py, which signoff matches against the schematic.
 ![op-amp layout](doc/tp_opamp_layout.png)
 ![network layout](doc/tp_bpf_network_layout.png)
 ![bias layout](doc/tp_bias_layout.png)
+![trim path layout](doc/tp_trim_layout.png)
 
 Characterisation beyond the rows is in doc/characterisation.rst: ripple at the tone's frequency, the
 trim exit, clock and power-up, the model, the logic through the flow, the characterisation curves, the
