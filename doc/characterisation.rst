@@ -670,15 +670,13 @@ at slow_cold and 1.85 V.
 Run time
 --------
 
-``.ci/run`` on a clean clone of commit 480d956 with an empty HOME, alone on the machine's 8 threads, passed in
-21.5 minutes and used 8,983 CPU-seconds (user and system, by /usr/bin/time) against the budget of 11,000.
-That covers the tests, the five configurations with their DRC, LVS and extractions, and every planted
-fault. A second clean-clone run on commit ab566ca, with ``make curves`` on three threads beside it, passed in
-28 minutes and used 10,246 CPU-seconds. A third, on commit e418c7a with nothing else running, passed in 23.4
-minutes and used 9,828 CPU-seconds. The table gives each channel bench's time in the first run, summed from each run's own time: the staged
-benches print their wall time, which on a core of their own equals the CPU time to within 2 % (the model and
-systematic-offset benches print both, and the CPU time is given), and the decks print ngspice's elapsed
-time. The flow's CPU time was 264 to 278 s when measured alone on an earlier design.
+``.ci/run`` on a clean clone of commit c98bf3b with an empty HOME, alone on the machine's 8 threads, passed in
+23.2 minutes and used 9,756 CPU-seconds (9,643.6 user and 112.5 system, by /usr/bin/time) against the budget
+of 11,000. That covers the tests, the six configurations with their DRC, LVS and extractions, and every
+planted fault. The table gives each channel bench's time in that run, summed from each run's own time: the
+staged benches print their wall time and the decks ngspice's elapsed time. With eight runs on eight threads
+a run's wall time exceeds its CPU time, so the column sums to more than the benches' share of the CPU
+total. The flow's CPU time was 264 to 278 s when measured alone on an earlier design.
 
 .. list-table::
    :header-rows: 1
@@ -687,98 +685,90 @@ time. The flow's CPU time was 264 to 278 s when measured alone on an earlier des
      - runs
      - mean, s
      - most, s
-     - CPU-seconds
+     - seconds
    * - phase_unequal
      - 12
-     - 168.2
-     - 180.2
-     - 2018
+     - 179.3
+     - 207.6
+     - 2151
    * - trim
      - 60
-     - 33.5
-     - 47.5
-     - 2008
+     - 34.8
+     - 46.3
+     - 2085
    * - main
      - 6
-     - 235.0
-     - 249.7
-     - 1410
-   * - phase_equal
-     - 6
-     - 166.5
-     - 191.3
-     - 999
+     - 276.0
+     - 295.0
+     - 1656
    * - model
      - 6
-     - 162.5
-     - 186.0
-     - 975
+     - 201.6
+     - 259.7
+     - 1209
+   * - phase_equal
+     - 6
+     - 169.6
+     - 196.6
+     - 1017
    * - trim_offset
      - 3
-     - 214.6
-     - 224.1
-     - 644
+     - 234.7
+     - 239.4
+     - 704
    * - stress
      - 3
-     - 121.5
-     - 122.9
-     - 364
-   * - flow
-     - 1
-     -
-     -
-     - about 280
+     - 135.9
+     - 137.6
+     - 408
    * - power
      - 1
-     - 37.0
-     - 37.0
-     - 37
+     - 41.7
+     - 41.7
+     - 42
    * - rejection
      - 3
-     - 9.3
-     - 11.3
-     - 28
+     - 13.2
+     - 15.5
+     - 40
    * - jitter
      - 3
-     - 2.7
-     - 3.2
-     - 8
+     - 3.7
+     - 4.5
+     - 11
    * - startup
      - 3
-     - 1.7
-     - 1.8
-     - 5
+     - 2.0
+     - 2.2
+     - 6
    * - stability
      - 3
-     - 1.2
-     - 1.5
-     - 4
-   * - logic
-     - 1
-     - 0.0
-     - 0.0
-     - 0
+     - 1.0
+     - 1.1
+     - 3
    * - all
-     - 111
+     - 109
      -
      -
-     - about 8,780
+     - about 9,330
 
-The planted faults of the channel took 31 s, and the four drawn blocks' configurations (DRC, LVS,
-extraction, their rows and faults) about a minute each of wall time.
+The channel's sign-off took 1,292 s of wall time for its rows and 33 s for its four planted faults, and
+the five drawn blocks' configurations (DRC, LVS, extraction, their rows and faults) a minute or less each.
+tp_trim's row takes 30 runs of about 2 s.
 
-The drawn blocks' cost was timed on phase_unequal's two swaps and one trim run at tt without mismatch. With
-only the comparator extracted (commit 0af596b) they took 216 CPU-seconds, and with all four drawn blocks
-extracted and their fingers merged 241, 12 % more; the per-block shares were not timed apart. Without the
-merge the op-amp extracted as 83 transistors against 11 and the bias as 51 against 15, and a phase run took
-about 2.7 times as long as on the schematics, which would have put CI well past its budget (design notes,
-Channel runs 2.7 times slower on the drawn blocks). The CI run on commit 0af596b, before the blocks were
-drawn, passed in 62 minutes on a machine loaded about twice over by other simulations and used 12,979
-CPU-seconds there; its benches' own times in the sign-off run, eight runs on eight threads, came to about
-8,190.
+The drawn trim path was timed before it went into the channel benches, side by side under the same load
+on the machine: the phase steps of one phase_unequal run at tt took 119.8 s on its merged extraction
+against 111.4 s on its schematic, and a trim run at slow_cold 33.0 s against 31.4 s, about 7 % and 5 %
+more (design notes, Channel runs slower on the drawn trim path). The output hold and the bias capacitors add
+34 devices a channel. The whole of ``.ci/run`` used 9,828 CPU-seconds on commit e418c7a, before the trim
+path was drawn, and 9,756 on c98bf3b; the difference between the two is within the run-to-run spread of a
+machine whose threads share cores, so the extraction's cost was paid without a cheaper bench.
 
-The make targets outside CI cost more, as run on commit 0af596b: ``make curves`` 60 runs and 7,450 CPU-seconds. ``make spread``
-(20 phase_equal runs), ``make ripple`` (40 runs) and ``make ripple-lead`` (20 runs) took 9,970, 8,140 and 20,450
-seconds of run time, summed over their runs, on a machine loaded about twice over, where a phase_equal run
-took about 2.8 times as long as its 167 s of CPU time in the sign-off run.
+A faster solver tolerance was tried as a way to pay for the extraction and refused: with reltol at 5e-4
+in place of 1e-4 a phase_unequal run at tt took about a third less time, but its step errors moved by up to
+0.11 deg, so every bench keeps 1e-4.
 
+The make targets outside CI cost more. ``make ripple`` (40 runs) took 7,739 seconds of run time on commit
+0e986fa with three runs at a time beside other simulations; ``make curves`` took 7,450 CPU-seconds, and
+``make spread`` (20 phase_equal runs) and ``make ripple-lead`` (20 runs) took 9,970 and 20,450 seconds of
+run time on commit 0af596b on a machine loaded about twice over.
