@@ -122,13 +122,16 @@ from VDD, so no slow node builds an error over the lead-in.
 Trim exit, clock and power-up
 -----------------------------
 
-``make exit`` leaves trim mode with the tone off and on at the three corners. The series switch closed 4.81,
-6.32 and 3.61 us after trim fell (tt, slow_cold, fast_hot), the ring at in with the tone off stayed within
-0.037, 0.083 and 0.036 mV 1 to 11 us after it closed, and one channel's phase at 40 mVpk came within 0.05
-deg of its settled value 18, 14.5 and 20 us after trim fell. main therefore reads its ten cycles 20 us after
-the later exit, the wait that the datasheet asks for, and the sign-off run's tones across that window were
-39.4 to 40.3 mVpk and 150.0 to 150.7 mVpk. Before the late-closing switch the sensing tone grew from 31 to 43
-mVpk across main's window at tt, and the datasheet asked for 80 us.
+``make exit`` leaves trim mode with the tone off and on at the three corners. On commit c98bf3b (every block
+drawn and extracted but the input switch, the output hold and the channel's capacitors) the series switch
+closed 4.80, 6.31 and 3.60 us after trim fell (tt, slow_cold, fast_hot), the ring at in with the tone off
+stayed within 0.030, 0.103 and 0.058 mV 1 to 11 us after it closed, and one channel's phase at 40 mVpk came
+within 0.05 deg of its settled value 19, 14.5 and 18.5 us after trim fell. Out neither rose nor fell between
+trim's fall and the switch closing at any corner, tone off or on (row exit_hold), where before the output
+hold it rose four times at slow_cold. The waveforms were looked at: out goes low with trim's fall and its
+first rise after the switch closes is a full tone pulse. main therefore reads its ten cycles 20 us after the
+later exit, the wait that the datasheet asks for. Before the late-closing switch the sensing tone grew from
+31 to 43 mVpk across main's window at tt, and the datasheet asked for 80 us.
 
 ``make clock`` runs main at tt with a 1 MHz trim clock and with the 10 MHz clock stopped once both searches
 have ended, and ``make powerup`` ramps both supplies in 1 us and raises start three clocks after they are in

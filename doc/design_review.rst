@@ -362,3 +362,78 @@ none was made. The CI run is `.ci/run` on a clean clone of commit 480d956.
    * - L22
      - CI run: 8,983 CPU-seconds for the whole of .ci/run, alone on 8 threads, with the four drawn blocks
        extracted and their fingers merged (Characterisation, Run time).
+
+The drawn trim path and the repairs of the drawn filter and bias
+----------------------------------------------------------------
+
+The review of the drawn filter and bias, and of the plan for the drawn trim path and the macro, raised L23 to
+L30. The CI run is ``.ci/run`` on a clean clone of commit c98bf3b, with every block drawn and extracted but the
+input switch, the output hold and the channel's own capacitors, which are schematics until the macro is drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L23
+     - The DAC's top sat 1.7 mV under its limit on the schematic (0.6583 V above VDD at the worst of 30 draws at
+       slow_cold with 1.75 V and 3.4 V), and the series resistor's eight long units held 2.1 % of their
+       resistance in heads against the string's 12.5 %, so the ratio followed temperature.
+     - Costs margin on dac_top
+     - The series resistor is 47 units of 6.73 um, the string's mean segment length, so that heads and bodies
+       share the string's proportions, and the top sits 0.395 of the way to VTRIM. The worst draw on the
+       schematic moved from 0.6585 to 0.6521 V and now reads the same at all three temperatures.
+     - CI run, tp_trim's row dac_top on the extraction, ten draws at each corner: 0.6535 V worst against
+       0.66; trim_range 8.954 mV worst against 6.
+   * - L24
+     - Supply straps over the filter's network couple VDD onto vcm_quiet and the op-amps' inputs.
+     - Breaks rejection_vdd on the macro
+     - Only vss crosses the network and runs along vcm_quiet, the op-amps' inputs and vref.
+     - Not built yet: the macro is the next layout (signoff/pending, tp_channel).
+   * - L25
+     - With tp_channel listed alone, the stability and start-up decks lose their cells.
+     - Breaks stability and startup on the macro
+     - The drawn leaves stay listed beside the macro.
+     - Not built yet: the macro.
+   * - L26
+     - The channel's faults would patch schematics that the macro's extraction ignores.
+     - Hides a failure
+     - Faults patch layout and schematic alike; probed nets labelled in the macro's top cell.
+     - Not built yet: the macro.
+   * - L27
+     - A hysteresis select that scaled the whole hysteresis current would move the trimmed rising trip.
+     - Breaks residual_offset_test in one setting
+     - The select changes only the falling trip.
+     - Not built yet: the modes come after the macro.
+   * - L28
+     - The pair's phase spread read 0.376 deg over ten slow_cold dies on commit 480d956, past the 0.33 deg aim,
+       and the rise was not traced.
+     - Costs margin on both phase rows
+     - Traced, no mend needed: no drawn block raised it. ``make spread-blocks`` on commit e7fab88 read 0.224 deg
+       with every block drawn and 0.209 to 0.464 deg with the network's, the bias's or the op-amp's schematic
+       in its place; twenty all-drawn slow_cold dies read 0.190 deg, and the thirty with 480d956's ten 0.268
+       deg. ``make breakdown`` on the drawn blocks puts the largest share on the comparators' delay
+       difference (0.226 deg sigma), from their decision loads and bias mirror (``make comparator-delay``).
+     - ``make spread-blocks``, ``make breakdown``, ``make comparator-delay`` (doc/characterisation.rst, Phase
+       spread of a pair).
+   * - L29
+     - VDD rejection was met by 0.43 dB at slow_cold on A/31. Near 1 MHz the bias resistor's node is bypassed
+       by its own capacitance and vbp carried 3.0 % of VDD's ripple, which moved the comparator's tail current.
+     - A row met by less than its run-to-run change
+     - 20 pF from vbp to VDD and from vbn to vss beside the bias, and 3 pF more on vcm_quiet, which balances
+       two op-amp paths that nearly cancel. Start-up rose from 0.43 to about 2.4 us, against 10.
+     - CI run, rejection_vdd 44.84 dB worst (was 40.43), rejection_vcm 29.15 dB, rejection_vtrim 46.81 dB;
+       ``make rejection-breakdown``.
+   * - L30
+     - For 3.6 to 6.3 us after trim fell, while the series switch was still open, out toggled at about
+       0.57 MHz as the filter rang: four rising edges at slow_cold with the tone off.
+     - An integrator's timer counts false edges
+     - An output hold in tp_channel passes the comparator's output in trim mode, holds out low from trim's
+       fall, and releases it once the switch has closed and the comparator's output has been low. It adds
+       0.14 ns at slow_cold, the same in both channels.
+     - ``make exit`` at three corners with the tone off and on: no edge of out between trim's fall and the
+       switch closing; CI run, main at every corner: out neither rose nor fell in either channel between trim's fall and the switch closing, 0.579 to 1.003 deg.
