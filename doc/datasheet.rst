@@ -206,8 +206,8 @@ Electrical characteristics
 
 Figures are from the turnphase sign-off in `.ci/run` on the design of this release, which ended SIGNOFF
 PASS, unless the source names another run. Extracted means the extracted layouts of the comparator, the
-op-amp, the filter's network and the bias with the trim path and the input switch as schematics, which is
-how every channel bench runs. The curves run is `make curves` on the same circuits. Limits are the specification's, except the rejection, follower and systematic-offset
+op-amp, the filter's network, the bias and the trim path, with the input switch, the output hold and the
+channel's own capacitors as schematics, which is how every channel bench runs (CI run on commit c98bf3b). The curves run is `make curves` on the same circuits. Limits are the specification's, except the rejection, follower and systematic-offset
 rows, which are the design's own. Phase and trim figures are the worst over the typical, slow_cold (ss,
 -20 C, 1.75 V) and fast_hot (ff, 85 C, 1.85 V) corners with 2 fixed mismatch samples a corner for phase and
 20 for trim.
@@ -222,52 +222,52 @@ rows, which are the design's own. Phase and trim figures are the worst over the 
      - Unit
      - Source
    * - Phase-difference error, -90 to 90 deg in 45 deg steps, both inputs 100 mVpk, trimmed
-     - 0.942
+     - 0.452
      - 2.0
      - deg
      - extracted, slow_cold
    * - The same at typical
-     - 0.715
+     - 0.320
      - 1.0 (stretch)
      - deg
      - extracted
    * - Phase-difference error, 40 mVpk against 150 mVpk in both orders
-     - 1.273
+     - 0.953
      - 3.5
      - deg
      - extracted, slow_cold
    * - Whole circuit, trim logic live, +45 deg at 40 and 150 mVpk, read 20 us after trim
-     - 0.956
+     - 1.003
      - 3.5
      - deg
      - extracted, slow_cold
    * - The same with a 1 kOhm mid-rail source
-     - 0.956
+     - 1.003
      - 3.5
      - deg
      - extracted, slow_cold
    * - Edge jitter at 20 mVpk (estimate from .noise at the trip point)
-     - 0.227
+     - 0.228
      - 0.5
      - deg rms
      - extracted, fast_hot
    * - Residual rising-trip offset at the input after trim, at 1.8 V and 27 C
-     - 0.311
+     - 0.283
      - 0.5 (0.25 stretch, missed)
      - mV
-     - extracted, slow_cold die
+     - extracted, fast_hot die
    * - Residual with a systematic offset of 1 to 5.8 mV of either sign during the search
-     - 0.322
+     - 0.292
      - 0.5
      - mV
      - extracted, slow_cold die
    * - Residual offset with the code held at the corner
-     - 0.538
+     - 0.524
      - 1.2
      - mV
      - extracted, slow_cold
    * - Trim range at the input, smaller well
-     - 9.00
+     - 8.95
      - at least 6
      - mV
      - extracted, tt
@@ -277,22 +277,22 @@ rows, which are the design's own. Phase and trim figures are the worst over the 
      - mV
      - extracted, curves run, 20 samples a corner (tt, slow_cold, fast_hot)
    * - Rejection of vcm ripple at 1 MHz, referred to the input
-     - 27.0
+     - 29.2
      - at least 20
      - dB
      - extracted, fast_hot
    * - Rejection of vdd ripple at 1 MHz, vcm quiet
-     - 40.4
+     - 44.8
      - at least 40
      - dB
-     - extracted, slow_cold, A/31
+     - extracted, slow_cold
    * - Rejection of vtrim ripple at 1 MHz, vcm quiet
-     - 46.7
+     - 46.8
      - at least 40
      - dB
-     - extracted, fast_hot, B/31
+     - extracted, fast_hot
    * - Peak voltage across any pfet_01v8's oxide or junctions, power-up and trim
-     - 1.877
+     - 1.871
      - 1.95
      - V
      - extracted, fast_hot
@@ -317,7 +317,7 @@ rows, which are the design's own. Phase and trim figures are the worst over the 
      - deg
      - extracted, fast_hot
    * - Bias start-up from vdd at 1.6 V, 1 us and 100 us ramps
-     - 0.43
+     - 2.41
      - 10
      - us
      - extracted, slow_cold
@@ -337,7 +337,7 @@ rows, which are the design's own. Phase and trim figures are the worst over the 
      - uV rms
      - extracted, model bench
    * - Model against transistors, phase error at 100 mVpk
-     - 0.124
+     - 0.115
      - 0.3
      - deg
      - model and extracted
@@ -386,6 +386,16 @@ rows, which are the design's own. Phase and trim figures are the worst over the 
      -
      - um2, fF
      - extracted, signoff/tp_bias.toml
+   * - Trim path area and wiring capacitance
+     - 33740.6 and 4038.2
+     -
+     - um2, fF
+     - extracted, signoff/tp_trim.toml
+   * - DAC top above VDD at full code, either well, 1.75 V and 3.4 V, ten draws a corner
+     - 0.6535
+     - 0.66
+     - V
+     - extracted, signoff/tp_trim.toml, slow_cold
    * - Filter centre at typical with the drawn network
      - 963.2
      - 950 to 1050
