@@ -154,22 +154,22 @@ Operating conditions
    * - Ripple near 1 MHz on vcm, against vss
      -
      -
-     - 3.8
+     - 5.0
      - mVpk
    * - Ripple near 1 MHz on vdd, vcm quiet
      -
      -
-     - 25
+     - 30
      - mVpk
    * - Ripple near 1 MHz on vdd, vcm divided from vdd
      -
      -
-     - 6.4
+     - 8.3
      - mVpk
    * - Ripple near 1 MHz on vtrim
      -
      -
-     - 34
+     - 38
      - mVpk
 
 The ripple limits are those that move one channel's edge by at most 0.25 deg at 40 mVpk, which is 0.175 mVpk
@@ -634,8 +634,8 @@ Ripple at the tone's frequency adds to the tone and moves its edge, and one at 1
 does not average out. The rejection is the ripple's transfer to the comparator's decision stage, 4 mV below
 the rising trip, over the transfer from the channel input, at codes 0, A/31 and B/31 (the boosted well's tap
 follows vdd and vtrim through the string and the tree). vdd and vtrim are taken with a quiet mid-rail. The
-least over the three codes, from the sign-off run's rejection bench (comparator extracted, other blocks
-schematic), with the last row's combination worked from the two above it:
+least over the three codes, from the rejection bench of the CI run on commit c98bf3b (every block
+extracted but the input switch, the output hold and the channel's capacitors), with the last row's combination worked from the two above it:
 
 .. list-table::
    :header-rows: 1
@@ -647,29 +647,29 @@ schematic), with the last row's combination worked from the two above it:
      - fast_hot, dB
      - Limit, dB
    * - vcm, against vss
+     - 31.4
+     - 33.0
      - 29.1
-     - 30.8
-     - 26.8
      - at least 20
    * - vdd
-     - 44.7
-     - 43.3
-     - 47.4
+     - 47.8
+     - 44.8
+     - 49.1
      - at least 40
    * - vtrim
-     - 50.6
-     - 49.8
-     - 45.8
+     - 51.0
+     - 49.4
+     - 46.8
      - at least 40
    * - vdd with vcm divided from vdd
-     - 32.6
-     - 33.4
-     - 31.4
+     - 35.2
+     - 35.5
+     - 33.6
      -
 
 A ripple of amplitude a at the input in quadrature with a tone of amplitude A moves its edge by a / A rad,
-so 0.25 deg at 40 mVpk is 0.175 mVpk at the input. Through the least rejection above that allows 3.8 mVpk on
-vcm, 25 mVpk on vdd with a quiet mid-rail, 6.4 mVpk on vdd with a divided mid-rail, and 34 mVpk on vtrim,
+so 0.25 deg at 40 mVpk is 0.175 mVpk at the input. Through the least rejection above that allows 5.0 mVpk on
+vcm, 30 mVpk on vdd with a quiet mid-rail, 8.3 mVpk on vdd with a divided mid-rail, and 38 mVpk on vtrim,
 near 1 MHz. The phase runs of `make ripple` (Characterisation, Ripple at the tone's frequency) show the error that
 1 mVpk on vcm and 30 mVpk on vdd give on phase_error_unequal.
 
