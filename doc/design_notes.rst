@@ -587,6 +587,12 @@ The string's centroid on evenly spaced taps
    its pair's other line and 1.2 um from the next pair's, so that every line still runs straight from the
    array to the tree's first level in tap order.
 
+Shifters in a row would cross the tap lines
+   A row of six shifters and the hold stage along the tree would have run each shifter's q and qb
+   vertically past the other levels and the tap lines to reach its own level. The shifters stand in a
+   column on the trim rail beside the tree instead, each beside its own level, so that q and qb run
+   straight onto that level's gate buses and nowhere near a tap or well line.
+
 Thick-oxide n-wells 2 um from any other n-well
    Magic spaces an n-well that holds g5v0d10v5 devices 2.0 um from every other n-well (nwell.8), whatever
    their potentials, and a thick-oxide well may hold no low-voltage tap (diff/tap.21). This set the
