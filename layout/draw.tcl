@@ -72,10 +72,8 @@ proc tapring {kind x1 y1 x2 y2} {
     }
 }
 
-# straight tap strip, vertical or horizontal, along its centre line
-proc tapstrip {kind x1 y1 x2 y2} {
-    set diff [expr {$kind eq "n" ? "nsubdiff" : "psubdiff"}]
-    set cont [expr {$kind eq "n" ? "nsubdiffcont" : "psubdiffcont"}]
+# straight tap strip of the given diffusion and contact layers, vertical or horizontal, along its centre line
+proc tapline {diff cont x1 y1 x2 y2} {
     if {$x1 == $x2} {
         vwire $diff $x1 $y1 $y2 0.41; vwire locali $x1 $y1 $y2 0.25
         vwire $cont $x1 [expr {$y1 + 0.1}] [expr {$y2 - 0.1}] 0.17
@@ -85,6 +83,11 @@ proc tapstrip {kind x1 y1 x2 y2} {
         hwire $cont $y1 [expr {$x1 + 0.1}] [expr {$x2 - 0.1}] 0.17
         hwire viali $y1 [expr {$x1 + 0.1}] [expr {$x2 - 0.1}] 0.17; hwire metal1 $y1 $x1 $x2 0.3
     }
+}
+
+# straight n or p substrate tap strip
+proc tapstrip {kind x1 y1 x2 y2} {
+    if {$kind eq "n"} { tapline nsubdiff nsubdiffcont $x1 $y1 $x2 $y2 } else { tapline psubdiff psubdiffcont $x1 $y1 $x2 $y2 }
 }
 
 # single-finger transistor: source pad left, drain pad right, gate pad above, on metal2

@@ -5,19 +5,6 @@ set out [open_cell tp_trim]
 set xc 76.5
 proc lx {x} { global xc; return [expr {$xc + $x}] }
 
-# straight tap strip of either n-tap kind, vertical or horizontal, along its centre line
-proc tapline {diff cont x1 y1 x2 y2} {
-    if {$x1 == $x2} {
-        vwire $diff $x1 $y1 $y2 0.41; vwire locali $x1 $y1 $y2 0.25
-        vwire $cont $x1 [expr {$y1 + 0.1}] [expr {$y2 - 0.1}] 0.17
-        vwire viali $x1 [expr {$y1 + 0.1}] [expr {$y2 - 0.1}] 0.17; vwire metal1 $x1 $y1 $y2 0.3
-    } else {
-        hwire $diff $y1 $x1 $x2 0.41; hwire locali $y1 $x1 $x2 0.25
-        hwire $cont $y1 [expr {$x1 + 0.1}] [expr {$x2 - 0.1}] 0.17
-        hwire viali $y1 [expr {$x1 + 0.1}] [expr {$x2 - 0.1}] 0.17; hwire metal1 $y1 $x1 $x2 0.3
-    }
-}
-
 # one-finger transistor centred on (x, y), both gate contacts drawn; returns the left and right
 # strip, the gate's x and its upper and lower contact
 proc mos {name model w l x y} {
