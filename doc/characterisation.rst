@@ -561,8 +561,65 @@ Corner crossings
 
 ``make crossings`` runs the channel benches once, without mismatch, at the crossings that the three locked
 corners leave out, then both phase benches with their two samples at fast_hot on the lowest core supply, and
-the comparator's noise bench at the two supply crossings. The run on commit 480d956 (the comparator, the
-op-amp, the network and the bias extracted, the trim path and the input switch schematic) held every row:
+the comparator's noise bench at the two supply crossings. The run on commit c98bf3b (every block drawn and
+extracted but the input switch, the output hold and the channel's capacitors) held every row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - main, deg (1 kOhm mid-rail)
+     - stress peak, V
+     - boosted loads, V
+     - jitter, deg
+     - stability, follower, deg
+     - startup, us
+     - trim range, mV
+     - residual at test, held, mV
+   * - ff, 85 C, 1.75 V
+     - 0.038 (0.039)
+     - 1.801
+     - 1.398
+     - 0.229
+     - 57.5, 51.6
+     - 1.75
+     - 11.47
+     - 0.119, 0.131
+   * - ss, -20 C, 1.85 V
+     - 0.994 (0.994)
+     - 1.892
+     - 1.690
+     - 0.195
+     - 61.3, 58.0
+     - 2.36
+     - 13.48
+     - 0.112, 0.195
+   * - ss, -20 C, 1.75 V, res and cap low
+     - 0.867 (0.866)
+     - 1.810
+     - 1.738
+     - 0.223
+     - 54.0, 48.1
+     - 1.70
+     - 15.60
+     - 0.141, 0.344
+   * - ff, 85 C, 1.85 V, res and cap high
+     - 0.070 (0.069)
+     - 1.876
+     - 1.396
+     - 0.258
+     - 65.0, 61.1
+     - 2.49
+     - 13.50
+     - 0.018, 0.375
+
+At fast_hot and 1.75 V, phase_equal read 0.362 deg worst and phase_unequal 0.684 deg worst over both swaps
+and both samples, and the comparator's own noise bench read 0.106 deg at fast_hot and 1.75 V and 0.083 deg
+at slow_cold and 1.85 V. The start-up times follow the 20 pF that now hold vbp and vbn.
+
+The run on commit 480d956 (the comparator, the
+op-amp, the network and the bias extracted, the trim path and the input switch schematic) had held every row
+as well:
 
 .. list-table::
    :header-rows: 1
@@ -666,7 +723,7 @@ the comparator and before the test condition ran at 27 C, the same crossings rea
      - 12.69
      - 0.055, 0.138
 
-At fast_hot and 1.75 V, phase_equal read 0.424 deg worst and phase_unequal 0.752 deg worst over both swaps
+On commit 480d956, at fast_hot and 1.75 V, phase_equal read 0.424 deg worst and phase_unequal 0.752 deg worst over both swaps
 and both samples, and the comparator's own noise bench read 0.106 deg at fast_hot and 1.75 V and 0.083 deg
 at slow_cold and 1.85 V.
 
