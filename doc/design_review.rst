@@ -427,7 +427,9 @@ input switch, the output hold and the channel's own capacitors, which are schema
      - 20 pF from vbp to VDD and from vbn to vss beside the bias, and 3 pF more on vcm_quiet, which balances
        two op-amp paths that nearly cancel. Start-up rose from 0.43 to about 2.4 us, against 10.
      - CI run, rejection_vdd 44.84 dB worst (was 40.43), rejection_vcm 29.15 dB, rejection_vtrim 46.81 dB;
-       ``make rejection-breakdown``.
+       ``make rejection-breakdown``. The worst over the three codes rose from 45.37 to 47.75 dB at tt, 40.46
+       to 44.84 dB at slow_cold and 45.73 to 49.09 dB at fast_hot, so every corner now clears the row by at
+       least 4.8 dB, though tt gained 2.4 dB rather than 3.
    * - L30
      - For 3.6 to 6.3 us after trim fell, while the series switch was still open, out toggled at about
        0.57 MHz as the filter rang: four rising edges at slow_cold with the tone off.
