@@ -820,9 +820,13 @@ The drawn trim path was timed before it went into the channel benches, side by s
 on the machine: the phase steps of one phase_unequal run at tt took 119.8 s on its merged extraction
 against 111.4 s on its schematic, and a trim run at slow_cold 33.0 s against 31.4 s, about 7 % and 5 %
 more (design notes, Channel runs slower on the drawn trim path). The output hold and the bias capacitors add
-34 devices a channel. The whole of ``.ci/run`` used 9,828 CPU-seconds on commit e418c7a, before the trim
-path was drawn, and 9,756 on c98bf3b; the difference between the two is within the run-to-run spread of a
-machine whose threads share cores, so the extraction's cost was paid without a cheaper bench.
+34 devices a channel. Against the run on commit 480d956 the channel benches' own times rose by 2 % (phase_equal)
+to 24 % (model), main by 17 %, and the whole of ``.ci/run`` used 9,828 CPU-seconds on commit e418c7a and
+9,756 on c98bf3b. A second clean-clone run on commit c1490cf, with the same circuits and benches and
+nothing else running, passed in 28.2 minutes but used 11,859 CPU-seconds (11,730.3 user and 128.3 system),
+its phase runs 34 to 42 % slower than the first run's, so the CPU time of the same work varies by a fifth
+on this machine's shared cores. No cheaper bench was made to pay for the rise, and the budget stands in
+signoff/pending.
 
 A faster solver tolerance was tried as a way to pay for the extraction and refused: with reltol at 5e-4
 in place of 1e-4 a phase_unequal run at tt took about a third less time, but its step errors moved by up to
