@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from stages import stage
+from stages import held_edges, stage
 from turnphase.edges import last_fall_through_half, rising_edges
 from turnphase.measure import TONE_HZ, read_columns
 from turnphase.phase import edge_phase, tone_phase, wrap_degrees
@@ -16,7 +16,6 @@ TONE_V = 0.04
 WINDOW_CYCLES = 10
 # a window is settled once its phase error and every later one's stay this close to the last window's
 SETTLED_DEG = 0.05
-HOLD_S = 20e-9
 NODES = ("v(in)", "v(out)", "v(trim)", "v(xchannel.x)", "v(xchannel.xfilter.xnetwork.a)", "v(xchannel.f)",
          "v(xchannel.closed)")
 
@@ -60,16 +59,9 @@ def closing(columns):
 
 
 def edges_before_close(columns, close):
-    """Edges of out, rising or falling, after trim's fall and before the series switch closes.
-
-    A fall within HOLD_S of trim's fall is the hold taking out low, not an edge the timer would see.
-    """
-    time, out, trim = columns["time"], columns["v(out)"], columns["v(trim)"]
-    fall = last_fall_through_half(time, trim)
-    half = 0.5 * np.max(out)
-    rises = rising_edges(time, out, half, start=fall, stop=close)
-    falls = rising_edges(time, -out, -half, start=fall + HOLD_S, stop=close)
-    return fall, rises.size, falls.size
+    """Edges of out, rising or falling, after trim's fall and before the series switch closes."""
+    fall = last_fall_through_half(columns["time"], columns["v(trim)"])
+    return (fall, *held_edges(columns["time"], columns["v(out)"], fall, close))
 
 
 def windows(columns):

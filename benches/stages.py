@@ -146,6 +146,18 @@ def read_after_exit(circuit, parameters, period, start, stops, saved=""):
     report_window(window, "main")
 
 
+# a fall of out this soon after trim's fall is the hold taking it low, not an edge the timer would see
+HOLD_S = 20e-9
+
+
+def held_edges(time, out, fall, close):
+    """Rises and falls of out after trim's fall and before the series switch closes."""
+    half = 0.5 * np.max(out)
+    rises = rising_edges(time, out, half, start=fall, stop=close).size
+    falls = rising_edges(time, -out, -half, start=fall + HOLD_S, stop=close).size
+    return rises, falls
+
+
 def report_hold(columns, side, exited):
     """The edges of a channel's out from its trim's fall until its series switch closes, where out is held low."""
     time, closed, out = columns["time"], columns[f"v(x{side}.closed)"], columns[f"v(out_{side})"]
@@ -153,10 +165,7 @@ def report_hold(columns, side, exited):
     if after.size == 0:
         sys.exit(f"error: the {side} channel's series switch never closed after its exit")
     close = float(time[after[0]])
-    half = 0.5 * np.max(out)
-    # a fall within 20 ns of trim's fall is the hold taking out low
-    rises = rising_edges(time, out, half, start=exited, stop=close).size
-    falls = rising_edges(time, -out, -half, start=exited + 20e-9, stop=close).size
+    rises, falls = held_edges(time, out, exited, close)
     print(f"* {side}: out rises {rises} and falls {falls} times in the {1e6 * (close - exited):.2f} us from trim's fall "
           f"to the switch closing")
 
