@@ -196,6 +196,11 @@ tone's rising crossing of the channel's offset by the filter's phase and the com
 common to the two channels of a chip. The timer reads the phase difference of the two channels' rising
 edges. The comparator has hysteresis at its input, so the falling edge carries no phase.
 
+After power-up with trim low, out stays low until vcm_quiet has charged far enough for the op-amps to
+follow it, since their input range does not reach down to ground, and the channel's phase then settles as
+vcm_quiet approaches vcm. Read a phase only once vcm_quiet (1.14 MOhm and 13 pF) and the sensor have both
+settled.
+
 The filter's centre moves with the resistors and capacitors of the process corner (957 kHz at tt, 771 kHz
 at slow_cold and 1217 kHz at fast_hot in the curves run, extracted), so its gain at 1 MHz falls from 3.14 to
 2.13 and 2.38 there and its phase at
@@ -316,7 +321,8 @@ rows, which are the design's own. Phase and trim figures are the worst over the 
      - at least 45
      - deg
      - extracted, fast_hot
-   * - Bias start-up from vdd at 1.6 V, 1 us and 100 us ramps
+   * - Bias start-up, from vdd at 1.6 V to the bias current within 10 % of its final value, 1 us and
+       100 us ramps
      - 2.41
      - 10
      - us
@@ -459,9 +465,10 @@ Each channel is trimmed once, at 1.8 V, 27 C and a 3.3 V trim rail, by its own t
 of a chip can trim at the same time on one mid-rail source. The tone may stay on, because trim mode opens
 the series switch at in.
 
-1. Power vdd and vtrim in either order. The bias settles within 2.5 us of vdd reaching 1.6 V, and until
-   bias_ok rises the level shifters hold both wells at VDD. In trim mode vcm_quiet is tied to vcm, so the
-   search needs no wait for the filtered mid-rail to charge.
+1. Power vdd and vtrim in either order. The bias current comes within 10 % of its final value no later
+   than 2.5 us after vdd reaches 1.6 V. That is the bias alone, not the channel ready for a phase reading
+   (see Normal operation). Until bias_ok rises the level shifters hold both wells at VDD. In trim mode
+   vcm_quiet is tied to vcm, so the search needs no wait for the filtered mid-rail to charge.
 2. Run clk at 1 to 10 MHz, hold rst_n low for at least one clock, then release it. sel and the code read 0.
 3. Raise start for at least three clocks, and no sooner than three clocks after both supplies are in range.
    The search begins on the synchronised rising edge and raises busy and trim.

@@ -367,8 +367,9 @@ The drawn trim path and the repairs of the drawn filter and bias
 ----------------------------------------------------------------
 
 The review of the drawn filter and bias, and of the plan for the drawn trim path and the macro, raised L23 to
-L30. The CI run is ``.ci/run`` on a clean clone of commit c98bf3b, with every block drawn and extracted but the
-input switch, the output hold and the channel's own capacitors, which are schematics until the macro is drawn.
+L30, and L31 is a gap in the datasheet. The CI run is ``.ci/run`` on a clean clone of commit c98bf3b, with
+every block drawn and extracted but the input switch, the output hold and the channel's own capacitors, which
+are schematics until the macro is drawn.
 
 .. list-table::
    :header-rows: 1
@@ -439,3 +440,9 @@ input switch, the output hold and the channel's own capacitors, which are schema
        0.14 ns at slow_cold, the same in both channels.
      - ``make exit`` at three corners with the tone off and on: no edge of out between trim's fall and the
        switch closing; CI run, main at every corner: out neither rose nor fell in either channel between trim's fall and the switch closing, 0.579 to 1.003 deg.
+   * - L31
+     - The datasheet gave no normal-mode start-up, yet out stays low until vcm_quiet charges and the phase
+       then settles with it.
+     - Misleads a user
+     - Normal operation states the wait, and the bias start-up is defined.
+     - Documents only, no run.
