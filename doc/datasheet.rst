@@ -393,7 +393,7 @@ rows, which are the design's own. Phase and trim figures are the worst over the 
      - um2, fF
      - extracted, signoff/tp_bias.toml
    * - Trim path area and wiring capacitance
-     - 33740.6 and 4038.2
+     - 33740.6 and 4038.4
      -
      - um2, fF
      - extracted, signoff/tp_trim.toml

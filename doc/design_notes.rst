@@ -618,6 +618,13 @@ Notches at via pads on the tree and the shifters
    spacing where two pads of one net sat close, at the tree's narrowest drain pair and on the shifters'
    tracks. The drain joins are 0.32 um and the tracks 0.38 um wide.
 
+Substrate strip too close to the 5 V nmos's hvi
+   In each of the six shifter rows the column's substrate strip, a thin-oxide tap, stood 0.17 um from the
+   hvi of the pull-down beside it, under the 0.18 um of the kit's rule diff/tap.23 (75/20 to diffusion or
+   tap that it does not mark). The sign-off's DRC passed that layout, since neither the kit's KLayout deck
+   that it runs nor Magic's full rules flag the spacing. The strip and its vss rail moved 0.1 um left, to
+   0.27 um, and tests/test_layout_rules.py now checks the rule on every drawn block.
+
 LVS found the hold pull-up's gate on vtrim
    The first layout took xhold_up's gate to vtrim. The schematic has it on vss, so that the long device is
    always on and the hold stage is ratioed against it, and the gate now runs to the vss rail.

@@ -291,6 +291,8 @@ foreach side {-1 1} {
 # so that its q and qb run straight onto that level's buses. the column has one n-well on vtrim down its
 # left, the substrate tap and nmos in the middle, and one n-well on vdd down its right for the inputs.
 set shift {0 b0 1 b1 2 b2 3 b3 4 b4 5 sel}
+# keep the substrate strip 0.18 um or more from the 5 V nmos's hvi, since it is a thin-oxide tap (diff/tap.23)
+set xsub [lx 9.8]
 foreach {k input} $shift {
     set ys [expr {$k < 5 ? $y0 - 17.0 * $k - 10.5 : $y5 + 2.5}]
     set tracks [cellrow $ys [list \
@@ -304,9 +306,9 @@ foreach {k input} $shift {
         xshift${k}_hold_n nfet_g5v0d10v5 0.5 0.5 [lx 19.8] vss hold holdbar \
         xshift${k}_input_n nfet_01v8 0.5 0.15 [lx 22.2] vss a abar \
         xshift${k}_input_p pfet_01v8 1 0.15 [lx 25.0] abar a vdd \
-    ] [list vtrim [lx 0.7] vss [lx 9.9] vdd [lx 26.6]] \
+    ] [list vtrim [lx 0.7] vss $xsub vdd [lx 26.6]] \
       [list q [lx 3.8] qb [lx 6.425] holdbar [lx 12.1] abar [lx 20.92]] \
-      [list vtrim [lx 0.7] vss [lx 9.9] hold [lx 14.3] vdd [lx 26.6]] \
+      [list vtrim [lx 0.7] vss $xsub hold [lx 14.3] vdd [lx 26.6]] \
       [list q top $xbus qb top $xbus a top [lx 28.0]] \
       {q qb hold a abar holdbar} {q qb holdbar enable abar vss vtrim vdd}]
     via2 $xbus [dict get $tracks q,top]
@@ -319,14 +321,14 @@ set ybottom [expr {$y5 + 2.5 - 9.0}]
 rect nwell [lx 0] [expr {$yh + 1.5}] [lx 8.9] $ytop
 rect nwell [lx 23.7] $ybottom [lx 27.2] $ytop
 tapline mvnsubdiff mvnsubdiffcont [lx 0.7] [expr {$yh - 0.9}] [lx 0.7] [expr {$ytop - 0.6}]
-tapline psubdiff psubdiffcont [lx 9.9] [expr {$ybottom + 0.6}] [lx 9.9] [expr {$ytop - 0.6}]
+tapline psubdiff psubdiffcont $xsub [expr {$ybottom + 0.6}] $xsub [expr {$ytop - 0.6}]
 tapline nsubdiff nsubdiffcont [lx 26.6] [expr {$ybottom + 0.6}] [lx 26.6] [expr {$ytop - 0.6}]
 
 # hold stage below the shifters: the long pull-up in the column's vtrim well, the core-level pull-down
 set tracks [cellrow $yh [list \
     xhold_up pfet_g5v0d10v5 0.42 20 [lx 11.5] vtrim vss hold \
     xhold_down nfet_g5v0d10v5 2 0.5 [lx 24.5] hold bias_ok vss \
-] [list vss [lx 26.0]] {} [list vtrim [lx 0.7] hold [lx 14.3] vss [lx 9.9]] \
+] [list vss [lx 26.0]] {} [list vtrim [lx 0.7] hold [lx 14.3] vss $xsub] \
   [list bias_ok top [lx 28.0]] {bias_ok vss} {hold vtrim vss}]
 tag bias_ok metal3 [lx 27.8] [dict get $tracks bias_ok,top] 1
 rect nwell [lx 0] [expr {$yh - 1.5}] [lx 23.0] [expr {$yh + 1.5}]
@@ -336,7 +338,7 @@ tapline psubdiff psubdiffcont [lx 26.0] [expr {$yh - 5.5}] [lx 26.0] [expr {$yh 
 
 # rails down the column on metal4
 set yrail [expr {$yh - 3.8 - 1.4}]
-foreach {net x ytop_rail} [list vtrim [lx 0.7] 13.2 vss [lx 9.9] [expr {$y0 - 3.0}] hold [lx 14.3] [expr {$y0 - 3.0}] vdd [lx 26.6] 14.0] {
+foreach {net x ytop_rail} [list vtrim [lx 0.7] 13.2 vss $xsub [expr {$y0 - 3.0}] hold [lx 14.3] [expr {$y0 - 3.0}] vdd [lx 26.6] 14.0] {
     vwire metal4 $x $ytop_rail $yrail 1.0
 }
 via2 [lx 0.7] 13.2; via3 [lx 0.7] 13.2
@@ -347,7 +349,7 @@ via3 [lx 26.6] -128.3
 # ports
 tag vdd metal4 [lx 26.6] 10.0 1
 tag vtrim metal4 [lx 0.7] 10.0 1
-tag vss metal4 [lx 9.9] [expr {$y0 - 4.0}] 1
+tag vss metal4 $xsub [expr {$y0 - 4.0}] 1
 tag wella metal4 -9.815 -170.2 1
 tag wellb metal4 9.815 -170.2 1
 

@@ -101,7 +101,8 @@ fell in either channel between trim's fall and the series switch closing 3.67 to
 
 Each drawn block's own configuration ended SIGNOFF PASS in the same CI run: DRC clean in the kit's KLayout
 deck and in Magic's full rules, LVS matched, the locked row met on the extracted netlist, and the planted
-layout fault refused by LVS.
+layout fault refused by LVS. Neither deck flags the kit's 0.18 um from the 5 V marker (hvi) to thin-oxide
+diffusion or tap (diff/tap.23), so the tests check that rule on each drawn block.
 
 | block | area, um2 | wiring, fF | locked row, extracted | matching |
 |---|---|---|---|---|
@@ -109,7 +110,7 @@ layout fault refused by LVS.
 | tp_opamp | 4260.8 | 445.3 | phase margin in the filter 61.1 to 63.9 deg (at least 45), worst at fast_hot | both halves of the input pair and the mirror common-centroid with dummies, tail and its diode interleaved from one 4/2 unit |
 | tp_bpf_network | 39878.4 | 1916.9 | centre 963.2 kHz at tt (950 to 1050) | R1, R2 and R3 from one unit with their centroids on the middle column and end dummies, C1 and C2 interleaved ABBA on one bottom plate |
 | tp_bias | 8368.5 | 498.1 | start-up 2.41 us worst, at slow_cold, with the channel's 20 pF on vbp and vbn (at most 10) | xm1's unit amid xm2's sixteen, the three PMOS units as A B C C B A, the resistor between dummies |
-| tp_trim | 33740.6 | 4038.2 | DAC top 0.6535 V above VDD worst over ten draws a corner at 1.75 V and 3.4 V, at slow_cold (at most 0.66); the idle well within 0.03 uV of VDD | the 31 string segments and the 47 series units in one array of 1.41 um bodies with their resistance-weighted centroids together and a dummy at each end; the tree in one thick-oxide n-well on its own net, 2 um from every other n-well; the shifters in a column beside their tree levels; wells A and B, their capacitors, selects and ties mirrored, the pins on one edge at the comparator's well-pin pitch |
+| tp_trim | 33740.6 | 4038.4 | DAC top 0.6535 V above VDD worst over ten draws a corner at 1.75 V and 3.4 V, at slow_cold (at most 0.66); the idle well within 0.03 uV of VDD | the 31 string segments and the 47 series units in one array of 1.41 um bodies with their resistance-weighted centroids together and a dummy at each end; the tree in one thick-oxide n-well on its own net, 2 um from every other n-well; the shifters in a column beside their tree levels; wells A and B, their capacitors, selects and ties mirrored, the pins on one edge at the comparator's well-pin pitch |
 
 The network's centre reads 963.2 kHz extracted against 1012.3 kHz on its schematic because Magic counts the
 metal4 over metal3 overlap across each MIM's area as well as the MIM itself, about 4.7 % (design notes). The
