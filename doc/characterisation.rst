@@ -831,8 +831,8 @@ two cores would take about 136 minutes, past CI's 120. A fourth, on commit fde6c
 circuit was the trim path's substrate strip moved 0.1 um, passed in 71.7 minutes and used 31,068
 CPU-seconds (30,853.4 user and 215.1 system). Its runs took 2.5 to 3.6 times as long as in the table
 (phase_unequal 626.0 s a run, trim 117.3 s, main 811.8 s) with negligible steal time, which points to a
-slower machine rather than to the change. No cheaper bench was made to pay for the rise, and the budget stands in
-signoff/pending.
+slower machine rather than to the change. No cheaper bench was made to pay for the rise, and the budget
+stands in signoff/pending.
 
 A faster solver tolerance was tried as a way to pay for the extraction and refused: with reltol at 5e-4
 in place of 1e-4 a phase_unequal run at tt took about a third less time, but its step errors moved by up to
